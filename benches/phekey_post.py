@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------ #
+# phekey_post.py  figures from the benches' printed records           #
+# ------------------------------------------------------------------ #
+"""Turns the per-cell records that the decks print into the figures of
+the specification rows. Usage: phekey_post.py BENCH [RECORDS]; RECORDS
+defaults to $SIGNOFF_DIR/records.txt."""
+
+import math
+import os
+import re
+import sys
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class RecordError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- parsing
+
+def scalar(text, name):
+    """The value printed last as 'name = number'."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$", text, re.M)
+    if not found:
+        raise RecordError(f"no '{name} = number' in the record")
+    return float(found[-1])
+
+
+def records(text, tag, fields):
+    """Lines 'tag f1 f2 ...' with exactly len(fields) numbers after the tag."""
+    rows = []
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts or parts[0] != tag:
+            continue
+        if len(parts) != len(fields) + 1:
+            raise RecordError(f"garbled '{tag}' line: {line!r}")
+        try:
+            values = [float(part) for part in parts[1:]]
+        except ValueError:
+            raise RecordError(f"garbled '{tag}' line: {line!r}") from None
+        if any(math.isnan(value) for value in values):
+            raise RecordError(f"not a number in '{tag}' line: {line!r}")
+        rows.append(dict(zip(fields, values)))
+    return rows
+
+
+def keyed(rows, size, tag):
+    """Rows keyed by (group, cell); every key of the sample exactly once."""
+    table = {}
+    for row in rows:
+        key = (int(row["group"]), int(row["cell"]))
+        if key in table:
+            raise RecordError(f"'{tag}' record for {key} printed twice")
+        table[key] = row
+    if len(table) != size:
+        raise RecordError(f"{len(table)} '{tag}' records, expected {size}")
+    return table
+
+
+# ---------------------------------------------------------------- settle
+
+def settle_times(finals, lasts, threshold, start_bit=0, enable_s=0.0):
+    """Time from enable after which each cell holds its final bit.
+
+    finals: final bit per cell, from the equilibrium solved before the
+    transient. lasts: (time of the last crossing of the threshold or None,
+    the node at the end of the transient). A cell whose node ends on the
+    wrong side, or that never crossed although it starts on the other
+    side, is unsettled (infinite)."""
+    times = []
+    for final, (last, end) in zip(finals, lasts):
+        end_bit = 1 if end > threshold else 0
+        if end_bit != final:
+            times.append(math.inf)
+        elif last is None:
+            times.append(0.0 if final == start_bit else math.inf)
+        else:
+            times.append(max(last - enable_s, 0.0))
+    return times
+
+
+def quantile_time(times, share):
+    """Least time by which at least the share of cells hold their bit."""
+    if not times:
+        raise RecordError("no cells")
+    ordered = sorted(times)
+    index = max(math.ceil(share * len(ordered)) - 1, 0)
+    return ordered[index]
+
+
+def settle_figures(text, size=256):
+    threshold = scalar(text, "vm_v")
+    enable_s = scalar(text, "enable_s")
+    tstop = scalar(text, "tstop_s")
+    equilibria = keyed(records(text, "eq", ["group", "cell", "x"]), size, "eq")
+    lasts = keyed(records(text, "last", ["group", "cell", "t", "x"]), size, "last")
+    keys = sorted(equilibria)
+    finals = [1 if equilibria[key]["x"] > threshold else 0 for key in keys]
+    crossings = []
+    for key in keys:
+        last = lasts[key]["t"]
+        crossings.append((None if last < 0 else last, lasts[key]["x"]))
+    times = settle_times(finals, crossings, threshold, 0, enable_s)
+    t95 = quantile_time(times, 0.95)
+    if math.isinf(t95):
+        unsettled = sum(math.isinf(t) for t in times)
+        raise RecordError(f"{unsettled} of {size} cells unsettled after {tstop} s:"
+                          " 95 % is not reached within the transient")
+    median = quantile_time(times, 0.5)
+    ones = [t for t, bit in zip(times, finals) if bit]
+    return {
+        "t95_ms": t95 * 1e3,
+        "median_ms": median * 1e3,
+        "ones_median_ms": quantile_time(ones, 0.5) * 1e3 if ones else 0.0,
+        "unsettled": sum(math.isinf(t) for t in times),
+        "ones_share": sum(finals) / size,
+        "vm_v": threshold,
+    }
+
+
+# ---------------------------------------------------------------- sample
+
+def sample_figures(text, size=256):
+    points = int(scalar(text, "points"))
+    if points < 2:
+        raise RecordError("the sample needs its own point and the 27 C, 1.8 V reference")
+    supplies = {}
+    for row in records(text, "point", ["point", "temp", "vdd"]):
+        supplies[int(row["point"])] = row["vdd"]
+    if sorted(supplies) != list(range(points)):
+        raise RecordError(f"points {sorted(supplies)} printed, expected 0 to {points - 1}")
+    holds = records(text, "hold", ["point", "group", "cell", "drop"])
+    reads = records(text, "read", ["point", "group", "cell", "x", "y", "vddr"])
+    bits = {}
+    sign_errors = 0
+    offsets = []
+    for point in range(points):
+        supply = supplies[point]
+        held = keyed([row for row in holds if row["point"] == point], size, "hold")
+        read = keyed([row for row in reads if row["point"] == point], size, "read")
+        bits[point] = {}
+        for key, row in read.items():
+            if row["vddr"] < 0.9 * supply:
+                raise RecordError(f"row supply {row['vddr']:.3f} V at read, point {point}:"
+                                  " the inverters were not powered")
+            drop = held[key]["drop"]
+            if drop == 0:
+                raise RecordError(f"no current through the hold resistor of {key}")
+            sign_errors += (drop > 0) != (row["x"] > supply / 2)
+            bits[point][key] = 1 if row["y"] < row["vddr"] / 2 else 0
+            if point == 1:
+                offsets.append(row["x"] - supply / 2)
+    reference = bits[1]
+    flipped = set()
+    for point in range(points):
+        flipped.update(key for key in reference if bits[point][key] != reference[key])
+    mean = sum(offsets) / len(offsets)
+    spread = math.sqrt(sum((offset - mean) ** 2 for offset in offsets) / len(offsets))
+    return {
+        "sign_errors": sign_errors,
+        "flips_pct": 100.0 * len(flipped) / size,
+        "ones_share": sum(bits[0].values()) / size,
+        "x_spread_mv": spread * 1e3,
+        "ones_share_ref": sum(reference.values()) / size,
+    }
+
+
+# ---------------------------------------------------------------- whole
+
+def whole_figures(text, rows=16, bits=256, column=0, margin=0.1):
+    """Errors of the serial word against the cells of the simulated column.
+
+    A bit is an error when its cell's node, at the moment its word line
+    opens, lies at least the margin from mid-supply on the other side, when
+    the equilibrium solved after the run lies at least the margin from
+    mid-supply on the other side of that node (an unsettled cell), or when
+    the bit never came out. Cells inside the margin are weak bits."""
+    supply = scalar(text, "supply_v")
+    ready = scalar(text, "ready_s")
+    read_start = scalar(text, "tread_s")
+    if ready < 0 or ready > read_start:
+        raise RecordError(f"READY at {ready} s, not before CLK_READ starts at {read_start} s")
+    half = supply / 2
+    opens = {int(row["row"]): row for row in records(text, "open", ["row", "x", "bitline"])}
+    equilibria = {int(row["row"]): row["x"] for row in records(text, "eq", ["row", "x"])}
+    serial = {int(row["index"]): row for row in records(text, "serial", ["index", "sdo", "valid"])}
+    for name, table in (("open", opens), ("eq", equilibria)):
+        if sorted(table) != list(range(rows)):
+            raise RecordError(f"'{name}' records for rows {sorted(table)}, expected 0 to {rows - 1}")
+    errors = weak = unsettled = missing = 0
+    word = 0
+    margins = []
+    for row in range(rows):
+        x = opens[row]["x"]
+        if x < 0:
+            raise RecordError(f"no node value when word line {row} opened")
+        bit = serial.get(row * rows + column)
+        if bit is None or bit["valid"] < half:
+            missing += 1
+            continue
+        value = 1 if bit["sdo"] > half else 0
+        word |= value << row
+        equilibrium = equilibria[row]
+        if abs(equilibrium - half) >= margin and (equilibrium > half) != (x > half):
+            unsettled += 1
+        elif abs(x - half) < margin:
+            weak += 1
+        elif value != (1 if x > half else 0):
+            errors += 1
+        else:
+            bitline = opens[row]["bitline"]
+            if bitline < -supply:
+                raise RecordError(f"no bitline value at the sense enable of row {row}")
+            margins.append(-bitline if value else bitline)
+    valid = sum(1 for index in range(bits) if index in serial and serial[index]["valid"] > half)
+    return {
+        "bit_errors": errors + unsettled + missing,
+        "unsettled_bits": unsettled,
+        "missing_bits": missing + (bits - valid),
+        "weak_bits": weak,
+        "column_word": word,
+        "least_bitline_margin_mv": (min(margins) * 1e3) if margins else 0.0,
+    }
+
+
+# ---------------------------------------------------------------- energy
+
+def energy_figures(text, columns=16, bits=256):
+    """Energy per bit: the shared supply once, the simulated column's own
+    supply and its share of the row supplies once per column. The shared
+    supply already holds the simulated column's share of the row supplies,
+    so that share is added columns - 1 more times."""
+    enable = scalar(text, "enable_s")
+    done = scalar(text, "done_s")
+    if enable < 0 or done <= enable:
+        raise RecordError(f"no run from enable ({enable} s) to the last bit ({done} s)")
+    shared = scalar(text, "energy_shared_j")
+    column = scalar(text, "energy_column_j")
+    rows = scalar(text, "energy_column_rows_j")
+    if min(shared, column, rows) <= 0:
+        raise RecordError("an integrated supply energy is not positive")
+    total = shared + columns * column + (columns - 1) * rows
+    return {
+        "pj_per_bit": total / bits * 1e12,
+        "shared_pj_per_bit": shared / bits * 1e12,
+        "column_pj_per_bit": columns * (column + rows) / bits * 1e12,
+        "run_ms": (done - enable) * 1e3,
+    }
+
+
+# ---------------------------------------------------------------- startup
+
+def startup_figures(text, size=256):
+    threshold = scalar(text, "vm_v")
+    low = keyed(records(text, "low", ["group", "cell", "x"]), size, "low")
+    high = keyed(records(text, "high", ["group", "cell", "x"]), size, "high")
+    differing = 0
+    gaps = []
+    ones = 0
+    for key in sorted(low):
+        bit_low = low[key]["x"] > threshold
+        bit_high = high[key]["x"] > threshold
+        differing += bit_low != bit_high
+        ones += bit_low
+        gaps.append(abs(low[key]["x"] - high[key]["x"]))
+    return {
+        "differing_bits": differing,
+        "largest_gap_mv": max(gaps) * 1e3,
+        "ones_share": ones / size,
+        "vm_v": threshold,
+    }
+
+
+# ---------------------------------------------------------------- entry
+
+FIGURES = {
+    "sample": sample_figures,
+    "settle": settle_figures,
+    "startup": startup_figures,
+    "whole": whole_figures,
+    "energy": energy_figures,
+}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in FIGURES:
+        print(f"usage: phekey_post.py {'|'.join(FIGURES)} [RECORDS]", file=sys.stderr)
+        return 2
+    path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "records.txt")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+        figures = FIGURES[argv[1]](text)
+    except (OSError, RecordError) as error:
+        print(f"phekey_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

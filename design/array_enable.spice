@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------ *
+* array_enable.spice  leaker supply switch with pull-down             *
+* ------------------------------------------------------------------ *
+
+.subckt array_enable VDD VSS EN VDDA
+
+* ---------------------------------------------------------- EN inverter
+xenbp   ENB  EN   VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
++       ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xenbn   ENB  EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* ---------------------------------------------------------- header
+* The array draws fA to pA, so the header only has to ramp the VDDA wire.
+* Thick oxide: a 1.8 V pfet, even high-threshold, leaks 0.4 pA of GIDL at
+* ss, 0 C with its drain at VSS, a sixth of the array's settling current.
+* This one leaks under 0.3% of it at every corner.
+xhead   VDDA ENB  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.0
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* ---------------------------------------------------------- pull-down
+* holds the leaker drains at VSS while disabled, so each X starts near VSS
+xpull   VDDA ENB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+.ends array_enable

@@ -1,0 +1,154 @@
+phekey design review
+====================
+
+The architecture plan was reviewed before design work by reviewers who had
+only the requirements and the plan, and a second list of cases was checked
+against the first cut. Each case below is a fault that held for the plan,
+with its severity, the fix or the reason for none, and the test or run that
+covers it. Figures are from schematic simulation unless a row says
+otherwise, and name the run that made them.
+
+1. Plan review
+--------------
+
+The findings of the review of the plan are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - 1
+     - 20 pA of leakage per device was assumed at ss, 0 C. The kit gives 5 to
+       15 fA, so t95 is about 2 s there against 20 ms.
+     - fatal
+     - Budgets rebuilt on the kit's leakage, and the settle timer got a
+       scale. The settle rows are planned as out of reach, with analysis and
+       three recorded attempts.
+     - ``python3 sizing/sweep.py``: 9.8 fA at ss, 0 C and 237 fA at tt, 27 C
+       (W 0.42 um, L 0.5 um). Settle bench at ss: RESULT_SETTLE_SS.
+   * - 2
+     - The kit's DIBL has a floor near 8 mV/V, so the plan's 2 mV/V was
+       impossible.
+     - fatal
+     - L chosen for the least 2 eta / sigma_delta. The read threshold may
+       move at most 7 mV over temperature and supply.
+     - Sizing sweep: eta 11.8 mV/V, sigma_delta 16.0 mV and 2 eta /
+       sigma_delta 1.48 per volt at L = 0.5 um (1.35 at 0.35 um). The read
+       threshold, kick included, moves 38 mV (design notes 1.3, 1.4), so
+       the 7 mV budget is not met.
+   * - 3
+     - The upper island's junction puts 0.1 to 0.2 pA into X at 85 C.
+     - fatal
+     - The island diode is instanced with its area and perimeter, and extra
+       drain area on the lower leaker takes the same current out of X.
+     - Sizing sweep: island 84.8 fA at 85 C, 1.4 % of the leakage; balanced
+       at 85 C by 0.12 um of drain length. Sample bench at ff and fs with
+       and without the balance: RESULT_BALANCE.
+   * - 4
+     - CLK_READ running through the settle window needs 1e7 to 1e8 time
+       points.
+     - serious
+     - READY ends the window and CLK_READ starts after it.
+     - Whole bench CPU time per corner, printed by .ci/run: RESULT_CPU.
+   * - 5
+     - Tolerances three decades below default were still larger than the
+       slowest cells' I0 of 0.2 fA.
+     - serious
+     - gmin and abstol at 1e-20 in every deck that holds a cell.
+     - Sample and settle benches at ss with 1e-21: RESULT_TOLERANCE.
+   * - 6
+     - Zero errors was a lottery for cells resting near the threshold.
+     - serious
+     - Errors counted only for cells at least 100 mV from VDD/2; the others
+       are printed as weak bits.
+     - Whole bench at tt: RESULT_WEAK.
+   * - 7
+     - A transient cut short passed as settled.
+     - serious
+     - Each bench solves its own reference, and a cell that never reaches
+       its final side is unsettled.
+     - Settle records with the transient cut to 1 ms fail (132 of 256 cells
+       unsettled), kept as tests/cases/settle_cut_1ms.txt in the tests.
+   * - 8
+     - Cells near balance could never show start-up as zero.
+     - serious
+     - Both starts run for about ten relaxation times.
+     - Start-up bench, 10 s from either rail: RESULT_STARTUP.
+   * - 9
+     - The settle formula left out the DIBL drive.
+     - serious
+     - Budgets use the relaxation time constant with V_A from the sweep.
+       The model is later work.
+     - Sizing sweep: V_A = 1.89 V at tt, 0.94 V at ss, 0 C (L = 0.5 um).
+   * - 10
+     - Powering a row kicks X up by 100 to 180 mV and moves the ones share.
+     - serious
+     - The kick is part of the read threshold, and the row supply is
+       current-limited.
+     - Preset-cell transients: first inverter -172 mV, present one -10 mV
+       at 27 C, 1.8 V (design notes 1.4). Sample bench ones share at tt:
+       RESULT_ONES.
+   * - 11
+     - A 1.5 % flip rate fails one of ten samples with 34 % odds.
+     - serious
+     - Flips budgeted at 0.8 % and the ones share at 0.50 +- 0.03.
+     - Counts of every sample, printed by the sample bench: RESULT_SAMPLE.
+
+2. Second review
+----------------
+
+Five further cases were found by reading the plan. Each was checked against
+the first cut and is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - 1
+     - Flips are judged at the inverter output, and the current-limited row
+       supply sags and moves every threshold of the row.
+     - serious
+     - The sample bench reads each inverter with its row powered through its
+       own row driver, so the sag is in the reading. Reading through the
+       pass gate, bitline and sense amplifier is still open.
+     - Sample bench (row supply at read printed per cell). Listed in
+       signoff/pending.
+   * - 2
+     - A second START with CLK_READ stopped gives no new word.
+     - serious
+     - The read domain is held in reset while READY is low, through a
+       two-flop reset synchronizer, so each rise of READY starts one read,
+       and DONE falls at START without CLK_READ. A toggle was not used,
+       because two unread runs cancel it.
+     - Sequencer bench steps "second START" and "read after unread runs":
+       failures = 0.
+   * - 3
+     - The junction that balances the island brings an unbalanced deep
+       n-well junction of its own.
+     - fatal
+     - No deep n-well at X. The balance is extra drain area of the lower
+       leaker, whose junction is in the cell's netlist.
+     - Design notes 1.2; sizing sweep island table.
+   * - 4
+     - The whole bench cannot run the slow corner's window, and passes if the
+       window is cut.
+     - serious
+     - An unsettled cell (equilibrium 100 mV or more from VDD/2 on the
+       other side of its node) is an error, and the slow corner runs its
+       settle clock at 1 kHz.
+     - tests/test_post.py (unsettled cell); whole bench at ss.
+   * - 5
+     - A one-cycle START pulse is lost between CLK_SETTLE edges.
+     - serious
+     - START clocks its own capture flop, which the settle domain clears.
+     - Sequencer bench: failures = 0 with 20 ns START pulses.

@@ -1,0 +1,249 @@
+# ------------------------------------------------------------------ #
+# test_post.py  known answers of the bench record reducers            #
+# ------------------------------------------------------------------ #
+
+import math
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import phekey_post as post  # noqa: E402
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# ---------------------------------------------------------------- settle
+
+def test_settle_known_answer():
+    figures = post.settle_figures(case("post_settle_four.txt"), size=4)
+    # sorted times 0, 0, 9.99 ms, 19.99 ms: 95 % of four cells is the fourth
+    assert figures["t95_ms"] == pytest.approx(19.99, abs=1e-6)
+    assert figures["median_ms"] == 0.0
+    assert figures["ones_median_ms"] == pytest.approx(9.99, abs=1e-6)
+    assert figures["ones_share"] == 0.5
+
+
+def test_settle_time_counts_from_enable():
+    times = post.settle_times([1], [(0.5e-3, 1.2)], 0.9, 0, 0.1e-3)
+    assert times == [pytest.approx(0.4e-3)]
+
+
+def test_settle_wrong_side_is_unsettled():
+    times = post.settle_times([1, 0], [(None, 0.4), (None, 1.3)], 0.9)
+    assert times == [math.inf, math.inf]
+
+
+def test_settle_never_crossed_from_other_side_is_unsettled():
+    assert post.settle_times([1], [(None, 1.2)], 0.9, start_bit=0) == [math.inf]
+    assert post.settle_times([0], [(None, 0.2)], 0.9, start_bit=0) == [0.0]
+
+
+def test_settle_unsettled_share_fails():
+    with pytest.raises(post.RecordError, match="unsettled"):
+        post.settle_figures(case("post_settle_wrong_side.txt"), size=4)
+
+
+def test_quantile_order_does_not_matter():
+    assert post.quantile_time([3.0, 1.0, 2.0, 4.0], 0.5) == 2.0
+    assert post.quantile_time([4.0, 2.0, 1.0, 3.0], 0.5) == 2.0
+    assert post.quantile_time([1.0, 9.0], 0.95) == 9.0
+    assert post.quantile_time([9.0, 1.0], 0.95) == 9.0
+
+
+def test_settle_garbled_fails():
+    with pytest.raises(post.RecordError, match="garbled"):
+        post.settle_figures(case("post_settle_garbled.txt"), size=4)
+
+
+def test_settle_missing_cell_fails():
+    text = "\n".join(line for line in case("post_settle_four.txt").splitlines()
+                     if not line.startswith("last 0 3"))
+    with pytest.raises(post.RecordError, match="expected 4"):
+        post.settle_figures(text, size=4)
+
+
+def test_settle_missing_threshold_fails():
+    text = case("post_settle_four.txt").replace("vm_v = 0.9", "")
+    with pytest.raises(post.RecordError, match="vm_v"):
+        post.settle_figures(text, size=4)
+
+
+def test_settle_cut_transient_fails():
+    # records of the settle deck at tt with its transient cut to 1 ms
+    with pytest.raises(post.RecordError, match="unsettled"):
+        post.settle_figures(case("settle_cut_1ms.txt"))
+
+
+# ---------------------------------------------------------------- startup
+
+def test_startup_known_answer():
+    figures = post.startup_figures(case("post_startup_four.txt"), size=4)
+    # cell 1 rests 1 mV either side of the threshold from the two starts
+    assert figures["differing_bits"] == 1
+    assert figures["largest_gap_mv"] == pytest.approx(2.0)
+
+
+def test_startup_swapped_starts_same_count():
+    text = case("post_startup_four.txt")
+    swapped = text.replace("low ", "tmp ").replace("high ", "low ").replace("tmp ", "high ")
+    assert post.startup_figures(swapped, size=4)["differing_bits"] == 1
+
+
+def test_startup_missing_run_fails():
+    text = "\n".join(line for line in case("post_startup_four.txt").splitlines()
+                     if not line.startswith("high"))
+    with pytest.raises(post.RecordError):
+        post.startup_figures(text, size=4)
+
+
+# ---------------------------------------------------------------- sample
+
+def test_sample_known_answer():
+    figures = post.sample_figures(case("post_sample_four.txt"), size=4)
+    assert figures["sign_errors"] == 0
+    assert figures["flips_pct"] == pytest.approx(25.0)
+    assert figures["ones_share"] == pytest.approx(0.25)
+    assert figures["ones_share_ref"] == pytest.approx(0.5)
+
+
+def test_sample_swapped_hold_sign_is_an_error():
+    text = case("post_sample_four.txt").replace("hold 1 0 1 -3e-9", "hold 1 0 1 3e-9")
+    assert post.sample_figures(text, size=4)["sign_errors"] == 1
+
+
+def test_sample_flip_counted_once_whichever_point():
+    text = case("post_sample_four.txt")
+    # cell 2 flips at point 0; a point order swap must give the same share
+    lines = text.splitlines()
+    swapped = [line.replace("read 0 ", "read X ").replace("read 1 ", "read 0 ").replace("read X ", "read 1 ")
+               for line in lines]
+    swapped = [line.replace("hold 0 ", "hold X ").replace("hold 1 ", "hold 0 ").replace("hold X ", "hold 1 ")
+               for line in swapped]
+    swapped = [line.replace("point 0 85 1.62", "point 1 85 1.62").replace("point 1 27 1.8", "point 0 27 1.8")
+               if line.startswith("point") else line for line in swapped]
+    assert post.sample_figures("\n".join(swapped), size=4)["flips_pct"] == pytest.approx(25.0)
+
+
+def test_sample_unpowered_row_fails():
+    text = case("post_sample_four.txt").replace("read 0 0 0 1.50 0.01 1.60", "read 0 0 0 1.50 0.01 0.30")
+    with pytest.raises(post.RecordError, match="not powered"):
+        post.sample_figures(text, size=4)
+
+
+def test_sample_missing_reference_fails():
+    text = case("post_sample_four.txt").replace("points = 2", "points = 1")
+    with pytest.raises(post.RecordError):
+        post.sample_figures(text, size=4)
+
+
+# ---------------------------------------------------------------- command line
+
+def test_command_fails_on_missing_records(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "phekey_post.py"), "settle",
+                             str(tmp_path / "none.txt")], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_command_fails_on_unknown_bench():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "phekey_post.py"), "nokit"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+# ---------------------------------------------------------------- whole
+
+def whole(text):
+    return post.whole_figures(text, rows=4, bits=16)
+
+
+def test_whole_known_answer():
+    figures = whole(case("post_whole_four.txt"))
+    # row 0 reads 1 above mid-supply, rows 1 and 3 read 0, row 2 is weak
+    assert figures["bit_errors"] == 0
+    assert figures["weak_bits"] == 1
+    assert figures["column_word"] == 0b0101
+    assert figures["least_bitline_margin_mv"] == pytest.approx(380.0)
+
+
+def test_whole_wrong_bit_is_an_error():
+    text = case("post_whole_four.txt").replace("serial 0 1.8 1.8", "serial 0 0 1.8")
+    assert whole(text)["bit_errors"] == 1
+
+
+def test_whole_swapped_polarity_counts_every_strong_bit():
+    lines = []
+    for line in case("post_whole_four.txt").splitlines():
+        if line.startswith("serial"):
+            index, sdo, valid = line.split()[1:]
+            sdo = "0" if float(sdo) > 0.9 else "1.8"
+            line = f"serial {index} {sdo} {valid}"
+        lines.append(line)
+    assert whole("\n".join(lines))["bit_errors"] == 3
+
+
+def test_whole_unsettled_cell_is_an_error():
+    # the node still sits low when its equilibrium is far above mid-supply
+    text = case("post_whole_four.txt").replace("eq 3 0.10", "eq 3 1.40")
+    figures = whole(text)
+    assert figures["unsettled_bits"] == 1
+    assert figures["bit_errors"] == 1
+
+
+def test_whole_missing_bit_is_an_error():
+    text = case("post_whole_four.txt").replace("serial 8 1.8 1.8", "serial 8 1.8 0")
+    figures = whole(text)
+    assert figures["bit_errors"] == 1
+    assert figures["missing_bits"] == 2
+
+
+def test_whole_ready_after_read_clock_fails():
+    text = case("post_whole_four.txt").replace("ready_s = 0.10007", "ready_s = 0.10009")
+    with pytest.raises(post.RecordError, match="READY"):
+        whole(text)
+
+
+def test_whole_failed_node_measure_fails():
+    text = case("post_whole_four.txt").replace("open 1 0.25 0.40", "open 1 -1 0.40")
+    with pytest.raises(post.RecordError):
+        whole(text)
+
+
+def test_whole_missing_row_fails():
+    text = case("post_whole_four.txt").replace("eq 3 0.10\n", "")
+    with pytest.raises(post.RecordError, match="'eq'"):
+        whole(text)
+
+
+# ---------------------------------------------------------------- energy
+
+def test_energy_known_answer():
+    figures = post.energy_figures(case("post_energy_known.txt"))
+    # (25.6 + 16 x 1.6 + 15 x 1.0) pJ over 256 bits
+    assert figures["pj_per_bit"] == pytest.approx((25.6 + 25.6 + 15.0) / 256)
+    assert figures["run_ms"] == pytest.approx(55.055)
+
+
+def test_energy_done_before_enable_fails():
+    text = case("post_energy_known.txt").replace("done_s = 0.0551", "done_s = 1e-05")
+    with pytest.raises(post.RecordError, match="enable"):
+        post.energy_figures(text)
+
+
+def test_energy_failed_integral_fails():
+    text = case("post_energy_known.txt").replace("energy_column_j = 1.6e-12", "energy_column_j = -1")
+    with pytest.raises(post.RecordError):
+        post.energy_figures(text)
+
+
+def test_energy_missing_supply_fails():
+    text = case("post_energy_known.txt").replace("energy_column_rows_j = 1e-12", "")
+    with pytest.raises(post.RecordError, match="energy_column_rows_j"):
+        post.energy_figures(text)

@@ -1,0 +1,74 @@
+# phekey
+
+phekey is a 256-bit physically unclonable constant for an optical-link transceiver, built in SKY130 with the 1.8 V devices and sky130_fd_sc_hd. At power-up it gives every die an identity word. Each bit is a single-equilibrium leakage cell: two nominally equal nfet_01v8_lvt leakers, each held off with its gate on its source, sit in series between the rails, and their difference I0 drives the middle node X until it rests near the rail that the sign of I0 names. The upper leaker sits in its own p-well island with its body on X, so that neither leaker sees body effect. The array of 16 x 16 cells settles once after enable and is read row by row through cell inverters, pass gates, bitlines and StrongARM sense amplifiers into a serial word.
+
+```
+ RST_N START CLK_SETTLE SETTLE_COUNT/SCALE  CLK_READ
+   |     |       |            |                |
+ +-v-----v-------v------------v----------------v-+
+ | phekey_seq (SystemVerilog, sky130_fd_sc_hd)   |---> SDO, SDO_VALID, READY, DONE
+ +--+---------+--------------+-----------+-------+
+    |EN_ARRAY |ROW, ROWPWR   |READ       ^ Q[15:0]
+ +--v-------+ +v-----------+ +v---------+|
+ |array_    | |row_driver  | |read_ctrl ||        VREF (mid-supply, from outside)
+ |enable    | | x16        | |PCHB, SAE ||          |
+ +--+-------+ +-+------+---+ +-+--------+|          |
+    |VDDA       |WL[r] |VDDR[r]|PCHB,SAE |          |
+ +--v-----------v------v-------v---------+----------v--+
+ | column x16: 16 puc_cell on one BL, precharge,       |
+ |             sense_amp (BL against VREF) -> Q[c]     |
+ +-----------------------------------------------------+
+```
+
+## 1. Results
+
+The figures of the first cut are given in the next table. Every figure is from the schematic (transistors with estimated wire loads, no layout yet), from the run named beside it, and from the signoff configuration signoff/phekey.toml with its locked limits. The full list of open items is signoff/pending, which CI prints.
+
+RESULTS_TABLE
+
+## 2. Getting started
+
+On a fresh machine of the project's kind, the first command installs what the project uses and runs the main job, the whole circuit at the typical corner, which prints the column's word and its figures. The second runs the tests, which is what CI calls.
+
+```
+bash .ci/install && make whole
+make test
+```
+
+`bash .ci/run` runs all of CI: the build, `signoff run signoff/phekey.toml` whole, the bench CPU times, the pending list and the tests.
+
+## 3. Tools
+
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy and pytest, the SKY130 kit in $PDK_ROOT, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## 4. Pins
+
+The macro's pins are given in the next table. Logic levels are 1.8 V CMOS.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) and ground |
+| VREF | analog in | mid-supply reference for the sense amplifiers |
+| RST_N | in | Asynchronous reset, active low, released synchronously in each clock domain. Every output goes idle at once (READY, DONE, EN_ARRAY, SDO_VALID, SDO, ROW, ROWPWR and READ low). |
+| START | in | Rising edge begins a run. START clocks its own capture flop, so one 20 ns host cycle is enough. START is accepted 2 to 3 CLK_SETTLE periods later. A START during a run restarts it. STARTs less than 4 CLK_SETTLE periods apart may merge into one run. |
+| CLK_SETTLE | in | 100 kHz settle clock, which must run while a run is under way |
+| SETTLE_COUNT[11:0], SETTLE_SCALE[3:0] | in | Settle window of SETTLE_COUNT x 2^SETTLE_SCALE periods of CLK_SETTLE, counted from acceptance and sampled at the rising edge of START. A window of 0 or 1 gives READY one period after acceptance. |
+| READY | out | High from the end of the window until the next START is accepted |
+| CLK_READ | in | 50 MHz read clock, needed only while READY is high. While READY is low the read domain is held in reset and nothing shifts out. |
+| SDO, SDO_VALID | out | Serial bit and its valid flag, both changing on the rising edge of CLK_READ. Row 0 leaves first, and within a row column 0 leaves first. |
+| DONE | out | High after the 256th bit until the next START. It falls at the START edge without CLK_READ. |
+
+A readout takes 261 CLK_READ cycles from the first edge after READY to DONE. A new START makes READY fall, which resets the read domain without CLK_READ, so each rise of READY starts exactly one readout, even when CLK_READ was stopped between runs. Bit 1 means that the upper leaker leaks more, so that X rests high.
+
+## 5. Files
+
+| folder | contents |
+|---|---|
+| design/ | one hand-written SPICE subcircuit a block, and the levels column.spice and array.spice |
+| rtl/ | the sequencer phekey_seq and its d_cosim wrapper |
+| benches/ | ngspice decks, one a row group, and phekey_post.py, which turns their records into figures |
+| sizing/ | the sizing sweeps (`make sizing`), which write tables to build/sizing/ |
+| tb/ | the sequencer's Icarus benches |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest cases of the measurement code, with their inputs in tests/cases/ |
+| doc/ | sizing tables, design notes, design review |

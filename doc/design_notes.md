@@ -1,0 +1,74 @@
+# phekey design notes
+
+These notes keep each design failure met while building phekey, with its cause and its fix, and the record of the attempts on rows that are not met. Figures name the run that made them. All figures here are from schematic simulation in ngspice 45 with the kit's combined SKY130 models, unless a line says otherwise.
+
+## 1. Design failures
+
+### 1.1 The island junction drowned the middle node in rounding noise
+
+The first cell instanced the island junction as the kit's sky130_fd_pr__model__parasitic__diode_pw2dn. A DC sweep of the net current into X gave random values of 1e-8 to 5e-7 A, where fA were expected, and a start-up transient pulled every X to ground. The card's series resistance of 900e-12 ohm per unit area puts a branch of about 2e9 S on X, and double-precision rounding of the node voltages then leaves currents of 1e-7 A in the solution. The cell now carries the same card under its own name (island_pw2dn) without the series resistance, and the same sweep gives a smooth curve from +0.31 pA at X = 0 to -0.31 pA at X = VDD, crossing zero 0.2 fA from VDD/2 for the nominal cell.
+
+### 1.2 A deep n-well at X cannot balance the island
+
+The plan balanced the island junction with a matching p-well island at VSS inside a deep n-well at X. That deep n-well has its own junction to the substrate. From the kit's ps2dn card (jsw = 8.1e-16 A/um), a 3 um x 3 um well puts about 10 fA on X at 27 C and about 10 pA at 85 C, which is as large as the leakage itself. No deep n-well is tied to X. The island's current (84.8 fA at 85 C, tt, from `python3 sizing/sweep.py`) is taken out of X instead by 0.12 um of extra drain length on the lower leaker. A single-device run at 85 C gave 72 fA for 0.10 um and 85 fA for 0.12 um. The two junctions follow different temperature laws, so the balance holds at 85 C and leaves 2.5 fA of excess pull-down at 55 C (0.19 % of the leakage).
+
+### 1.3 A plain inverter's threshold moves ten times its budget
+
+DC sweeps of the cell inverter (nfet_01v8 against pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt at L = 0.15 to 1 um) found no size whose threshold moves less than 29 mV over 0 to 85 C and 1.62 to 1.98 V, against the plan's 7 mV. The sizing sweep (inverter_threshold.csv) found 65.7 mV for its best pfet_01v8 size. The threshold of a CMOS inverter follows the difference of the two devices' threshold voltages and mobilities, and these drift differently with temperature. This is the first of the attempts recorded in section 2.2.
+
+### 1.4 Powering the row kicked X up by 170 to 240 mV
+
+With the first inverter (nfet 0.42/0.25, pfet_01v8_lvt 0.84/0.35) the sample bench read 0.60 ones at tt. A transient of cells preset to X from 0.5 to 1.3 V, whose row was then powered through the row driver, showed that the read threshold sat 172 mV below VDD/2 at 27 C, 1.8 V (100 mV at 1.62 V, 244 mV at 1.98 V). The pfet's inversion charge forms as VDDR rises and couples into the small X node. The pfet is now the smallest lvt gate (0.42/0.35) and the nfet is long (0.42/1.5), which moves the effective threshold, kick included, to -10 mV at 27 C, 1.8 V and -43 to +28 mV over 0 to 85 C and 1.62 to 1.98 V. The long nfet adds gate capacitance to X whenever X is high, which lengthens the settling.
+
+### 1.5 The temperature loop ran every point at 27 C
+
+The sample deck set the temperature and then called `reset`, which reloads the circuit with the deck's own `.temp`. Every point of the first sample run was simulated at 27 C. The temperature is now set after each `reset`.
+
+### 1.6 Branch currents near zero did not converge
+
+With abstol at 1e-20 A, transients of the array stopped at their first time point ("timestep too small") on the branch of a voltage source that drove a gate through 100 ohm, then on the whole bench's supplies and on the outputs of the digital-to-analog bridges. The branch current of such a source sits near zero, where its convergence test is the absolute tolerance itself. Controls and supplies in the array benches are now Norton sources (a current into a resistor), and each bridge output sources a constant 1 uA.
+
+### 1.7 The operating point of the free array fails at 0 C
+
+At 0 C the operating point of the 256-cell array failed through gmin and source stepping, and ngspice went on with a transient from the failed point, so that every X sat near 0.45 V. The sample bench now finds each cell's equilibrium by relaxing X from VDD/2 over about ten relaxation times (15 s at 0 C, 2 s at 27 C, 0.3 s at 85 C). The read then starts from the relaxed nodes, set as initial conditions, in a short transient of its own. A read in the same transient was lost, because breakpoints closer than about 1e-4 of the maximum step are merged.
+
+### 1.8 The co-simulated sequencer runs only once in a process
+
+Icarus inside d_cosim refuses a second analysis ("This VVP simulation has already run"), so the whole bench cannot solve an operating point before its transient. Its reference is therefore solved at the end of the same transient: after the last bit the settle clock stops, VDDA is held at VDD through a 1 ohm fixture and the cells relax for three more window lengths. Window and clock are set per temperature by altering the sources, not by `alterparam`, which needs a reload.
+
+### 1.9 The whole bench spent its time in the load amplifiers
+
+With fifteen full sense amplifiers as the other columns' load, one microsecond of readout took 45 to 118 s of CPU time. The other columns are now their gate loads as kit devices fifteen wide, and only the simulated column has an amplifier.
+
+### 1.10 An analog settle clock made the whole bench an hour long
+
+With CLK_SETTLE from a pulse source, each period of the settle window cost about 45 time points at 5 to 10 ms each, so the 10,000 periods of the typical window would have taken about 50 CPU minutes. CLK_SETTLE drives only the sequencer's RTL, so it now enters as a digital clock from an XSPICE oscillator (100 kHz, and 1 kHz at the slow corner), and the analog circuit takes long steps between the sequencer's events.
+
+## 2. Rows not met
+
+### 2.1 Settle time at ss, 0 C, 1.62 V
+
+With both leakers saturated, X relaxes with τ = C_X (V_A + VDD/2) / (2 I_leak). The sizing sweep gives I_leak = 9.8 fA and V_A = 0.94 V at ss, 0 C for W = 0.42 um, L = 0.5 um, and C_X is about 4 fF with X low and up to about 9 fF with X high, because of the inverter's gate. So τ is 0.4 to 0.8 s, and t95 is about twice τ. The limit of 20 ms would need about forty times the leakage at the same C_X.
+
+Each attempt is one run of `signoff sim signoff/phekey.toml settle --corner ss` (two fixed-seed samples of 256 cells), in a copy of the project where the attempt changes the cell.
+
+| attempt | change | t95 at ss, two samples (ms) |
+|---|---|---|
+| first cut | W = 0.42 um, L = 0.5 um | 1729 and 2302 |
+| 1 | leakier geometry: both leakers W = 4 um, ten times the leakage | 209 and 222, with 0.34 and 0.41 ones |
+
+### 2.2 Read threshold drift
+
+The flips row rests on how far the read threshold moves over temperature and supply. The attempts so far are given in the next table, each from the transient of preset cells described in section 1.4 at tt.
+
+| attempt | inverter (nfet, pfet) | threshold at 27 C, 1.8 V (mV from VDD/2) | largest move (mV) |
+|---|---|---|---|
+| 1 | 0.42/0.25, pfet_01v8_lvt 0.84/0.35 | -172 | 97 |
+| 2 | 0.42/1.0, pfet_01v8_lvt 0.42/0.35 | -61 | 40 |
+| 3 | 0.42/1.5, pfet_01v8_lvt 0.42/0.35 | -10 | 38 |
+
+Attempt 1 shortens the settling about ten times, as the leakage grows faster than C_X, but it is still ten times the limit, and the narrower mismatch (sigma_delta falls as 1/sqrt(W L)) brings more cells near the read threshold, which moves the ones share to 0.34 to 0.41. It is not taken into the design.
+
+## 3. Figures of the first cut
+
+To be filled from the runs of this section.
