@@ -124,14 +124,21 @@ def settle_figures(text, size=256):
 # ---------------------------------------------------------------- sample
 
 def sample_figures(text, size=256):
+    """Sign errors, flips and ones of the sample read at every point.
+
+    Point 0 is the 27 C, 1.8 V reference that flips are counted against,
+    and the point flagged as the corner's own gives the ones share."""
     points = int(scalar(text, "points"))
-    if points < 2:
-        raise RecordError("the sample needs its own point and the 27 C, 1.8 V reference")
     supplies = {}
-    for row in records(text, "point", ["point", "temp", "vdd"]):
+    own = []
+    for row in records(text, "point", ["point", "temp", "vdd", "own"]):
         supplies[int(row["point"])] = row["vdd"]
-    if sorted(supplies) != list(range(points)):
+        if row["own"] == 1:
+            own.append(int(row["point"]))
+    if sorted(supplies) != list(range(points)) or points < 2:
         raise RecordError(f"points {sorted(supplies)} printed, expected 0 to {points - 1}")
+    if len(own) != 1:
+        raise RecordError(f"{len(own)} points flagged as the corner's own, expected one")
     holds = records(text, "hold", ["point", "group", "cell", "drop"])
     reads = records(text, "read", ["point", "group", "cell", "x", "y", "vddr"])
     bits = {}
@@ -148,12 +155,12 @@ def sample_figures(text, size=256):
                                   " the inverters were not powered")
             drop = held[key]["drop"]
             if drop == 0:
-                raise RecordError(f"no current through the hold resistor of {key}")
+                raise RecordError(f"no current through the hold of {key}")
             sign_errors += (drop > 0) != (row["x"] > supply / 2)
             bits[point][key] = 1 if row["y"] < row["vddr"] / 2 else 0
-            if point == 1:
+            if point == 0:
                 offsets.append(row["x"] - supply / 2)
-    reference = bits[1]
+    reference = bits[0]
     flipped = set()
     for point in range(points):
         flipped.update(key for key in reference if bits[point][key] != reference[key])
@@ -162,7 +169,7 @@ def sample_figures(text, size=256):
     return {
         "sign_errors": sign_errors,
         "flips_pct": 100.0 * len(flipped) / size,
-        "ones_share": sum(bits[0].values()) / size,
+        "ones_share": sum(bits[own[0]].values()) / size,
         "x_spread_mv": spread * 1e3,
         "ones_share_ref": sum(reference.values()) / size,
     }

@@ -171,106 +171,106 @@ xrow14     vdd vss clk row14 rowpwr14 wl14 vddr14 row_driver
 xrow15     vdd vss clk row15 rowpwr15 wl15 vddr15 row_driver
 
 * ---------------------------------------------------------- other 15 columns
-* Their cells on each row: 15 pass-gate gates on WL, and 15 inverters on VDDR
-* with their inputs 150 mV above mid-supply, the costliest crowbar for the
-* row supply that a readable cell can draw.
+* Their cells on each row: 15 pass-gate gates on WL, and 15 copies of the
+* cell inverter on VDDR with their inputs 150 mV above mid-supply, the
+* costliest crowbar for the row supply that a readable cell can draw.
 rxloadh    vdd   xload {10k*(supply/2-0.15)/(supply/2+0.15)}
 rxloadl    xload vss   10k
 xwlload0   vss  wl0    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload0  yload0  xload vddr0  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload0  yload0  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload0  yload0  xload vddr0  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload0  yload0  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload1   vss  wl1    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload1  yload1  xload vddr1  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload1  yload1  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload1  yload1  xload vddr1  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload1  yload1  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload2   vss  wl2    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload2  yload2  xload vddr2  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload2  yload2  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload2  yload2  xload vddr2  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload2  yload2  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload3   vss  wl3    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload3  yload3  xload vddr3  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload3  yload3  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload3  yload3  xload vddr3  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload3  yload3  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload4   vss  wl4    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload4  yload4  xload vddr4  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload4  yload4  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload4  yload4  xload vddr4  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload4  yload4  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload5   vss  wl5    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload5  yload5  xload vddr5  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload5  yload5  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload5  yload5  xload vddr5  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload5  yload5  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload6   vss  wl6    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload6  yload6  xload vddr6  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload6  yload6  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload6  yload6  xload vddr6  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload6  yload6  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload7   vss  wl7    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload7  yload7  xload vddr7  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload7  yload7  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload7  yload7  xload vddr7  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload7  yload7  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload8   vss  wl8    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload8  yload8  xload vddr8  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload8  yload8  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload8  yload8  xload vddr8  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload8  yload8  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload9   vss  wl9    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload9  yload9  xload vddr9  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload9  yload9  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload9  yload9  xload vddr9  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload9  yload9  xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload10  vss  wl10   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload10 yload10 xload vddr10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload10 yload10 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload10 yload10 xload vddr10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload10 yload10 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload11  vss  wl11   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload11 yload11 xload vddr11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload11 yload11 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload11 yload11 xload vddr11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload11 yload11 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload12  vss  wl12   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload12 yload12 xload vddr12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload12 yload12 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload12 yload12 xload vddr12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload12 yload12 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload13  vss  wl13   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload13 yload13 xload vddr13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload13 yload13 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload13 yload13 xload vddr13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload13 yload13 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload14  vss  wl14   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload14 yload14 xload vddr14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload14 yload14 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload14 yload14 xload vddr14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload14 yload14 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xwlload15  vss  wl15   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinpload15 yload15 xload vddr15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xinnload15 yload15 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.25 m=15
+xinpload15 yload15 xload vddr15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xinnload15 yload15 xload vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  m=15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * Their precharge gates on PCHB
@@ -287,10 +287,10 @@ xsainp     sanp   blload satail vss sky130_fd_pr__nfet_01v8  w=1.0 l=0.45 m=15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xsainn     sann   vref   satail vss sky130_fd_pr__nfet_01v8  w=1.0 l=0.45 m=15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xsacanp    sae    blload sae    vss sky130_fd_pr__nfet_01v8  w=1.0 l=0.45 m=15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xsacann    sae    vref   sae    vss sky130_fd_pr__nfet_01v8  w=1.0 l=0.45 m=15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xsacanp    sae    blload sae    vss sky130_fd_pr__nfet_01v8  w=0.5 l=0.45 m=15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+xsacann    sae    vref   sae    vss sky130_fd_pr__nfet_01v8  w=0.5 l=0.45 m=15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 xsaln1     saon   saop   sanp   vss sky130_fd_pr__nfet_01v8  w=1.0 l=0.3 m=15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xsaln2     saop   saon   sann   vss sky130_fd_pr__nfet_01v8  w=1.0 l=0.3 m=15
@@ -486,7 +486,7 @@ while pass lt 2
       let low = reference - 0.2
       meas tran fall when v(xcol.bl)=$&low fall=1 td=$&start
       let took = fall - start
-      if fall lt 0
+      if fall lt 0 or took gt 20.0e-9
         let took = 20.0e-9
       end
       if took gt fall_max

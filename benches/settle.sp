@@ -107,10 +107,11 @@ end
 if $temp > 50
   let trelax = 0.3
 end
+let tmax = trelax / 100
 alterparam xstart = $start_level
 alterparam enable0 = $drive_level
 reset
-tran 1m $&trelax
+tran 1m $&trelax 0 $&tmax
 let g = 0
 while g < 16
   let c = 0

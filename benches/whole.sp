@@ -45,7 +45,8 @@ let tstart = 20e-6
 let tread = tstart + (count * 2^scale + 6) * period
 let tstop = tread + 5.5e-6
 let tmax = count * 2^scale * period / 200
-alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n ]
+* the read clock stops after 275 cycles, once the word is out
+alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 275 ]
 let k = 0
 while k < 12
   set ks = "$&k"
@@ -74,7 +75,7 @@ let tforce = tend + 1e-9
 let trelax = tend + 3 * window
 let fast = 1 - slow
 alter @iclks_ctl[pwl] = [ 0 $&fast $&tend $&fast $&tforce 0 ]
-alter @vforce[pwl] = [ 0 0 $&tend 0 $&tforce 1 ]
+alter @iforce[pwl] = [ 0 0 $&tend 0 $&tforce 1 ]
 save v(ready) v(sdo) v(valid) v(done) v(sae) v(xcol.bl) v(vref)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)

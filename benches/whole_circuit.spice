@@ -333,8 +333,9 @@ xleakl  vdda 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 
 * ---------------------------------------------------------- reference fixture
 * After the last bit a conductance of 1 S holds VDDA at VDD, so that the
 * cells relax to the equilibrium that their bits are judged against.
-* The deck sets the time by altering vforce; before it the fixture is off.
-vforce force 0 pwl(0 0 1 0)
+* The deck sets the time by altering iforce; before it the fixture is off.
+iforce 0 force pwl(0 0 1 0)
+rforce force 0 1
 bforce vdda_sup vdda i = v(force) * (v(vdda_sup) - v(vdda))
 
 * digital outputs seen by the host

@@ -19,7 +19,7 @@ xpcbn   PCHB READB VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15
 
 * ---------------------------------------------------------- SAE = READ and not CLK
 * NOR of READB and CLK, then two stages into 16 sense amplifiers, about
-* 160 fF with the wire (fan-out of 4 to 5 a stage)
+* 250 fF with the wire and the kickback cancellers (fan-out of 4 to 6 a stage)
 xnorp1  NORM  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15
 +       ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 xnorp2  SAEI  READB NORM VDD sky130_fd_pr__pfet_01v8     w=1.68 l=0.15
@@ -34,7 +34,7 @@ xsaebp  SAEB  SAEI VDD  VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
 xsaebn  SAEB  SAEI VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15
 +       ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1
 
-* final stage: 160 fF in about 150 ps at ss
+* final stage: SAE rises in 0.32 ns (10 to 90 %) at ss, 0 C, 1.62 V
 xsaep   SAE   SAEB VDD  VDD  sky130_fd_pr__pfet_01v8     w=8.0  l=0.15
 +       ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
 xsaen   SAE   SAEB VSS  VSS  sky130_fd_pr__nfet_01v8     w=4.0  l=0.15

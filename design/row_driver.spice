@@ -14,7 +14,7 @@ xnandn1 WLB  CLK  NANDM VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
 xnandn2 NANDM ROW VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
 +       ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
-* 16 pass gates and 130 um of wire, about 40 fF: rises in 0.2 ns at ss
+* 16 pass gates and 130 um of wire, about 40 fF: rises in 0.3 ns at ss
 xwlp    WL   WLB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
 +       ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
 xwln    WL   WLB  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15
@@ -28,10 +28,10 @@ xpwrbn  PWRB ROWPWR VSS VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
 +       ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * ---------------------------------------------------------- row supply
-* The row's VDDR droop moves every cell's read threshold by about 0.43 of
+* The row's VDDR droop moves every cell's read threshold by about half
 * the droop, so the header is sized for droop, not for a tight current limit.
-* 8 um: 16 cells held 150 mV above mid-supply droop VDDR by about 50 mV at tt,
-* and the saturation current (about 3 mA) bounds the charging peak
+* 8 um: 16 cells held 150 mV above mid-supply droop VDDR by 42 mV at tt and
+* 61 mV at ff, and the header bounds the charging peak at 1.1 mA at tt
 xhead   VDDR PWRB VDD  VDD  sky130_fd_pr__pfet_01v8     w=8.0  l=0.15
 +       ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
 

@@ -20,12 +20,14 @@ xinn    NINN INN  TAIL VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.45
 
 * ---------------------------------------------------------- kickback cancellation
 * SAE rising forms the pair's channels and pulls charge out of VREF and BL.
-* A copy of each input device with drain and source on SAE loses its channel
-* on the same edge and hands the charge back.
-xcanp   SAE  INP  SAE  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.45
-+       ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1
-xcann   SAE  INN  SAE  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.45
-+       ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1
+* A half-width copy of each input device with drain and source on SAE loses
+* its channel on the same edge and hands the charge back. The pair already
+* conducts weakly before the edge, so a full-width copy overshoots by as
+* much as it cancels.
+xcanp   SAE  INP  SAE  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.45
++       ad=0.145  as=0.145  pd=1.58 ps=1.58 nf=1
+xcann   SAE  INN  SAE  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.45
++       ad=0.145  as=0.145  pd=1.58 ps=1.58 nf=1
 
 * ---------------------------------------------------------- latch
 * L = 0.3 um: less latch mismatch, for 0.05 ns more at ss

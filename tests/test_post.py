@@ -115,7 +115,7 @@ def test_sample_known_answer():
 
 
 def test_sample_swapped_hold_sign_is_an_error():
-    text = case("post_sample_four.txt").replace("hold 1 0 1 -3e-9", "hold 1 0 1 3e-9")
+    text = case("post_sample_four.txt").replace("hold 0 0 1 -3e-9", "hold 0 0 1 3e-9")
     assert post.sample_figures(text, size=4)["sign_errors"] == 1
 
 
@@ -127,13 +127,14 @@ def test_sample_flip_counted_once_whichever_point():
                for line in lines]
     swapped = [line.replace("hold 0 ", "hold X ").replace("hold 1 ", "hold 0 ").replace("hold X ", "hold 1 ")
                for line in swapped]
-    swapped = [line.replace("point 0 85 1.62", "point 1 85 1.62").replace("point 1 27 1.8", "point 0 27 1.8")
+    swapped = [line.replace("point 0 27 1.8 0", "point 1 27 1.8 0").replace("point 1 85 1.62 1", "point 0 85 1.62 1")
                if line.startswith("point") else line for line in swapped]
+    # with the hot point as reference the same single cell differs
     assert post.sample_figures("\n".join(swapped), size=4)["flips_pct"] == pytest.approx(25.0)
 
 
 def test_sample_unpowered_row_fails():
-    text = case("post_sample_four.txt").replace("read 0 0 0 1.50 0.01 1.60", "read 0 0 0 1.50 0.01 0.30")
+    text = case("post_sample_four.txt").replace("read 1 0 0 1.50 0.01 1.60", "read 1 0 0 1.50 0.01 0.30")
     with pytest.raises(post.RecordError, match="not powered"):
         post.sample_figures(text, size=4)
 
@@ -141,6 +142,12 @@ def test_sample_unpowered_row_fails():
 def test_sample_missing_reference_fails():
     text = case("post_sample_four.txt").replace("points = 2", "points = 1")
     with pytest.raises(post.RecordError):
+        post.sample_figures(text, size=4)
+
+
+def test_sample_needs_one_own_point():
+    text = case("post_sample_four.txt").replace("point 1 85 1.62 1", "point 1 85 1.62 0")
+    with pytest.raises(post.RecordError, match="own"):
         post.sample_figures(text, size=4)
 
 
