@@ -19,6 +19,7 @@
 
 .control
 set num_threads=1
+set numdgt=12
 shell rm -f records.txt
 
 let supply_level = @idd_array[dc] * 0.1

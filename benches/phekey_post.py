@@ -193,7 +193,13 @@ def whole_figures(text, rows=16, bits=256, column=0, margin=0.1):
     half = supply / 2
     opens = {int(row["row"]): row for row in records(text, "open", ["row", "x", "bitline"])}
     equilibria = {int(row["row"]): row["x"] for row in records(text, "eq", ["row", "x"])}
-    serial = {int(row["index"]): row for row in records(text, "serial", ["index", "sdo", "valid"])}
+    # bits in the order they came out: the samples whose valid flag is high
+    samples = sorted(records(text, "serial", ["edge", "sdo", "valid"]), key=lambda row: row["edge"])
+    if not samples:
+        raise RecordError("no serial samples")
+    if any(row["valid"] < -0.5 or row["sdo"] < -0.5 for row in samples):
+        raise RecordError("a serial sample was not measured")
+    serial = {index: row for index, row in enumerate(row for row in samples if row["valid"] > half)}
     for name, table in (("open", opens), ("eq", equilibria)):
         if sorted(table) != list(range(rows)):
             raise RecordError(f"'{name}' records for rows {sorted(table)}, expected 0 to {rows - 1}")

@@ -863,6 +863,7 @@ bh15_15 tgt15_15 xarr.xcol15.xcell15.x i = v(hctl) * (v(tgt15_15) - v(xarr.xcol1
 
 .control
 set num_threads=1
+set numdgt=12
 shell rm -f records.txt
 
 * the 27 C, 1.8 V reference first

@@ -82,6 +82,7 @@ xref vdd vdd vddr_ref vss wl bl puc_cell
 
 .control
 set num_threads=1
+set numdgt=12
 shell rm -f records.txt
 set tstop = 6
 

@@ -332,6 +332,7 @@ xref vdd vdd vddr_ref vss wl bl puc_cell
 
 .control
 set num_threads=1
+set numdgt=12
 shell rm -f records.txt
 * ten relaxation times of the slowest corner (ss, 0 C: about 0.6 s)
 set tstop = 10

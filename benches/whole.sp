@@ -20,6 +20,7 @@
 
 .control
 set num_threads=1
+set numdgt=12
 shell rm -f records.txt
 
 * Windows of about four relaxation times of each corner's leakers: the
@@ -76,7 +77,7 @@ let trelax = tend + 3 * window
 let fast = 1 - slow
 alter @iclks_ctl[pwl] = [ 0 $&fast $&tend $&fast $&tforce 0 ]
 alter @iforce[pwl] = [ 0 0 $&tend 0 $&tforce 1 ]
-save v(ready) v(sdo) v(valid) v(done) v(sae) v(xcol.bl) v(vref)
+save v(ready) v(sdo) v(valid) v(done) v(sae) v(clk) v(xcol.bl) v(vref)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 + v(xcol.xcell0.x) v(xcol.xcell1.x) v(xcol.xcell2.x) v(xcol.xcell3.x)
@@ -116,17 +117,16 @@ while r < 16
   let r = r + 1
 end
 
-* the serial word, in the middle of each bit after SDO_VALID rises
-let tvalid = -1
-meas tran tvalid when v(valid)=half rise=1 td=$&tread
-echo "valid_s = $&tvalid" >> records.txt
-let k = 0
-while k < 256
-  let tk = tvalid + 10e-9 + k * 20e-9
+* The serial word, sampled at every falling edge of the read clock (the
+* middle of each bit) with its valid flag. Edges are counted, because
+* echoed times keep six digits, too few for ns at 0.1 s.
+let k = 1
+while k <= 270
+  set ks = "$&k"
   let bit = -1
   let flag = -1
-  meas tran bit find v(sdo) at=$&tk
-  meas tran flag find v(valid) at=$&tk
+  meas tran bit find v(sdo) when v(clk)=half fall=$ks
+  meas tran flag find v(valid) when v(clk)=half fall=$ks
   echo "serial $&k $&bit $&flag" >> records.txt
   let k = k + 1
 end

@@ -34,7 +34,7 @@ xsaebp  SAEB  SAEI VDD  VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
 xsaebn  SAEB  SAEI VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15
 +       ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1
 
-* final stage: SAE rises in 0.32 ns (10 to 90 %) at ss, 0 C, 1.62 V
+* final stage: SAE rises in 0.26 ns (10 to 90 %) at ss, 0 C, 1.62 V
 xsaep   SAE   SAEB VDD  VDD  sky130_fd_pr__pfet_01v8     w=8.0  l=0.15
 +       ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
 xsaen   SAE   SAEB VSS  VSS  sky130_fd_pr__nfet_01v8     w=4.0  l=0.15

@@ -205,10 +205,25 @@ def test_whole_unsettled_cell_is_an_error():
 
 
 def test_whole_missing_bit_is_an_error():
-    text = case("post_whole_four.txt").replace("serial 8 1.8 1.8", "serial 8 1.8 0")
+    # the word stops after 12 bits, so row 3's bit never comes out
+    text = case("post_whole_four.txt")
+    for edge in range(12, 16):
+        text = text.replace(f"serial {edge} 0 1.8", f"serial {edge} 0 0")
     figures = whole(text)
     assert figures["bit_errors"] == 1
-    assert figures["missing_bits"] == 2
+    assert figures["missing_bits"] == 5
+
+
+def test_whole_bits_follow_the_valid_flag():
+    # an invalid sample before the word starts shifts nothing
+    text = case("post_whole_four.txt").replace("serial 0 1.8 1.8", "serial -1 0 0\nserial 0 1.8 1.8")
+    assert whole(text)["column_word"] == 0b0101
+
+
+def test_whole_unmeasured_sample_fails():
+    text = case("post_whole_four.txt").replace("serial 5 0 1.8", "serial 5 -1 -1")
+    with pytest.raises(post.RecordError, match="not measured"):
+        whole(text)
 
 
 def test_whole_ready_after_read_clock_fails():

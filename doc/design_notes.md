@@ -10,7 +10,7 @@ The first cell instanced the island junction as the kit's sky130_fd_pr__model__p
 
 ### 1.2 A deep n-well at X cannot balance the island
 
-The plan balanced the island junction with a matching p-well island at VSS inside a deep n-well at X. That deep n-well has its own junction to the substrate. From the kit's ps2dn card (jsw = 8.1e-16 A/um), a 3 um x 3 um well puts about 10 fA on X at 27 C and about 10 pA at 85 C, which is as large as the leakage itself. No deep n-well is tied to X. The island's current (84.8 fA at 85 C, tt, from `python3 sizing/sweep.py`) is taken out of X instead by 0.12 um of extra drain length on the lower leaker. A single-device run at 85 C gave 72 fA for 0.10 um and 85 fA for 0.12 um. The two junctions follow different temperature laws, so the balance holds at 85 C and leaves 2.5 fA of excess pull-down at 55 C (0.19 % of the leakage).
+The plan balanced the island junction with a matching p-well island at VSS inside a deep n-well at X. That deep n-well has its own junction to the substrate. From the kit's ps2dn card (jsw = 8.1e-16 A/um), a 3 um x 3 um well puts about 10 fA on X at 27 C and about 10 pA at 85 C, which is as large as the leakage itself. No deep n-well is tied to X. The island's current (84.8 fA at 85 C, tt, from `python3 sizing/sweep.py`) is taken out of X instead by 0.12 um of extra drain length on the lower leaker. A single-device run at 85 C gave 72 fA for 0.10 um of added length, which scales to 86 fA at 0.12 um. The two junctions follow different temperature laws, so the balance holds at 85 C and leaves 2.5 fA of excess pull-down at 55 C (0.19 % of the leakage).
 
 ### 1.3 A plain inverter's threshold moves ten times its budget
 

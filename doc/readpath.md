@@ -21,7 +21,8 @@ The main device sizes are given in the next table. The reason for each size is g
 |---|---|---|
 | precharge | pfet_01v8 | 0.84 / 0.15 |
 | sense_amp | tail nfet_01v8 | 2.0 / 0.15 |
-| sense_amp | input pair and cancellers, nfet_01v8 | 1.0 / 0.45 |
+| sense_amp | input pair, nfet_01v8 | 1.0 / 0.45 |
+| sense_amp | kickback cancellers, nfet_01v8 | 0.5 / 0.45 |
 | sense_amp | cross-coupled latch, nfet and pfet | 1.0 / 0.3 |
 | read_ctrl | SAE final stage, pfet / nfet | 8.0 / 4.0 at L = 0.15 |
 | row_driver | WL inverter, pfet / nfet | 2.0 / 1.0 at L = 0.15 |
@@ -34,14 +35,14 @@ The bitline carries an estimated 20 fF of metal (16 cell pitches of about 6 um a
 
 ## 3. Figures
 
-The block figures at each corner are given in the next table. Resolve time runs from SAE at half supply to Q at half supply for 50 mV on either side, with each input a floating 35 fF bitline. Kickback is the largest excursion of VREF from mid-supply with 16 amplifiers on it, at the evaluating edge and at the reset edge, for all 16 bitlines at VDD or all at VDD/2 - 300 mV. The VDDR figures are for 16 cell inverters with their inputs 150 mV above mid-supply. The VDDA ramp runs from EN to 90 % of VDD into 150 fF.
+The block figures at each corner are given in the next table. Resolve time runs from SAE at half supply to Q at half supply for 50 mV on either side, with each input a floating 35 fF bitline. Kickback is the largest excursion of VREF from mid-supply, either way, with 16 amplifiers on it, within 2.5 ns of the evaluating edge and of the reset edge, for all 16 bitlines at VDD or all at VDD/2 - 300 mV. The VDDR figures are for 16 cell inverters with their inputs 150 mV above mid-supply. The VDDA ramp runs from EN to 90 % of VDD into 150 fF.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| resolve time, +-50 mV (ns) | 0.63 | 1.66 | 0.37 | 0.76 | 1.20 |
-| SAE rise, 10 to 90 % (ns) | 0.23 | 0.32 | 0.20 | 0.29 | 0.26 |
-| kickback at evaluation (mV) | 11.7 | 12.1 | 9.8 | 12.6 | 9.1 |
-| kickback at reset (mV) | 20.5 | 15.5 | 26.0 | 19.6 | 17.7 |
+| resolve time, +-50 mV (ns) | 0.64 | 1.72 | 0.38 | 0.78 | 1.24 |
+| SAE rise, 10 to 90 % (ns) | 0.20 | 0.26 | 0.17 | 0.24 | 0.21 |
+| kickback at evaluation (mV) | 11.7 | 9.0 | 14.6 | 11.5 | 9.9 |
+| kickback at reset (mV) | 10.0 | 7.0 | 14.4 | 9.1 | 8.6 |
 | precharge, 0 V to VDD - 50 mV (ns) | 0.95 | 1.33 | 0.75 | 1.15 | 0.93 |
 | WL rise, 10 to 90 % (ns) | 0.22 | 0.31 | 0.19 | 0.28 | 0.23 |
 | VDDR, ROWPWR to 90 % of VDD (ns) | 0.13 | 0.17 | 0.11 | 0.15 | 0.16 |
@@ -51,9 +52,9 @@ The block figures at each corner are given in the next table. Resolve time runs 
 | VDDA header leakage while off (fA) | 0.27 | 0.004 | 105 | 11 | 236 |
 | same, share of 256 leakers' current (%) | 0.0004 | 0.0002 | 0.003 | 0.0002 | 0.05 |
 
-The input offset of the sense amplifier was measured at tt, 27 C, 1.8 V with the kit's tt_mm models. Two runs (seeds 11 and 12) of 48 amplifiers each took BL - VREF down from +60 mV to -60 mV in 1 mV steps, one decision each 10 ns, and each amplifier's offset is the input at which its Q last rose. The 96 offsets have a mean of -1.1 mV and a sigma of 10.3 mV. The first latch drove the NAND inputs directly, and the state of the NAND latch then loaded OUTP and OUTN unequally. It showed 14 mV of hysteresis without mismatch, which the output buffers removed (0.6 mV, one ramp step).
+The input offset of the sense amplifier was measured at tt, 27 C, 1.8 V with the kit's tt_mm models. Two runs (seeds 11 and 12) of 48 amplifiers each took BL - VREF down from +60 mV to -60 mV in 1 mV steps, one decision each 10 ns, and each amplifier's offset is the input at which its Q last rose. The 96 offsets have a mean of -1.1 mV and a sigma of 10.3 mV. These runs had full-width cancellers. The cancellers are gate capacitors on the inputs and take no part in the decision, so the half-width ones were not run again. The first latch drove the NAND inputs directly, and the state of the NAND latch then loaded OUTP and OUTN unequally. It showed 14 mV of hysteresis without mismatch, which the output buffers removed (0.6 mV, one ramp step).
 
-The kickback at the reset edge exceeds 20 mV at tt and ff. It comes after Q is latched and has decayed through the 1 kohm and 1 pF (1 ns) well before the next evaluation, 10 ns later. The kickback during evaluation, which is what a decision sees, stays within 12.6 mV at every corner.
+Without the cancellers the evaluating edge pulled VREF down by 23 mV at ff. Full-width cancellers overshot to +26 mV, because the pair already conducts weakly before the edge, and half-width ones leave 14.6 mV.
 
 ## 4. Readout
 
@@ -61,12 +62,12 @@ The readout bench (benches/readout.sp) forces a pattern of 16 levels on the midd
 
 | corner | bit_errors | bl_swing_min_mv | bl_fall_ns | sense_errors | wall time (s) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.80 V | 0 | 699 to 717 | 5.2 to 5.4 | 0 | 89 |
-| ss, 0 C, 1.62 V | 0 | 492 to 552 | 7.4 to 7.8 | 0 | 87 |
-| ff, 85 C, 1.98 V | 0 | 650 to 662 | 4.4 to 4.6 | 0 | 69 |
-| sf, 85 C, 1.62 V | 0 | 697 to 710 | 4.6 to 4.8 | 0 | 75 |
-| fs, 85 C, 1.62 V | 8 | -841 to -799 | 20 | 0 | 86 |
+| tt, 27 C, 1.80 V | 0 | 706 to 721 | 4.9 to 5.2 | 0 | 68 |
+| ss, 0 C, 1.62 V | 0 | 545 to 597 | 7.0 to 7.4 | 0 | 68 |
+| ff, 85 C, 1.98 V | 0 | 651 to 663 | 4.2 to 4.4 | 0 | 66 |
+| sf, 85 C, 1.62 V | 0 | 700 to 713 | 4.4 to 4.5 | 0 | 67 |
+| fs, 85 C, 1.62 V | 8 | -803 to -758 | 20 | 0 | 63 |
 
-The readout fails at fs. The eight errors are the cells forced to VDD/2 + 150 mV, which should read 1. Powering the row lifts their X to about 1.08 V, but the cell inverter then holds Y at only 0.47 to 0.62 V, and in the 10 ns of the word line the bitline falls only to 1.35 to 1.67 V, well above VREF. The amplifier decides every such read correctly for the bitline it sees (sense_errors = 0). The cells at the rails take the bitline to about 10 mV at fs. The fault lies in the cell's pull-down at that corner and is not closed in the read path.
+The readout fails at fs. The eight errors are the cells forced to VDD/2 + 150 mV, which should read 1. Powering the row lifts their X to about 1.08 V, but the cell inverter then holds Y at only 0.47 to 0.62 V, and in the 10 ns of the word line the bitline falls only to about 1.35 to 1.67 V, well above VREF. The amplifier decides every such read correctly for the bitline it sees (sense_errors = 0). The cells at the rails take the bitline to about 10 mV at fs. The fault lies in the cell's pull-down at that corner and is not closed in the read path.
 
-The bench runs two transients of 690 ns at one corner in 70 to 90 s of wall time for each sample on one thread.
+The bench runs two transients of 690 ns at one corner in 63 to 68 s of wall time, the two samples running side by side on one thread each.

@@ -71,7 +71,7 @@ The island diode is sky130_fd_pr__model__parasitic__diode_pw2dn with the drawn i
 | 55 | 2.21e-15 | 6.66e-14 | 1.30e-12 | 1.7e-3 |
 | 85 | 8.48e-14 | 1.20e-12 | 6.11e-12 | 1.4e-2 |
 
-Balancing the island at 85 C, tt, takes 0.0705 um2 of extra drain area (ad = 0.1923 um2 with pd = 1.561 um at W = 0.42 um). The kit's diode cards for both junctions carry no process-corner dependence, so the same area balances every corner. The island is then 0.3 % (sf) to 5.5 % (fs) of the leakage at 85 C before balancing. Because the drain junction grows less steeply with temperature than the island, the balanced pair leaves an excess pull-down of 2.5 fA at 55 C (0.19 % of the leakage) and 0.15 fA at 27 C (0.06 %).
+Balancing the island at 85 C, tt, takes 0.0705 um2 of extra drain area (ad = 0.1923 um2 with pd = 1.561 um at W = 0.42 um). The cell draws the extra area as 0.12 um of added drain length, which adds 0.050 um2 and 0.24 um of perimeter, because the perimeter of the drawn drain grows with its length. A single-device run at 85 C, tt gave 72 fA for 0.10 um of added length, which scales to 86 fA at 0.12 um against 84.8 fA from the island. The kit's diode cards for both junctions carry no process-corner dependence, so the same area balances every corner. The island is then 0.3 % (sf) to 5.5 % (fs) of the leakage at 85 C before balancing. Because the drain junction grows less steeply with temperature than the island, the balanced pair leaves an excess pull-down of 2.5 fA at 55 C (0.19 % of the leakage) and 0.15 fA at 27 C (0.06 %).
 
 ## 6. gm/ID of the input pair
 
