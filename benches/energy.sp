@@ -8,9 +8,10 @@
 .param supply={vdd}
 
 * ---------------------------------------------------------- settle window
-* 5504 periods of 100 kHz, the typical 95 % settle time of the settle bench
+* 11,600 periods of 100 kHz: 116 ms, the typical 95 % settle time of the
+* settle bench (112 and 121 ms in its two samples at tt)
 .param period=10u
-.param count=344
+.param count=725
 .param scale=4
 .param tstart=20u
 .param tread={tstart + (count*pow(2,scale) + 6)*period}
@@ -23,11 +24,16 @@ set numdgt=12
 shell rm -f records.txt
 
 let supply_level = @idd_array[dc] * 0.1
-let tread = 20e-6 + (344 * 2^4 + 6) * 10e-6
+let tread = 20e-6 + (725 * 2^4 * 1.02 + 20) * 10e-6
 let tstop = tread + 5.5e-6
-let tmax = 344 * 2^4 * 10e-6 / 200
+* the settle clock's oscillator skips periods on longer time steps
+let tmax = 5e-6
+let drive = supply_level / 100
+* the read clock starts after READY and stops after the word, as in the
+* whole bench
+alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 275 ]
 echo "supply_v = $&supply_level" >> records.txt
-let window = 344 * 2^4 * 10e-6
+let window = 725 * 2^4 * 10e-6
 echo "window_s = $&window" >> records.txt
 
 save v(en) v(done) v(vdda_sup) v(vddc_sup)

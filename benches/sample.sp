@@ -901,7 +901,7 @@ while k < 7
 * times; an operating point of the free nodes fails at 0 C
   let trelax = 2
   if tnow < 10
-    let trelax = 15
+    let trelax = 30
   end
   if tnow > 50
     let trelax = 0.3

@@ -84,7 +84,7 @@ xref vdd vdd vddr_ref vss wl bl puc_cell
 set num_threads=1
 set numdgt=12
 shell rm -f records.txt
-set tstop = 6
+set tstop = 15
 
 * read threshold
 dc ix_ref 0.4 1.6 5m
@@ -103,7 +103,7 @@ destroy all
 * free nodes fails at 0 C
 let trelax = 2
 if $temp < 10
-  let trelax = 15
+  let trelax = 30
 end
 if $temp > 50
   let trelax = 0.3
@@ -131,7 +131,7 @@ destroy all
 alterparam xstart = 0
 alterparam enable0 = 0
 reset
-tran 10u $tstop 0 20m
+tran 10u $tstop 0 50m
 let g = 0
 while g < 16
   let c = 0

@@ -334,8 +334,8 @@ xref vdd vdd vddr_ref vss wl bl puc_cell
 set num_threads=1
 set numdgt=12
 shell rm -f records.txt
-* ten relaxation times of the slowest corner (ss, 0 C: about 0.6 s)
-set tstop = 10
+* ten relaxation times of the slowest corner (ss, 0 C: about 2 s)
+set tstop = 25
 
 * read threshold
 dc ix_ref 0.4 1.6 5m
@@ -349,7 +349,7 @@ destroy all
 
 * from VSS
 alter istart dc = 0
-tran 10m $tstop 0 50m
+tran 10m $tstop 0 100m
 let g = 0
 while g < 16
   let c = 0
@@ -366,7 +366,7 @@ destroy all
 
 * from VDD
 alter istart dc = $supply_level
-tran 10m $tstop 0 50m
+tran 10m $tstop 0 100m
 let g = 0
 while g < 16
   let c = 0

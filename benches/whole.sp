@@ -23,29 +23,34 @@ set num_threads=1
 set numdgt=12
 shell rm -f records.txt
 
-* Windows of about four relaxation times of each corner's leakers: the
-* slow corner runs its settle clock at 1 kHz so that its 2.5 s window
-* stays a few thousand clock edges long. Sources are altered, not
-* reloaded, because Icarus runs only once in a process.
+* Windows of about four relaxation times of each corner's leakers (0.2 s
+* at 27 C, 20 ms at 85 C, 5 s at 0 C). The slow corner runs its settle
+* clock at 1 kHz so that its window stays a few thousand edges long.
+* Sources are altered, not reloaded, because Icarus runs only once in a
+* process.
 let supply_level = @idd_array[dc] * 0.1
 let drive = supply_level / 100
 let period = 10e-6
 let slow = 0
 let count = 625
-let scale = 4
+let scale = 5
 if $temp < 10
   let period = 1e-3
-  let scale = 2
+  let scale = 3
   let slow = 1
 end
 if $temp > 50
   let count = 125
-  let scale = 3
+  let scale = 4
 end
 let tstart = 20e-6
-let tread = tstart + (count * 2^scale + 6) * period
+* CLK_READ starts 2 % of the window and 20 periods after its nominal end,
+* later than READY, which the records check
+let tread = tstart + (count * 2^scale * 1.02 + 20) * period
 let tstop = tread + 5.5e-6
-let tmax = count * 2^scale * period / 200
+* The settle clock's oscillator skips periods on time steps longer than
+* half its period.
+let tmax = period / 2
 * the read clock stops after 275 cycles, once the word is out
 alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 275 ]
 let k = 0
@@ -70,10 +75,11 @@ echo "supply_v = $&supply_level" >> records.txt
 * The run goes on after the last bit. The equilibrium that each bit is
 * judged against is solved in the same analysis, because Icarus runs only
 * once in a process: VDDA is held at VDD, the settle clock drops to
-* 1 kHz and the cells relax for three more window lengths.
+* 1 kHz and the cells relax for one more window length, after which they
+* have relaxed for twice the window.
 let tend = tread + 5.5e-6
 let tforce = tend + 1e-9
-let trelax = tend + 3 * window
+let trelax = tend + window
 let fast = 1 - slow
 alter @iclks_ctl[pwl] = [ 0 $&fast $&tend $&fast $&tforce 0 ]
 alter @iforce[pwl] = [ 0 0 $&tend 0 $&tforce 1 ]

@@ -12,10 +12,12 @@ xenbn   ENB  EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 
 * ---------------------------------------------------------- header
 * The array draws fA to pA, so the header only has to ramp the VDDA wire.
-* Thick oxide: a 1.8 V pfet, even high-threshold, leaks 0.4 pA of GIDL at
-* ss, 0 C with its drain at VSS, a sixth of the array's settling current.
-* This one leaks under 0.3% of it at every corner.
-xhead   VDDA ENB  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.0
+* Two high-threshold pfets in series: with its drain at VSS a single one
+* leaks 0.4 pA of GIDL at ss, 0 C, and the stack splits that voltage.
+* The pull-down takes whatever leaks, so X still starts near VSS.
+xhead1  HEADM ENB  VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xhead2  VDDA  ENB  HEADM VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * ---------------------------------------------------------- pull-down

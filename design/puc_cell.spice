@@ -33,14 +33,19 @@ disland X    VDD  island_pw2dn area=1.69 pj=5.2
 xdnw    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=9.0 perim=12.0
 
 * ---------------------------------------------------------- read inverter
-* Powered from VDDR only while its row is read. Powering VDDR kicks X up
-* through the pfet's channel charge, so the pfet is the least lvt gate and
-* the long nfet sets the read threshold, kick included, near VDD/2:
-* -10 mV at 27 C, 1.8 V and -43 to +28 mV over 0 to 85 C, 1.62 to 1.98 V
-xinvn   Y    X    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.5
+* Powered from VDDR only while its row is read. Threshold with X held and
+* the bitline loading it: +8 mV from VDD/2 at tt, 27 C, 1.8 V, -24 to +51 mV
+* over 0 to 85 C and 1.62 to 1.98 V. The pfet is the least lvt gate,
+* because its channel charge kicks X up as VDDR rises.
+xinvn   Y    X    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvp   Y    X    VDDR VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* ---------------------------------------------------------- kick divider
+* MIM from X to VSS, about 4 fF: divides the power-up kick of the pfet.
+* The kicked read threshold moves from -148 mV to about -50 mV at tt.
+xcx     X    VSS  sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
 * ---------------------------------------------------------- pass gate
 * 0.42 um: discharges 40 fF by 200 mV within the high half of CLK_READ

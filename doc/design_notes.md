@@ -18,7 +18,7 @@ DC sweeps of the cell inverter (nfet_01v8 against pfet_01v8, pfet_01v8_lvt and p
 
 ### 1.4 Powering the row kicked X up by 170 to 240 mV
 
-With the first inverter (nfet 0.42/0.25, pfet_01v8_lvt 0.84/0.35) the sample bench read 0.60 ones at tt. A transient of cells preset to X from 0.5 to 1.3 V, whose row was then powered through the row driver, showed that the read threshold sat 172 mV below VDD/2 at 27 C, 1.8 V (100 mV at 1.62 V, 244 mV at 1.98 V). The pfet's inversion charge forms as VDDR rises and couples into the small X node. The pfet is now the smallest lvt gate (0.42/0.35) and the nfet is long (0.42/1.5), which moves the effective threshold, kick included, to -10 mV at 27 C, 1.8 V and -43 to +28 mV over 0 to 85 C and 1.62 to 1.98 V. The long nfet adds gate capacitance to X whenever X is high, which lengthens the settling.
+With the first inverter (nfet 0.42/0.25, pfet_01v8_lvt 0.84/0.35) the sample bench read 0.60 ones at tt. A transient of cells preset to X from 0.5 to 1.3 V, whose row was then powered through the row driver, showed that the read threshold sat 172 mV below VDD/2 at 27 C, 1.8 V (100 mV at 1.62 V, 244 mV at 1.98 V). The pfet's inversion charge forms as VDDR rises and couples into the small X node. The pfet is now the smallest lvt gate (0.42/0.35), and a MIM of about 4 fF on X divides what remains of the kick (section 2.2).
 
 ### 1.5 The temperature loop ran every point at 27 C
 
@@ -42,7 +42,11 @@ With fifteen full sense amplifiers as the other columns' load, one microsecond o
 
 ### 1.10 An analog settle clock made the whole bench an hour long
 
-With CLK_SETTLE from a pulse source, each period of the settle window cost about 45 time points at 5 to 10 ms each, so the 10,000 periods of the typical window would have taken about 50 CPU minutes. CLK_SETTLE drives only the sequencer's RTL, so it now enters as a digital clock from an XSPICE oscillator (100 kHz, and 1 kHz at the slow corner), and the analog circuit takes long steps between the sequencer's events.
+With CLK_SETTLE from a pulse source, each period of the settle window cost about 45 time points at 5 to 10 ms each, so the 10,000 periods of the typical window would have taken about 50 CPU minutes. CLK_SETTLE drives only the sequencer's RTL, so it now enters as a digital clock from an XSPICE oscillator (100 kHz, and 1 kHz at the slow corner), and the analog circuit takes long steps between the sequencer's events. The oscillator skips periods when a time step is longer than half its period: with steps of 1 ms, READY had not come 0.2 s after a window of 20,000 periods, and with steps of 5 us it came at 0.20005 s. The maximum step is therefore half the settle clock's period.
+
+### 1.11 Echoed times lost the read timing
+
+The whole bench first sampled the serial word on a grid of times that it built in its control section, and read every bit as 0 with 22 bits missing. Times substituted with `$&` keep six significant digits, which is 100 ns at 0.1 s, five bits of the word. The word is now sampled at each falling edge of the read clock, counted from the start, and only the samples whose valid flag is high are taken, in order.
 
 ## 2. Rows not met
 
@@ -59,15 +63,20 @@ Each attempt is one run of `signoff sim signoff/phekey.toml settle --corner ss` 
 
 ### 2.2 Read threshold drift
 
-The flips row rests on how far the read threshold moves over temperature and supply. The attempts so far are given in the next table, each from the transient of preset cells described in section 1.4 at tt.
+The flips row rests on how far the read threshold moves over temperature and supply, and the function rows on where the bitline read sits against VDD/2. Two thresholds are therefore taken for each inverter, both from transients of preset cells whose row is powered through the row driver and whose word line then opens for 10 ns onto 35 fF. The kicked threshold leaves X free, so it includes the power-up kick and sets the ones share against each cell's settled X. The held threshold holds X through 1 mS, so it is the bitline read against X when the word line opens, which is what the function rows judge. The next table gives both at tt, at 27 C, 1.8 V and, in brackets, the range over 0 C at 1.62 V, 85 C at 1.98 V and 85 C at 1.62 V, in mV from VDD/2.
 
-| attempt | inverter (nfet, pfet) | threshold at 27 C, 1.8 V (mV from VDD/2) | largest move (mV) |
+| attempt | inverter (nfet, pfet_01v8_lvt), X capacitor | kicked threshold | held threshold |
 |---|---|---|---|
-| 1 | 0.42/0.25, pfet_01v8_lvt 0.84/0.35 | -172 | 97 |
-| 2 | 0.42/1.0, pfet_01v8_lvt 0.42/0.35 | -61 | 40 |
-| 3 | 0.42/1.5, pfet_01v8_lvt 0.42/0.35 | -10 | 38 |
+| 1 | 0.42/0.25, 0.84/0.35, none | -172 (kick run of section 1.4 only) | not run |
+| 2 | 0.42/1.5, 0.42/0.35, none | -10 (-43 to +28) | +78 (+81 to +129) |
+| 3 | 0.42/0.25, 0.42/0.35, none | -148 (-246 to -59) | -9 (-49 to +36) |
+| 4 | 0.42/0.3, 0.42/0.35, MIM 1.4 x 1.4 um | -52 (-108 to +6) | +8 (-24 to +51) |
 
-Attempt 1 shortens the settling about ten times, as the leakage grows faster than C_X, but it is still ten times the limit, and the narrower mismatch (sigma_delta falls as 1/sqrt(W L)) brings more cells near the read threshold, which moves the ones share to 0.34 to 0.41. It is not taken into the design.
+Attempt 2 centred the kicked threshold, but its long nfet could not discharge the bitline, so the whole bench at tt read cells up to 160 mV above VDD/2 as 0 (one and two errors in its two samples). Attempt 4 is the first cut: the held threshold stays within 51 mV of VDD/2 and a MIM of about 4 fF on X divides the kick by about three. Both thresholds still move by 100 mV or more over temperature and supply, against the 7 mV of the plan's budget.
+
+### 2.3 Energy per bit
+
+The energy bench (`signoff sim signoff/phekey.toml energy --corner tt`, two samples, settle window 55 ms) gave 5.9 and 9.1 pJ per bit against the limit of 2 pJ. An operating point 30 us into the run, before enable, showed where it goes: 0.83 nA from the column's own supply and 23 nA from the shared drivers, drawn for the whole settle window. This is static leakage of the read path (the row drivers' 4 um headers and word-line drivers, read_ctrl, the sense amplifier and the precharge), which the plan's budget left out, because it counted leakage only while reading. At 55 ms, 36 nA costs about 14 pJ per bit. The fix is to keep the read path unpowered until READY, or to build it from high-threshold devices, and it is not made in this first cut.
 
 ## 3. Figures of the first cut
 

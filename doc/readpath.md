@@ -12,7 +12,7 @@ The blocks and their ports are listed in the next table, each port list in subci
 | sense_amp | VDD VSS SAE INP INN Q | StrongARM latch with kickback cancellers, output buffers and a NAND set-reset latch. Q = 1 when INP < INN |
 | read_ctrl | VDD VSS CLK READ PCHB SAE | PCHB = READ, SAE = READ and not CLK, one per array |
 | row_driver | VDD VSS CLK ROW ROWPWR WL VDDR | WL = ROW and CLK, VDDR follows ROWPWR through a PMOS header and is pulled to VSS while ROWPWR is low |
-| array_enable | VDD VSS EN VDDA | thick-oxide PMOS header from VDD to VDDA, pull-down to VSS while EN is low |
+| array_enable | VDD VSS EN VDDA | stack of two high-threshold PMOS from VDD to VDDA, pull-down to VSS while EN is low |
 | column | VDD VDDA VDDR0..VDDR15 VSS WL0..WL15 PCHB SAE VREF Q | 16 puc_cell on one bitline with one precharge and one sense_amp (netlist level) |
 
 The main device sizes are given in the next table. The reason for each size is given beside the device in its netlist.
@@ -27,7 +27,7 @@ The main device sizes are given in the next table. The reason for each size is g
 | read_ctrl | SAE final stage, pfet / nfet | 8.0 / 4.0 at L = 0.15 |
 | row_driver | WL inverter, pfet / nfet | 2.0 / 1.0 at L = 0.15 |
 | row_driver | VDDR header, pfet_01v8 | 8.0 / 0.15 |
-| array_enable | VDDA header, pfet_g5v0d10v5 | 0.42 / 1.0 |
+| array_enable | VDDA header, two pfet_01v8_hvt in series | 0.42 / 1.0 each |
 
 ## 2. Loads
 
@@ -35,7 +35,7 @@ The bitline carries an estimated 20 fF of metal (16 cell pitches of about 6 um a
 
 ## 3. Figures
 
-The block figures at each corner are given in the next table. Resolve time runs from SAE at half supply to Q at half supply for 50 mV on either side, with each input a floating 35 fF bitline. Kickback is the largest excursion of VREF from mid-supply, either way, with 16 amplifiers on it, within 2.5 ns of the evaluating edge and of the reset edge, for all 16 bitlines at VDD or all at VDD/2 - 300 mV. The VDDR figures are for 16 cell inverters with their inputs 150 mV above mid-supply. The VDDA ramp runs from EN to 90 % of VDD into 150 fF.
+The block figures at each corner are given in the next table. Resolve time runs from SAE at half supply to Q at half supply for 50 mV on either side, with each input a floating 35 fF bitline. Kickback is the largest excursion of VREF from mid-supply, either way, with 16 amplifiers on it, within 2.5 ns of the evaluating edge and of the reset edge, for all 16 bitlines at VDD or all at VDD/2 - 300 mV. The VDDR figures are for 16 cell inverters with their inputs 150 mV above mid-supply. The VDDA ramp runs from EN to 90 % of VDD into 150 fF. The VDDA ramp figures were taken with a thick-oxide header, which was replaced by the stack of 1.8 V high-threshold devices because the IP is built on the 1.8 V devices, and they have not been run again for the stack.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -68,6 +68,6 @@ The readout bench (benches/readout.sp) forces a pattern of 16 levels on the midd
 | sf, 85 C, 1.62 V | 0 | 700 to 713 | 4.4 to 4.5 | 0 | 67 |
 | fs, 85 C, 1.62 V | 8 | -803 to -758 | 20 | 0 | 63 |
 
-The readout fails at fs. The eight errors are the cells forced to VDD/2 + 150 mV, which should read 1. Powering the row lifts their X to about 1.08 V, but the cell inverter then holds Y at only 0.47 to 0.62 V, and in the 10 ns of the word line the bitline falls only to about 1.35 to 1.67 V, well above VREF. The amplifier decides every such read correctly for the bitline it sees (sense_errors = 0). The cells at the rails take the bitline to about 10 mV at fs. The fault lies in the cell's pull-down at that corner and is not closed in the read path.
+The readout fails at fs. The eight errors are the cells forced to VDD/2 + 150 mV, which should read 1. Powering the row lifts their X to about 1.08 V, but the cell inverter then holds Y at only 0.48 to 0.62 V, and in the 10 ns of the word line the bitline falls only to 1.29 to 1.62 V, well above VREF. The amplifier decides every such read correctly for the bitline it sees (sense_errors = 0). The cells at the rails take the bitline below 10 mV at fs. The fault lies in the cell's pull-down at that corner and is not closed in the read path.
 
 The bench runs two transients of 690 ns at one corner in 63 to 68 s of wall time, the two samples running side by side on one thread each.
