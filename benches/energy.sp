@@ -25,13 +25,13 @@ shell rm -f records.txt
 
 let supply_level = @idd_array[dc] * 0.1
 let tread = 20e-6 + (725 * 2^4 * 1.02 + 20) * 10e-6
-let tstop = tread + 5.5e-6
+let tstop = tread + 6.5e-6
 * the settle clock's oscillator skips periods on longer time steps
 let tmax = 5e-6
 let drive = supply_level / 100
 * the read clock starts after READY and stops after the word, as in the
 * whole bench
-alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 275 ]
+alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 300 ]
 echo "supply_v = $&supply_level" >> records.txt
 let window = 725 * 2^4 * 10e-6
 echo "window_s = $&window" >> records.txt

@@ -47,12 +47,12 @@ let tstart = 20e-6
 * CLK_READ starts 2 % of the window and 20 periods after its nominal end,
 * later than READY, which the records check
 let tread = tstart + (count * 2^scale * 1.02 + 20) * period
-let tstop = tread + 5.5e-6
+let tstop = tread + 6.5e-6
 * The settle clock's oscillator skips periods on time steps longer than
 * half its period.
 let tmax = period / 2
-* the read clock stops after 275 cycles, once the word is out
-alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 275 ]
+* the read clock stops after 300 cycles, once the word is out
+alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 300 ]
 let k = 0
 while k < 12
   set ks = "$&k"
@@ -77,7 +77,7 @@ echo "supply_v = $&supply_level" >> records.txt
 * once in a process: VDDA is held at VDD, the settle clock drops to
 * 1 kHz and the cells relax for one more window length, after which they
 * have relaxed for twice the window.
-let tend = tread + 5.5e-6
+let tend = tread + 6.5e-6
 let tforce = tend + 1e-9
 let trelax = tend + window
 let fast = 1 - slow
