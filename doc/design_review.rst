@@ -39,34 +39,42 @@ The findings of the review of the plan are given in the next table.
        move at most 7 mV over temperature and supply.
      - Sizing sweep: eta 11.8 mV/V, sigma_delta 16.0 mV and 2 eta /
        sigma_delta 1.48 per volt at L = 0.5 um (1.35 at 0.35 um). The read
-       threshold, kick included, moves 38 mV (design notes 1.3, 1.4), so
-       the 7 mV budget is not met.
+       threshold of the first cut moves 75 mV with X held and 114 mV with
+       the power-up kick (design notes, section 2.2), so the 7 mV budget is
+       not met.
    * - 3
      - The upper island's junction puts 0.1 to 0.2 pA into X at 85 C.
      - fatal
      - The island diode is instanced with its area and perimeter, and extra
        drain area on the lower leaker takes the same current out of X.
      - Sizing sweep: island 84.8 fA at 85 C, 1.4 % of the leakage; balanced
-       at 85 C by 0.12 um of drain length. Sample bench at ff and fs with
-       and without the balance: RESULT_BALANCE.
+       at 85 C by 0.12 um of drain length. The sample bench at ff and fs
+       with the balance is in the README's results. The runs without it
+       were started in a copy of the project and stopped unfinished, to
+       leave the machine to CI, so they give no figure yet.
    * - 4
      - CLK_READ running through the settle window needs 1e7 to 1e8 time
        points.
      - serious
      - READY ends the window and CLK_READ starts after it.
-     - Whole bench CPU time per corner, printed by .ci/run: RESULT_CPU.
+     - Whole bench CPU time per corner, printed by .ci/run (RESULT_CPU).
    * - 5
      - Tolerances three decades below default were still larger than the
        slowest cells' I0 of 0.2 fA.
      - serious
      - gmin and abstol at 1e-20 in every deck that holds a cell.
-     - Sample and settle benches at ss with 1e-21: RESULT_TOLERANCE.
+     - Sample and settle benches at ss with 1e-21, in a copy of the
+       project: started and stopped unfinished (the settle run passed its
+       30-minute limit while it shared the machine with CI), so not made
+       yet.
    * - 6
      - Zero errors was a lottery for cells resting near the threshold.
      - serious
      - Errors counted only for cells at least 100 mV from VDD/2; the others
        are printed as weak bits.
-     - Whole bench at tt: RESULT_WEAK.
+     - Whole bench at tt: 0 errors with 2 and 1 weak bits in the two
+       samples, BL - VREF at least 826 mV on the right side for every
+       other bit.
    * - 7
      - A transient cut short passed as settled.
      - serious
@@ -78,7 +86,7 @@ The findings of the review of the plan are given in the next table.
      - Cells near balance could never show start-up as zero.
      - serious
      - Both starts run for about ten relaxation times.
-     - Start-up bench, 10 s from either rail: RESULT_STARTUP.
+     - Start-up bench, 25 s from either rail: RESULT_STARTUP.
    * - 9
      - The settle formula left out the DIBL drive.
      - serious
@@ -90,14 +98,17 @@ The findings of the review of the plan are given in the next table.
      - serious
      - The kick is part of the read threshold, and the row supply is
        current-limited.
-     - Preset-cell transients: first inverter -172 mV, present one -10 mV
-       at 27 C, 1.8 V (design notes 1.4). Sample bench ones share at tt:
-       RESULT_ONES.
+     - Preset-cell transients: first inverter -172 mV, first cut -52 mV
+       at 27 C, 1.8 V with a MIM of about 4 fF on X (design notes,
+       section 2.2). Sample bench ones share at tt:
+       0.539 and 0.555.
    * - 11
      - A 1.5 % flip rate fails one of ten samples with 34 % odds.
      - serious
      - Flips budgeted at 0.8 % and the ones share at 0.50 +- 0.03.
-     - Counts of every sample, printed by the sample bench: RESULT_SAMPLE.
+     - Counts of every sample, printed by the sample bench: at tt 0 sign
+       errors, 5.1 and 5.9 % flips, 0.539 and 0.555 ones. The flips miss
+       even the 3 % limit (design notes, section 2.2).
 
 2. Second review
 ----------------

@@ -22,9 +22,11 @@ phekey is a 256-bit physically unclonable constant for an optical-link transceiv
 
 ## 1. Results
 
-The figures of the first cut are given in the next table. Every figure is from the schematic (transistors with estimated wire loads, no layout yet), from the run named beside it, and from the signoff configuration signoff/phekey.toml with its locked limits. The full list of open items is signoff/pending, which CI prints.
+The figures of the first cut are given in the next table. Every figure is from the schematic (transistors with estimated wire loads, no layout yet) and from `signoff run signoff/phekey.toml` as .ci/run makes it, with two fixed-seed mismatch samples a corner. Nothing is from a model or an extracted layout yet. The full list of open items is signoff/pending, which CI prints.
 
 RESULTS_TABLE
+
+The word of the simulated column comes out as 26992 and 3604 (row 0 in the least significant bit) in the two samples at tt.
 
 ## 2. Getting started
 

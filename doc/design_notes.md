@@ -58,8 +58,9 @@ Each attempt is one run of `signoff sim signoff/phekey.toml settle --corner ss` 
 
 | attempt | change | t95 at ss, two samples (ms) |
 |---|---|---|
-| first cut | W = 0.42 um, L = 0.5 um | 1729 and 2302 |
-| 1 | leakier geometry: both leakers W = 4 um, ten times the leakage | 209 and 222, with 0.34 and 0.41 ones |
+| reference | W = 0.42 um, L = 0.5 um, inverter of section 2.2 attempt 2, no MIM | 1729 and 2302 |
+| 1 | the same with both leakers W = 4 um, ten times the leakage | 209 and 222, with 0.34 and 0.41 ones |
+| first cut | W = 0.42 um, L = 0.5 um, inverter of attempt 4 with the MIM on X | SETTLE_SS |
 
 ### 2.2 Read threshold drift
 
@@ -84,4 +85,4 @@ The readout bench reads without error at tt, ss, ff and sf, and fails 8 reads at
 
 ## 3. Figures of the first cut
 
-To be filled from the runs of this section.
+The figures of the first cut, from `signoff run signoff/phekey.toml`, are in the results table of the README, and the rows not met stand in signoff/pending with their figures.
