@@ -30,7 +30,7 @@ The findings of the review of the plan are given in the next table.
        scale. The settle rows are planned as out of reach, with analysis and
        three recorded attempts.
      - ``python3 sizing/sweep.py``: 9.8 fA at ss, 0 C and 237 fA at tt, 27 C
-       (W 0.42 um, L 0.5 um). Settle bench at ss: RESULT_SETTLE_SS.
+       (W 0.42 um, L 0.5 um). Settle bench at ss: t95 of 2.6 and 2.5 s.
    * - 2
      - The kit's DIBL has a floor near 8 mV/V, so the plan's 2 mV/V was
        impossible.
@@ -57,7 +57,8 @@ The findings of the review of the plan are given in the next table.
        points.
      - serious
      - READY ends the window and CLK_READ starts after it.
-     - Whole bench CPU time per corner, printed by .ci/run (RESULT_CPU).
+     - Whole bench run time, printed by .ci/run: 2223 s for its ten
+       runs, 489 s for the longest (tt), with READY before CLK_READ.
    * - 5
      - Tolerances three decades below default were still larger than the
        slowest cells' I0 of 0.2 fA.
@@ -86,7 +87,8 @@ The findings of the review of the plan are given in the next table.
      - Cells near balance could never show start-up as zero.
      - serious
      - Both starts run for about ten relaxation times.
-     - Start-up bench, 25 s from either rail: RESULT_STARTUP.
+     - Start-up bench, 25 s from either rail: 0 differing bits at every
+       corner and sample.
    * - 9
      - The settle formula left out the DIBL drive.
      - serious

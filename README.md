@@ -24,7 +24,22 @@ phekey is a 256-bit physically unclonable constant for an optical-link transceiv
 
 The figures of the first cut are given in the next table. Every figure is from the schematic (transistors with estimated wire loads, no layout yet) and from `signoff run signoff/phekey.toml` as .ci/run makes it, with two fixed-seed mismatch samples a corner. Nothing is from a model or an extracted layout yet. The full list of open items is signoff/pending, which CI prints.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | sf | fs | status |
+|---|---|---|---|---|---|---|---|
+| function_typical (bit errors) | 0 at tt | 0, 0 | | | | | met |
+| function (bit errors) | 0 | 0, 0 | not measured | 0, 0 | 0, 0 | 1, 0 | open |
+| sign (bits) | 0 | 0, 0 | 0, 1 | 0, 0 | 0, 0 | 1, 120 | open |
+| flips (%) | at most 3 | 5.1, 5.9 | 7.0, 6.3 | 6.6, 5.5 | 7.4, 2.3 | 4.7, 6.3 | unmet |
+| ones (share) | 0.40 to 0.60 | 0.539, 0.555 | 0.523, 0.527 | 0.594, 0.590 | 0.578, 0.586 | 0.484, 0.488 | met |
+| settle, t95 (ms) | at most 20 at ss | | 2630, 2500 | | | | unmet |
+| readout (bit errors) | 0 | 0, 0 | 0, 0 | 8, 6 | 0, 0 | 0, 1 | unmet |
+| energy (pJ per bit) | at most 2 at tt | 33.3, 31.8 | | | | | unmet |
+| startup (differing bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| seq_bench, seq_reset | 0 | 0, 0 | | | | | met |
+| model_hd, model_settle | | | | | | | not built |
+| flow_route, flow_setup, flow_hold | | | | | | | not built |
+
+Each cell gives the two samples of its corner. The stretch rows (settle within 2 ms, flips under 1 %) are missed. The whole bench at tt printed 2 and 1 weak bits, cells within 100 mV of VDD/2 when their word line opened.
 
 The word of the simulated column comes out as 26992 and 3604 (row 0 in the least significant bit) in the two samples at tt.
 

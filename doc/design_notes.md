@@ -48,6 +48,10 @@ With CLK_SETTLE from a pulse source, each period of the settle window cost about
 
 The whole bench first sampled the serial word on a grid of times that it built in its control section, and read every bit as 0 with 22 bits missing. Times substituted with `$&` keep six significant digits, which is 100 ns at 0.1 s, five bits of the word. The word is now sampled at each falling edge of the read clock, counted from the start, and only the samples whose valid flag is high are taken, in order.
 
+### 1.12 At ss the whole bench never sees READY
+
+At ss, where the settle clock's oscillator runs at 1 kHz (control input at 0 V) and the maximum step is 0.5 ms, READY had not come 5.12 s after START in both samples, although the window is 5.0 s. The same ratio of step to period works at 100 kHz. The cause is not found yet, so the function row at ss stays unmeasured and listed.
+
 ## 2. Rows not met
 
 ### 2.1 Settle time at ss, 0 C, 1.62 V
@@ -60,7 +64,7 @@ Each attempt is one run of `signoff sim signoff/phekey.toml settle --corner ss` 
 |---|---|---|
 | reference | W = 0.42 um, L = 0.5 um, inverter of section 2.2 attempt 2, no MIM | 1729 and 2302 |
 | 1 | the same with both leakers W = 4 um, ten times the leakage | 209 and 222, with 0.34 and 0.41 ones |
-| first cut | W = 0.42 um, L = 0.5 um, inverter of attempt 4 with the MIM on X | SETTLE_SS |
+| first cut | W = 0.42 um, L = 0.5 um, inverter of attempt 4 with the MIM on X | 2630 and 2500 |
 
 ### 2.2 Read threshold drift
 
