@@ -83,9 +83,9 @@ Attempt 2 centred the kicked threshold, but its long nfet could not discharge th
 
 The energy bench (`signoff sim signoff/phekey.toml energy --corner tt`, two samples, settle window 116 ms, the typical 95 % time) gave 31.8 and 33.3 pJ per bit against the limit of 2 pJ: 20 pJ per bit from the shared drivers and 12 to 13 pJ per bit from the sixteen columns. An earlier run with a 55 ms window gave 5.9 and 9.1 pJ. An operating point 30 us into the run, before enable, showed where it goes: 0.83 nA from one column's own supply and 23 nA from the shared drivers, drawn for the whole settle window. This is static leakage of the read path (the row drivers' VDDR headers and word-line drivers, read_ctrl, the sense amplifiers and the precharge), which the plan's budget left out, because it counted leakage only while reading. The fix is to keep the read path unpowered until READY, or to build its idle devices from high-threshold transistors, and it is not made in this first cut.
 
-### 2.4 Readout at fs
+### 2.4 Readout at the fast corners
 
-The readout bench reads without error at tt, ss, ff and sf, and fails 8 reads at fs, 1.62 V, 85 C in both samples. With the inverter of attempt 2 (section 2.2), cells 150 mV above mid-supply held Y at 0.48 to 0.62 V and did not discharge the bitline within the 10 ns word-line pulse. The inverter of the first cut has a stronger nfet (0.42/0.3), and the readout at fs is to be run again with it.
+The readout bench forces a pattern and its complement on X (the rails and VDD/2 +- 150 mV) and reads the column at 50 MHz. With the inverter of section 2.2 attempt 2 it failed 8 reads at fs, 1.62 V, 85 C in both samples: cells 150 mV above mid-supply held Y at 0.48 to 0.62 V and did not discharge the bitline within the 10 ns word-line pulse. With the first cut's inverter, `signoff run signoff/phekey.toml` gave 0 errors at tt, ss and sf, 0 and 1 at fs, and 8 and 6 at ff, 1.98 V, 85 C, where the held threshold sits lowest against the cells 150 mV below mid-supply. The read threshold's move over corners (section 2.2) is the cause of both, and it is the next work on the cell.
 
 ## 3. Figures of the first cut
 
