@@ -85,7 +85,7 @@ The energy bench (`signoff sim signoff/phekey.toml energy --corner tt`, two samp
 
 ### 2.4 Readout at the fast corners
 
-The readout bench forces a pattern and its complement on X (the rails and VDD/2 +- 150 mV) and reads the column at 50 MHz. With the inverter of section 2.2 attempt 2 it failed 8 reads at fs, 1.62 V, 85 C in both samples: cells 150 mV above mid-supply held Y at 0.48 to 0.62 V and did not discharge the bitline within the 10 ns word-line pulse. With the first cut's inverter, `signoff run signoff/phekey.toml` gave 0 errors at tt, ss and sf, 0 and 1 at fs, and 8 and 6 at ff, 1.98 V, 85 C, where the held threshold sits lowest against the cells 150 mV below mid-supply. The read threshold's move over corners (section 2.2) is the cause of both, and it is the next work on the cell.
+The readout bench forces a pattern and its complement on X (the rails and VDD/2 +- 150 mV) and reads the column at 50 MHz. With the inverter of section 2.2 attempt 2 it failed 8 reads at fs, 1.62 V, 85 C in both samples: cells 150 mV above mid-supply held Y at 0.48 to 0.62 V and did not discharge the bitline within the 10 ns word-line pulse. With the first cut's inverter, `signoff run signoff/phekey.toml` gave 0 errors at tt, ss and sf, 0 and 1 at fs, and 8 and 6 at ff, 1.98 V, 85 C. The failing reads have not been traced yet. The read threshold's move over corners (section 2.2) is the first suspect, and it is the next work on the cell.
 
 ## 3. Figures of the first cut
 
