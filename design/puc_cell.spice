@@ -8,7 +8,8 @@
 * Both leakers are held off with the gate on the source. The upper one
 * sits in its own p-well island with the body on X, so that it sees no
 * body effect and matches the lower one, whose body is the grounded well.
-* L = 0.5 um: least 2*eta/sigma_delta of the leakage sweep, 0.24 pA each at tt 27 C
+* L = 0.5 um: 2*eta/sigma_delta 1.48 /V (1.35 at 0.35 um, within the sweep's
+* sampling error) and the lower eta at ss, 0 C; 0.24 pA each at tt, 27 C
 xupper  VDDA X    X    X    sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * drain 0.12 um longer than the upper one: takes the island current out of X
