@@ -57,8 +57,8 @@ The findings of the review of the plan are given in the next table.
        points.
      - serious
      - READY ends the window and CLK_READ starts after it.
-     - Whole bench run time, printed by .ci/run: 2223 s for its ten
-       runs, 489 s for the longest (tt), with READY before CLK_READ.
+     - Whole bench run time, printed by .ci/run: 1880 s for its ten
+       runs, 406 s for the longest (tt), with READY before CLK_READ.
    * - 5
      - Tolerances three decades below default were still larger than the
        slowest cells' I0 of 0.2 fA.

@@ -30,11 +30,11 @@ With abstol at 1e-20 A, transients of the array stopped at their first time poin
 
 ### 1.7 The operating point of the free array fails at 0 C
 
-At 0 C the operating point of the 256-cell array failed through gmin and source stepping, and ngspice went on with a transient from the failed point, so that every X sat near 0.45 V. The sample bench now finds each cell's equilibrium by relaxing X from VDD/2 over about ten relaxation times (15 s at 0 C, 2 s at 27 C, 0.3 s at 85 C). The read then starts from the relaxed nodes, set as initial conditions, in a short transient of its own. A read in the same transient was lost, because breakpoints closer than about 1e-4 of the maximum step are merged.
+At 0 C the operating point of the 256-cell array failed through gmin and source stepping, and ngspice went on with a transient from the failed point, so that every X sat near 0.45 V. The sample bench now finds each cell's equilibrium by relaxing X from VDD/2 over about ten relaxation times (15 s at 0 C, 0.7 s at 27 C, 0.05 s at 85 C) and powers the rows at the end of the same transient. A read 20 ns after power-up was lost at first, because breakpoints closer than 5e-5 of the maximum step merge and echoed times keep six digits, so the read now comes 1e-5 of the relaxation after the rows are powered, when X has moved by under 0.1 % of its way.
 
 ### 1.8 The co-simulated sequencer runs only once in a process
 
-Icarus inside d_cosim refuses a second analysis ("This VVP simulation has already run"), so the whole bench cannot solve an operating point before its transient. Its reference is therefore solved at the end of the same transient: after the last bit the settle clock stops, VDDA is held at VDD through a 1 ohm fixture and the cells relax for three more window lengths. Window and clock are set per temperature by altering the sources, not by `alterparam`, which needs a reload.
+Icarus inside d_cosim refuses a second analysis ("This VVP simulation has already run"), so the whole bench cannot solve an operating point before its transient. Its reference is therefore solved at the end of the same transient: after the last bit the settle clock drops to 1 kHz, VDDA is held at VDD through a fixture conductance of 1 S and the cells relax for one more window length. Window and clock are set per temperature by altering the sources, not by `alterparam`, which needs a reload.
 
 ### 1.9 The whole bench spent its time in the load amplifiers
 
@@ -51,6 +51,10 @@ The whole bench first sampled the serial word on a grid of times that it built i
 ### 1.12 At ss the whole bench never sees READY
 
 At ss, where the settle clock's oscillator runs at 1 kHz (control input at 0 V) and the maximum step is 0.5 ms, READY had not come 5.12 s after START in both samples, although the window is 5.0 s. The same ratio of step to period works at 100 kHz. The cause is not found yet, so the function row at ss stays unmeasured and listed.
+
+### 1.13 The sample bench ran past the 30-minute limit
+
+The first sample bench reloaded the circuit for each of its temperature and supply points, about a minute a load with 256 cells and their mismatch, and then set each cell's start by 256 `alter` commands a point. Its runs in CI passed signoff's 30-minute limit and gave no figure. It now loads once, holds every X through one fixture to a single VDD/2 node, and does the hold, the relaxation and the read in one transient a point, with about twenty `alter` commands. A run takes 7 to 9 minutes in CI, and the bench's limit is set at 60 minutes.
 
 ## 2. Rows not met
 
