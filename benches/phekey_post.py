@@ -62,21 +62,24 @@ def keyed(rows, size, tag):
 
 # ---------------------------------------------------------------- settle
 
-def settle_times(finals, lasts, threshold, start_bit=0, enable_s=0.0):
+def settle_times(finals, lasts, threshold, start_bits=0, enable_s=0.0):
     """Time from enable after which each cell holds its final bit.
 
     finals: final bit per cell, from the equilibrium solved before the
     transient. lasts: (time of the last crossing of the threshold or None,
-    the node at the end of the transient). A cell whose node ends on the
-    wrong side, or that never crossed although it starts on the other
-    side, is unsettled (infinite)."""
+    the node at the end of the transient). start_bits: the side each cell
+    starts on, one for all or a list. A cell whose node ends on the wrong
+    side, or that never crossed although it starts on the other side, is
+    unsettled (infinite)."""
+    if isinstance(start_bits, int):
+        start_bits = [start_bits] * len(finals)
     times = []
-    for final, (last, end) in zip(finals, lasts):
+    for final, start, (last, end) in zip(finals, start_bits, lasts):
         end_bit = 1 if end > threshold else 0
         if end_bit != final:
             times.append(math.inf)
         elif last is None:
-            times.append(0.0 if final == start_bit else math.inf)
+            times.append(0.0 if final == start else math.inf)
         else:
             times.append(max(last - enable_s, 0.0))
     return times
@@ -92,42 +95,59 @@ def quantile_time(times, share):
 
 
 def settle_figures(text, size=256):
-    threshold = scalar(text, "vm_v")
+    """t95 from the last crossings of VREF, the median time into the 10 %
+    band about each cell's own equilibrium, and the start level."""
+    threshold = scalar(text, "vref_v")
     enable_s = scalar(text, "enable_s")
     tstop = scalar(text, "tstop_s")
     equilibria = keyed(records(text, "eq", ["group", "cell", "x"]), size, "eq")
+    starts = keyed(records(text, "start", ["group", "cell", "x"]), size, "start")
+    bands = keyed(records(text, "band", ["group", "cell", "t"]), size, "band")
     lasts = keyed(records(text, "last", ["group", "cell", "t", "x"]), size, "last")
     keys = sorted(equilibria)
-    finals = [1 if equilibria[key]["x"] > threshold else 0 for key in keys]
-    crossings = []
+    finals, start_bits, crossings, band_times, offsets = [], [], [], [], []
     for key in keys:
+        start = starts[key]["x"]
+        if start < 0:
+            raise RecordError(f"no start level of cell {key}")
+        finals.append(1 if equilibria[key]["x"] > threshold else 0)
+        start_bits.append(1 if start > threshold else 0)
+        offsets.append(start - threshold)
         last = lasts[key]["t"]
         crossings.append((None if last < 0 else last, lasts[key]["x"]))
-    times = settle_times(finals, crossings, threshold, 0, enable_s)
+        band = bands[key]["t"]
+        band_times.append(math.inf if band < 0 else max(band - enable_s, 0.0))
+    times = settle_times(finals, crossings, threshold, start_bits, enable_s)
     t95 = quantile_time(times, 0.95)
     if math.isinf(t95):
         unsettled = sum(math.isinf(t) for t in times)
         raise RecordError(f"{unsettled} of {size} cells unsettled after {tstop} s:"
                           " 95 % is not reached within the transient")
-    median = quantile_time(times, 0.5)
-    ones = [t for t, bit in zip(times, finals) if bit]
+    band_median = quantile_time(band_times, 0.5)
+    if math.isinf(band_median):
+        raise RecordError(f"half the cells are not within 10 % of their equilibrium after {tstop} s")
+    mean_offset = sum(offsets) / size
     return {
         "t95_ms": t95 * 1e3,
-        "median_ms": median * 1e3,
-        "ones_median_ms": quantile_time(ones, 0.5) * 1e3 if ones else 0.0,
+        "median_ms": band_median * 1e3,
+        "crossing_median_ms": quantile_time(times, 0.5) * 1e3,
         "unsettled": sum(math.isinf(t) for t in times),
         "ones_share": sum(finals) / size,
-        "vm_v": threshold,
+        "start_offset_mv": mean_offset * 1e3,
+        "start_offset_max_mv": max(abs(offset) for offset in offsets) * 1e3,
+        "vref_v": threshold,
     }
 
 
 # ---------------------------------------------------------------- sample
 
-def sample_figures(text, size=256):
-    """Sign errors, flips and ones of the sample read at every point.
+def sample_figures(text, size=256, rows=16):
+    """Sign errors, flips and ones of the delivered bits at every point.
 
     Point 0 is the 27 C, 1.8 V reference that flips are counted against,
-    and the point flagged as the corner's own gives the ones share."""
+    and the point flagged as the corner's own gives the ones share. A sign
+    error is a settled node on the other side of VDD/2 from the sign of
+    its I0; the delivered bits that differ from that sign are printed."""
     points = int(scalar(text, "points"))
     supplies = {}
     own = []
@@ -140,36 +160,52 @@ def sample_figures(text, size=256):
     if len(own) != 1:
         raise RecordError(f"{len(own)} points flagged as the corner's own, expected one")
     holds = records(text, "hold", ["point", "group", "cell", "drop"])
-    reads = records(text, "read", ["point", "group", "cell", "x", "y", "vddr"])
+    nodes = records(text, "settled", ["point", "group", "cell", "x"])
+    delivered = records(text, "bit", ["point", "group", "cell", "q"])
+    supplies_read = records(text, "row", ["point", "row", "vddr"])
     bits = {}
+    signs = {}
     sign_errors = 0
     offsets = []
     for point in range(points):
         supply = supplies[point]
-        held = keyed([row for row in holds if row["point"] == point], size, "hold")
-        read = keyed([row for row in reads if row["point"] == point], size, "read")
-        bits[point] = {}
-        for key, row in read.items():
+        powered = [row for row in supplies_read if row["point"] == point]
+        if len(powered) != rows:
+            raise RecordError(f"{len(powered)} row supplies printed at point {point}, expected {rows}")
+        for row in powered:
             if row["vddr"] < 0.9 * supply:
-                raise RecordError(f"row supply {row['vddr']:.3f} V at read, point {point}:"
-                                  " the inverters were not powered")
+                raise RecordError(f"row supply {row['vddr']:.3f} V at the read of row"
+                                  f" {int(row['row'])}, point {point}: the row was not powered")
+        held = keyed([row for row in holds if row["point"] == point], size, "hold")
+        settled = keyed([row for row in nodes if row["point"] == point], size, "settled")
+        read = keyed([row for row in delivered if row["point"] == point], size, "bit")
+        bits[point] = {}
+        signs[point] = {}
+        for key in held:
             drop = held[key]["drop"]
             if drop == 0:
                 raise RecordError(f"no current through the hold of {key}")
-            sign_errors += (drop > 0) != (row["x"] > supply / 2)
-            bits[point][key] = 1 if row["y"] < row["vddr"] / 2 else 0
+            q = read[key]["q"]
+            if q < 0:
+                raise RecordError(f"no delivered bit for {key} at point {point}")
+            x = settled[key]["x"]
+            signs[point][key] = 1 if drop > 0 else 0
+            sign_errors += signs[point][key] != (1 if x > supply / 2 else 0)
+            bits[point][key] = 1 if q > supply / 2 else 0
             if point == 0:
-                offsets.append(row["x"] - supply / 2)
+                offsets.append(x - supply / 2)
     reference = bits[0]
     flipped = set()
     for point in range(points):
         flipped.update(key for key in reference if bits[point][key] != reference[key])
     mean = sum(offsets) / len(offsets)
     spread = math.sqrt(sum((offset - mean) ** 2 for offset in offsets) / len(offsets))
+    mine = own[0]
     return {
         "sign_errors": sign_errors,
         "flips_pct": 100.0 * len(flipped) / size,
-        "ones_share": sum(bits[own[0]].values()) / size,
+        "ones_share": sum(bits[mine].values()) / size,
+        "bits_against_sign": sum(bits[mine][key] != signs[mine][key] for key in bits[mine]),
         "x_spread_mv": spread * 1e3,
         "ones_share_ref": sum(reference.values()) / size,
     }
@@ -267,7 +303,7 @@ def energy_figures(text, columns=16, bits=256):
 # ---------------------------------------------------------------- startup
 
 def startup_figures(text, size=256):
-    threshold = scalar(text, "vm_v")
+    threshold = scalar(text, "vref_v")
     low = keyed(records(text, "low", ["group", "cell", "x"]), size, "low")
     high = keyed(records(text, "high", ["group", "cell", "x"]), size, "high")
     differing = 0
@@ -283,8 +319,23 @@ def startup_figures(text, size=256):
         "differing_bits": differing,
         "largest_gap_mv": max(gaps) * 1e3,
         "ones_share": ones / size,
-        "vm_v": threshold,
+        "vref_v": threshold,
     }
+
+
+# ---------------------------------------------------------------- run log
+
+# An operating point that failed and went on as a transient leaves free
+# nodes and latches where the fallback left them, without an error.
+FALLBACK = re.compile(r"transient op started|source stepping failed", re.IGNORECASE)
+
+
+def check_log(text):
+    """Raise when the simulator's log shows an operating point that only
+    converged through the transient fallback."""
+    found = FALLBACK.search(text)
+    if found:
+        raise RecordError(f"operating point fell back to a transient ('{found.group(0)}')")
 
 
 # ---------------------------------------------------------------- entry
@@ -302,8 +353,13 @@ def main(argv):
     if len(argv) < 2 or argv[1] not in FIGURES:
         print(f"usage: phekey_post.py {'|'.join(FIGURES)} [RECORDS]", file=sys.stderr)
         return 2
-    path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "records.txt")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[2] if len(argv) > 2 else os.path.join(folder, "records.txt")
+    log = os.path.join(folder, "run.log")
     try:
+        if len(argv) <= 2 and os.path.exists(log):
+            with open(log, errors="replace") as handle:
+                check_log(handle.read())
         with open(path) as handle:
             text = handle.read()
         figures = FIGURES[argv[1]](text)

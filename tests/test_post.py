@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------ #
 
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -26,9 +27,43 @@ def test_settle_known_answer():
     figures = post.settle_figures(case("post_settle_four.txt"), size=4)
     # sorted times 0, 0, 9.99 ms, 19.99 ms: 95 % of four cells is the fourth
     assert figures["t95_ms"] == pytest.approx(19.99, abs=1e-6)
-    assert figures["median_ms"] == 0.0
-    assert figures["ones_median_ms"] == pytest.approx(9.99, abs=1e-6)
+    assert figures["crossing_median_ms"] == 0.0
+    # band times 29.99, 39.99, 49.99, 59.99 ms from enable
+    assert figures["median_ms"] == pytest.approx(39.99, abs=1e-6)
     assert figures["ones_share"] == 0.5
+    # start offsets +30, -20, -10 and +10 mV
+    assert figures["start_offset_mv"] == pytest.approx(2.5, abs=1e-9)
+    assert figures["start_offset_max_mv"] == pytest.approx(30.0, abs=1e-9)
+
+
+def test_settle_largest_start_offset_either_sign():
+    text = case("post_settle_four.txt").replace("start 0 1 0.88", "start 0 1 0.86")
+    assert post.settle_figures(text, size=4)["start_offset_max_mv"] == pytest.approx(40.0, abs=1e-9)
+    text = case("post_settle_four.txt").replace("start 0 3 0.91", "start 0 3 0.96")
+    text = text.replace("start 0 2 0.89", "start 0 2 0.85")
+    assert post.settle_figures(text, size=4)["start_offset_max_mv"] == pytest.approx(60.0, abs=1e-9)
+
+
+def test_settle_crossing_from_the_final_side_counts():
+    # cell 0 starts above VREF, dips below and comes back at 5 ms
+    text = case("post_settle_four.txt").replace("last 0 0 -1 1.49", "last 0 0 0.005 1.49")
+    figures = post.settle_figures(text, size=4)
+    assert figures["t95_ms"] == pytest.approx(19.99, abs=1e-6)
+    assert figures["crossing_median_ms"] == pytest.approx(4.99, abs=1e-6)
+
+
+def test_settle_unmeasured_start_fails():
+    text = case("post_settle_four.txt").replace("start 0 2 0.89", "start 0 2 -1")
+    with pytest.raises(post.RecordError, match="start level"):
+        post.settle_figures(text, size=4)
+
+
+def test_settle_band_not_reached_by_half_fails():
+    text = case("post_settle_four.txt").replace("band 0 0 0.030", "band 0 0 -1")
+    text = text.replace("band 0 2 0.040", "band 0 2 -1")
+    text = text.replace("band 0 1 0.050", "band 0 1 -1")
+    with pytest.raises(post.RecordError, match="10 %"):
+        post.settle_figures(text, size=4)
 
 
 def test_settle_time_counts_from_enable():
@@ -42,8 +77,9 @@ def test_settle_wrong_side_is_unsettled():
 
 
 def test_settle_never_crossed_from_other_side_is_unsettled():
-    assert post.settle_times([1], [(None, 1.2)], 0.9, start_bit=0) == [math.inf]
-    assert post.settle_times([0], [(None, 0.2)], 0.9, start_bit=0) == [0.0]
+    assert post.settle_times([1], [(None, 1.2)], 0.9, 0) == [math.inf]
+    assert post.settle_times([0], [(None, 0.2)], 0.9, 0) == [0.0]
+    assert post.settle_times([1, 0], [(None, 1.2), (None, 0.2)], 0.9, [1, 1]) == [0.0, math.inf]
 
 
 def test_settle_unsettled_share_fails():
@@ -71,8 +107,8 @@ def test_settle_missing_cell_fails():
 
 
 def test_settle_missing_threshold_fails():
-    text = case("post_settle_four.txt").replace("vm_v = 0.9", "")
-    with pytest.raises(post.RecordError, match="vm_v"):
+    text = case("post_settle_four.txt").replace("vref_v = 0.9", "")
+    with pytest.raises(post.RecordError, match="vref_v"):
         post.settle_figures(text, size=4)
 
 
@@ -106,49 +142,79 @@ def test_startup_missing_run_fails():
 
 # ---------------------------------------------------------------- sample
 
+def sample(text):
+    return post.sample_figures(text, size=4, rows=2)
+
+
 def test_sample_known_answer():
-    figures = post.sample_figures(case("post_sample_four.txt"), size=4)
+    figures = sample(case("post_sample_four.txt"))
     assert figures["sign_errors"] == 0
     assert figures["flips_pct"] == pytest.approx(25.0)
     assert figures["ones_share"] == pytest.approx(0.25)
     assert figures["ones_share_ref"] == pytest.approx(0.5)
+    assert figures["bits_against_sign"] == 1
 
 
 def test_sample_swapped_hold_sign_is_an_error():
     text = case("post_sample_four.txt").replace("hold 0 0 1 -3e-9", "hold 0 0 1 3e-9")
-    assert post.sample_figures(text, size=4)["sign_errors"] == 1
+    assert sample(text)["sign_errors"] == 1
+
+
+def test_sample_settled_on_wrong_side_is_an_error():
+    text = case("post_sample_four.txt").replace("settled 1 1 0 0.85", "settled 1 1 0 0.75")
+    assert sample(text)["sign_errors"] == 1
 
 
 def test_sample_flip_counted_once_whichever_point():
-    text = case("post_sample_four.txt")
-    # cell 2 flips at point 0; a point order swap must give the same share
-    lines = text.splitlines()
-    swapped = [line.replace("read 0 ", "read X ").replace("read 1 ", "read 0 ").replace("read X ", "read 1 ")
-               for line in lines]
-    swapped = [line.replace("hold 0 ", "hold X ").replace("hold 1 ", "hold 0 ").replace("hold X ", "hold 1 ")
-               for line in swapped]
-    swapped = [line.replace("point 0 27 1.8 0", "point 1 27 1.8 0").replace("point 1 85 1.62 1", "point 0 85 1.62 1")
-               if line.startswith("point") else line for line in swapped]
-    # with the hot point as reference the same single cell differs
-    assert post.sample_figures("\n".join(swapped), size=4)["flips_pct"] == pytest.approx(25.0)
+    swapped = []
+    for line in case("post_sample_four.txt").splitlines():
+        parts = line.split()
+        if parts[0] in ("hold", "settled", "row", "bit", "point"):
+            parts[1] = {"0": "1", "1": "0"}[parts[1]]
+        swapped.append(" ".join(parts))
+    # with the hot point as reference the same single cell differs, and
+    # the 27 C point is now the corner's own
+    figures = sample("\n".join(swapped))
+    assert figures["flips_pct"] == pytest.approx(25.0)
+    assert figures["ones_share"] == pytest.approx(0.25)
+
+
+def test_sample_ones_from_delivered_bits_not_nodes():
+    # the node of cell (0, 1) settles high but its delivered bit is 0
+    text = case("post_sample_four.txt").replace("settled 1 0 1 0.20", "settled 1 0 1 1.20")
+    figures = sample(text)
+    assert figures["ones_share"] == pytest.approx(0.25)
+    assert figures["sign_errors"] == 1
 
 
 def test_sample_unpowered_row_fails():
-    text = case("post_sample_four.txt").replace("read 1 0 0 1.50 0.01 1.60", "read 1 0 0 1.50 0.01 0.30")
+    text = case("post_sample_four.txt").replace("row 1 0 1.60", "row 1 0 0.30")
     with pytest.raises(post.RecordError, match="not powered"):
-        post.sample_figures(text, size=4)
+        sample(text)
+
+
+def test_sample_missing_row_supply_fails():
+    text = case("post_sample_four.txt").replace("row 0 1 1.78\n", "")
+    with pytest.raises(post.RecordError, match="row supplies"):
+        sample(text)
+
+
+def test_sample_unmeasured_bit_fails():
+    text = case("post_sample_four.txt").replace("bit 0 1 1 0.02", "bit 0 1 1 -1")
+    with pytest.raises(post.RecordError, match="no delivered bit"):
+        sample(text)
 
 
 def test_sample_missing_reference_fails():
     text = case("post_sample_four.txt").replace("points = 2", "points = 1")
     with pytest.raises(post.RecordError):
-        post.sample_figures(text, size=4)
+        sample(text)
 
 
 def test_sample_needs_one_own_point():
     text = case("post_sample_four.txt").replace("point 1 85 1.62 1", "point 1 85 1.62 0")
     with pytest.raises(post.RecordError, match="own"):
-        post.sample_figures(text, size=4)
+        sample(text)
 
 
 # ---------------------------------------------------------------- command line
@@ -269,3 +335,22 @@ def test_energy_missing_supply_fails():
     text = case("post_energy_known.txt").replace("energy_column_rows_j = 1e-12", "")
     with pytest.raises(post.RecordError, match="energy_column_rows_j"):
         post.energy_figures(text)
+
+
+# ---------------------------------------------------------------- run log
+
+def test_log_with_transient_fallback_fails():
+    with pytest.raises(post.RecordError, match="fell back"):
+        post.check_log("Warning: source stepping failed\nNote: Transient op started\n")
+
+
+def test_clean_log_passes():
+    post.check_log("Doing analysis at TEMP = 85.000000\nNo. of Data Rows : 310\n")
+
+
+def test_command_reads_the_run_log(tmp_path):
+    (tmp_path / "records.txt").write_text(case("post_startup_four.txt"))
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "phekey_post.py"), "startup"],
+                            capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0 and "fell back" in result.stderr
