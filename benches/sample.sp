@@ -4,7 +4,7 @@
 * sample.sp  settled state and delivered bits of the 16 x 16 array    *
 * ------------------------------------------------------------------ *
 
-.option gmin=1e-20 abstol=1e-20 reltol=1e-4 method=gear
+.option gmin=1e-20 abstol=1e-20 reltol=1e-4 method=gear klu
 .param supply={vdd}
 
 * ---------------------------------------------------------- supplies
@@ -84,7 +84,9 @@ while k < 7
   alter iref dc = $&vref_drive
 
 * Settling, the product's own start. In the operating point every X is
-* held at VDD/2 through 1 uS, so that X - VDD/2 is I0 / 1 uS. From 1 us
+* held at VDD/2 through 1 nS, so that X - VDD/2 is I0 / 1 nS (0.2 uV to
+* 0.5 mV). 1 nS is about 1e5 times the cell's own output conductance, so
+* X stays within 1 mV of VDD/2. From 1 us
 * the enable is low and every X is held at VSS, as its leakers leave it
 * while VDDA is down; the hold is released at 9 us, enable returns at
 * 10 us and the cells relax for about ten relaxation times. The read
@@ -99,7 +101,7 @@ while k < 7
   let tmax = trelax / 100
   alter @ien[pwl] = [ 0 0.018 1e-6 0.018 1.001e-6 0 10e-6 0 10.001e-6 0.018 ]
   alter @istart[pwl] = [ 0 $&half 1e-6 $&half 1.001e-6 0 ]
-  alter @isctl[pwl] = [ 0 1e-6 9e-6 1e-6 9.001e-6 0 ]
+  alter @isctl[pwl] = [ 0 1e-9 1e-6 1e-9 1.001e-6 1e-6 9e-6 1e-6 9.001e-6 0 ]
   alter @ihctl[pwl] = [ 0 0 1 0 ]
   alter @ienr_s[pwl] = [ 0 0 1 0 ]
   tran 1m $&trelax 0 $&tmax

@@ -4,7 +4,7 @@
 * settle.sp  settle time of a 256-cell sample from enable             *
 * ------------------------------------------------------------------ *
 
-.option gmin=1e-20 abstol=1e-20 reltol=1e-4 method=gear
+.option gmin=1e-20 abstol=1e-20 reltol=1e-4 method=gear klu
 .param supply={vdd}
 
 * ---------------------------------------------------------- supplies

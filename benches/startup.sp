@@ -4,7 +4,7 @@
 * startup.sp  start-up of the cell from either rail                   *
 * ------------------------------------------------------------------ *
 
-.option gmin=1e-20 abstol=1e-20 reltol=1e-4
+.option gmin=1e-20 abstol=1e-20 reltol=1e-4 klu
 .param supply={vdd}
 
 * ---------------------------------------------------------- supplies
@@ -74,5 +74,6 @@ while g < 16
   end
   let g = g + 1
 end
+rusage time
 .endc
 .end
