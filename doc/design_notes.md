@@ -56,6 +56,10 @@ At ss, where the settle clock's oscillator runs at 1 kHz (control input at 0 V) 
 
 The first sample bench reloaded the circuit for each of its temperature and supply points, about a minute a load with 256 cells and their mismatch, and then set each cell's start by 256 `alter` commands a point. Its runs in CI passed signoff's 30-minute limit and gave no figure. It now loads once, holds every X through one fixture to a single VDD/2 node, and does the hold, the relaxation and the read in one transient a point, with about twenty `alter` commands. A run takes 7 to 9 minutes in CI, and the bench's limit is set at 60 minutes.
 
+### 1.14 The cell benches spent their time in the sparse solver
+
+A settle run at ss did not finish in 12 CPU minutes, where the first cut's took about two. The relaxation of the 256-cell sample with its 512 hold sources is a system of 8741 equations, and a 6 s piece of it spent 18.8 of its 26.8 s of analysis in matrix factoring with ngspice's default sparse solver. With `.option klu` the same piece took 7.2 s (0.9 s factoring), and the settle bench at tt gave the same figures to four digits (t95 2.522 and 2.740 ms against 2.521 and 2.740 ms, band median 136.0 and 136.7 ms against 136.0 and 136.7 ms). The settle, start-up and sample decks now use KLU. The .noise runs of the model must not, because KLU breaks .noise in this ngspice.
+
 ## 2. Rows not met
 
 ### 2.1 Settle time at ss, 0 C, 1.62 V
@@ -69,6 +73,10 @@ Each attempt is one run of `signoff sim signoff/phekey.toml settle --corner ss` 
 | reference | W = 0.42 um, L = 0.5 um, inverter of section 2.2 attempt 2, no MIM | 1729 and 2302 |
 | 1 | the same with both leakers W = 4 um, ten times the leakage | 209 and 222, with 0.34 and 0.41 ones |
 | first cut | W = 0.42 um, L = 0.5 um, inverter of attempt 4 with the MIM on X | 2630 and 2500 |
+| 2 | start level near VREF: a MIM from X to VDDA and one from X to VSS place X within 16 mV of VREF at enable, W = 0.42 um | 229 and 204 |
+| 3 | the same with both leakers W = 4 um | 47 and 64 |
+
+Attempts 2 and 3 ran with the settle deck of revision 2, which starts each cell as the product does (X held at VSS, then VDDA raised) and takes the final bit against VREF. Attempt 2 is the cell of revision 2 as it stood while the read path was being sized (start offset 11.6 and 11.4 mV at ss, band median 2.86 and 2.84 s); the run of the landed cell is in the README's results. Attempt 3 also moved the start level to -12 mV, because the wide leakers' junctions change the divider. With a start within δ of the threshold, t95 is about τ δ / a and grows as C_X δ / √W. Scaled from attempt 2, 20 ms at ss would need a start offset near 1 mV on every cell, which is below the spread of the divider over the corners, or about a hundred times the leaker width, which would raise the flips about tenfold. The settle row and its stretch row stay unmet with the best figure printed.
 
 ### 2.2 Read threshold drift
 
