@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------ #
+# test_readpath.py  Known answers for the read path figures          #
+# ------------------------------------------------------------------ #
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import measure
+import readpath
+
+
+# ------------------------------------------------------------------ #
+# figures files                                                      #
+# ------------------------------------------------------------------ #
+
+def test_read_figures_known_answer():
+    text = (CASES / "readpath_figures_read.txt").read_text()
+    f = readpath.figures(text, ["diff1", "diff2", "kick_x_mv", "qout2"])
+    assert f["diff1"] == pytest.approx(35.86)
+    assert f["diff2"] == pytest.approx(-48.64)
+    assert f["kick_x_mv"] == pytest.approx(52.54)
+    assert f["qout2"] == pytest.approx(1.79999)
+
+
+def test_failed_measure_fails():
+    text = (CASES / "readpath_figures_failed.txt").read_text()
+    assert readpath.figures(text, ["start_mv"])["start_mv"] == pytest.approx(3.668)
+    with pytest.raises(measure.MeasureError, match="failed"):
+        readpath.figures(text, ["start_mv", "c_x_ff"])
+
+
+def test_garbled_line_fails():
+    text = (CASES / "readpath_figures_garbled.txt").read_text()
+    with pytest.raises(measure.MeasureError, match="line 2"):
+        readpath.figures(text, ["start_mv"])
+
+
+def test_missing_figure_fails():
+    text = (CASES / "readpath_figures_read.txt").read_text()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        readpath.figures(text, ["diff7"])
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(measure.MeasureError, match="twice"):
+        readpath.parse_figures("a = 1\na = 2\n")
+
+
+# ------------------------------------------------------------------ #
+# amplifier offset                                                   #
+# ------------------------------------------------------------------ #
+
+def test_staircase_runs_down_from_the_span():
+    steps = readpath.offset_steps()
+    assert steps[0] == pytest.approx(readpath.OFFSET_SPAN_MV)
+    assert steps[-1] == pytest.approx(-readpath.OFFSET_SPAN_MV)
+    assert steps[1] - steps[0] == pytest.approx(-readpath.OFFSET_STEP_MV)
+
+
+def test_offset_from_flip_known_answer():
+    # Decision 30 starts at 304 ns with INP - INN = 50 - 60 = -10 mV, and
+    # decision 29 gave 0 at -8 mV: Q = 1 needs INP below INN by 9 mV, so the
+    # offset is +9 mV with the sign of INP - INN at the switching point inverted.
+    flip = (30 * readpath.DECISION_NS + 4.0 + 0.8) * 1e-9
+    assert readpath.offset_from_flip(flip, 0.0, 1.8) == pytest.approx(9.0)
+
+
+def test_offset_sign_follows_the_flip_time():
+    early = (10 * readpath.DECISION_NS + 4.5) * 1e-9
+    late = (40 * readpath.DECISION_NS + 4.5) * 1e-9
+    assert readpath.offset_from_flip(early, 0.0, 1.8) == pytest.approx(-31.0)
+    assert readpath.offset_from_flip(late, 0.0, 1.8) == pytest.approx(29.0)
+
+
+def test_offset_outside_the_span_fails():
+    with pytest.raises(measure.MeasureError, match="already 1"):
+        readpath.offset_from_flip(1e-7, 1.8, 1.8)
+    with pytest.raises(measure.MeasureError, match="never rose"):
+        readpath.offset_from_flip(readpath.SENTINEL, 0.0, 1.8)
+
+
+def test_offset_statistics_known_answer():
+    values = [-3.0, -1.0, 1.0, 3.0, -3.0, -1.0, 1.0, 3.0]
+    mean, sigma = readpath.offset_statistics(values)
+    assert mean == pytest.approx(0.0)
+    assert sigma == pytest.approx(2.390, abs=1e-3)
+    shifted = [value + 5 for value in reversed(values)]
+    assert readpath.offset_statistics(shifted)[0] == pytest.approx(5.0)
+
+
+def test_too_few_offsets_fail():
+    with pytest.raises(measure.MeasureError):
+        readpath.offset_statistics([1.0, 2.0])
