@@ -576,13 +576,112 @@ let margin_20 = 10
 let blr_max = -10
 let droop_row = 0
 let droop_ref = 0
+let droop_gap = 0
 compose expected values 1 0 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 0 1
 * 1 rail, 2 VDD/2 +-100 mV, 3 VDD/2 +-20 mV
 compose kind values 1 1 2 2 2 2 1 1 2 2 1 1 3 3 2 2 1 1 2 2 2 2 1 1 3 3 2 2 2 2 1 1
 compose cycle values 6 38 8 40 10 42 12 44 14 46 16 48 18 50 20 52 22 54 24 56 26 58 28 60 30 62 32 64 34 66 36 68
 
 let ceiling_v = -10
-let n = 0
+* Lowest VDDR of the read row from 1.2 ns after its rise to 4 ns
+let rowlows = vector(32)
+let rowlow = -10
+meas tran rowlow min v(vddr0) from=121.2n to=124n
+let rowlows[0] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr0) from=761.2n to=764n
+let rowlows[1] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr1) from=161.2n to=164n
+let rowlows[2] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr1) from=801.2n to=804n
+let rowlows[3] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr2) from=201.2n to=204n
+let rowlows[4] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr2) from=841.2n to=844n
+let rowlows[5] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr3) from=241.2n to=244n
+let rowlows[6] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr3) from=881.2n to=884n
+let rowlows[7] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr4) from=281.2n to=284n
+let rowlows[8] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr4) from=921.2n to=924n
+let rowlows[9] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr5) from=321.2n to=324n
+let rowlows[10] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr5) from=961.2n to=964n
+let rowlows[11] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr6) from=361.2n to=364n
+let rowlows[12] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr6) from=1001.2n to=1004n
+let rowlows[13] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr7) from=401.2n to=404n
+let rowlows[14] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr7) from=1041.2n to=1044n
+let rowlows[15] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr8) from=441.2n to=444n
+let rowlows[16] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr8) from=1081.2n to=1084n
+let rowlows[17] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr9) from=481.2n to=484n
+let rowlows[18] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr9) from=1121.2n to=1124n
+let rowlows[19] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr10) from=521.2n to=524n
+let rowlows[20] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr10) from=1161.2n to=1164n
+let rowlows[21] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr11) from=561.2n to=564n
+let rowlows[22] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr11) from=1201.2n to=1204n
+let rowlows[23] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr12) from=601.2n to=604n
+let rowlows[24] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr12) from=1241.2n to=1244n
+let rowlows[25] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr13) from=641.2n to=644n
+let rowlows[26] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr13) from=1281.2n to=1284n
+let rowlows[27] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr14) from=681.2n to=684n
+let rowlows[28] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr14) from=1321.2n to=1324n
+let rowlows[29] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr15) from=721.2n to=724n
+let rowlows[30] = rowlow
+let rowlow = -10
+meas tran rowlow min v(vddr15) from=1361.2n to=1364n
+let rowlows[31] = rowlow
+
 let fire_first = 120e-9
 let fire_last = 1364e-9
 meas tran ceiling_v min v(ceilnode) from=$&fire_first to=$&fire_last
@@ -604,8 +703,7 @@ while n lt 32
   meas tran bitline find v(xcol.bl) at=$&fire
   meas tran reference find v(xcol.blr) at=$&fire
   meas tran qout find v(q) at=$&sample
-  set rowname = "$&row"
-  meas tran rowhigh min v(vddr{$rowname}) from=$&settled to=$&fire
+  let rowhigh = rowlows[n]
   meas tran refhigh min v(vddrf) from=$&settled to=$&fire
   meas tran vddnow find v(vdd) at=$&before
   if fire lt 0 or fire gt sample or qout lt -5 or bitline lt -5 or reference lt -5 or rowhigh lt -5 or refhigh lt -5
@@ -631,10 +729,15 @@ while n lt 32
   if vddnow - rowhigh gt droop_row
     let droop_row = vddnow - rowhigh
   end
+  if abs(rowhigh - refhigh) gt droop_gap
+    let droop_gap = abs(rowhigh - refhigh)
+  end
   if vddnow - refhigh gt droop_ref
     let droop_ref = vddnow - refhigh
   end
-  echo read pass $&n row $&row kind $&kind[$&n] expected $&expected[$&n] q $&bit bl $&bitline blr $&reference margin $&margin vddr $&rowhigh vddrf $&refhigh
+  let thiskind = kind[n]
+  let thisbit = expected[n]
+  echo read $&n row $&row kind $&thiskind expected $&thisbit q $&bit bl $&bitline blr $&reference margin $&margin vddr $&rowhigh vddrf $&refhigh
   if reference gt blr_max
     let blr_max = reference
   end
@@ -649,7 +752,8 @@ let margin_20_mv = margin_20*1000
 let blr_max_v = blr_max
 let droop_vddr_mv = droop_row*1000
 let droop_vddrf_mv = droop_ref*1000
-print bit_errors margin_100_mv margin_20_mv weak_errors blr_max_v blr_headroom_mv droop_vddr_mv droop_vddrf_mv failures
+let droop_gap_mv = droop_gap*1000
+print bit_errors margin_100_mv margin_20_mv weak_errors blr_max_v blr_headroom_mv droop_vddr_mv droop_vddrf_mv droop_gap_mv failures
 .endc
 
 .end

@@ -11,29 +11,34 @@ xsaebn  SAEB SAE  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
 +       ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * ---------------------------------------------------------- tail
-* 4 um: the inputs sit 0 to 0.5 V, so the pair has 1.1 V of gate drive or
-* more and the tail sets the speed at ss, 0 C, 1.62 V
+* 4 um: resolves 15 mV in 1.4 ns at ss, 0 C, 1.62 V. A 2 x 0.3 um tail
+* took 1.8 ns at tt without a better offset
 xtail   TAIL SAEB VDD  VDD  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15
 +       ad=1.16   as=1.16   pd=8.58 ps=8.58 nf=1
 
 * ---------------------------------------------------------- input pair
-* W*L = 1 um2 each, for an input offset under 10 mV one sigma
-xinp    DP   INP  TAIL VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.5
-+       ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
-xinn    DN   INN  TAIL VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.5
-+       ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
+* lvt: the bitlines reach 1.05 V at ff and 0.75 V at fs, where a 01v8
+* pair (7.9 mV of offset sigma at tt) turned off and decided wrongly.
+* 6 um gave the same offset as 4 um, so the width stays at 4
+xinp    DP   INP  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.5
++       ad=1.16   as=1.16   pd=8.58 ps=8.58 nf=1
+xinn    DN   INN  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.5
++       ad=1.16   as=1.16   pd=8.58 ps=8.58 nf=1
 
 * ---------------------------------------------------------- latch
 * The side whose input is lower draws more current, so OUTP rises when
-* INP < INN
-xlatp1  OUTP OUTN DP   VDD  sky130_fd_pr__pfet_01v8     w=1.0  l=0.3
-+       ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1
-xlatp2  OUTN OUTP DN   VDD  sky130_fd_pr__pfet_01v8     w=1.0  l=0.3
-+       ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1
-xlatn1  OUTP OUTN VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.3
-+       ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1
-xlatn2  OUTN OUTP VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.3
-+       ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1
+* INP < INN.
+* lvt pfets: with 01v8 ones the latch loop had no gain at ss, 0 C, 1.62 V
+* and hung near 0.6 V. 2 x 0.7 um for their mismatch
+xlatp1  OUTP OUTN DP   VDD  sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.7
++       ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
+xlatp2  OUTN OUTP DN   VDD  sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.7
++       ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
+* 1.5 x 0.5 um: lvt nfets here instead of lvt pfets resolved in 3.4 ns at ss
+xlatn1  OUTP OUTN VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=0.5
++       ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1
+xlatn2  OUTN OUTP VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=0.5
++       ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1
 
 * ---------------------------------------------------------- reset
 * All four nodes return to VSS while SAE is low, so no charge is left

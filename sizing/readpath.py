@@ -40,11 +40,12 @@ TEMPERATURES = (0, 27, 85)
 SUPPLIES = (1.62, 1.8, 1.98)
 CELL_OFFSETS_MV = (-100, -20, 20, 100)
 OFFSET_AMPLIFIERS = 32
-OFFSET_STEP_MV = 2.0
-OFFSET_SPAN_MV = 50.0
+OFFSET_STEP_MV = 4.0
+OFFSET_SPAN_MV = 80.0
 OFFSET_COMMON_V = 0.25
 OFFSET_SEEDS = (2101, 2102)
 DECISION_NS = 10.0
+RESOLVE_COMMONS = (0.05, 0.3, 0.5)
 SENTINEL = -999.0
 
 
@@ -415,7 +416,7 @@ def jobs_for(figure, corner):
     if figure == "precharge":
         return [Job(f"precharge_{corner}", precharge_deck(corner), out)]
     if figure == "resolve":
-        return [Job(f"resolve_{corner}_{int(c * 100)}", resolve_deck(corner, c), out) for c in (0.05, 0.5)]
+        return [Job(f"resolve_{corner}_{int(c * 100)}", resolve_deck(corner, c), out) for c in RESOLVE_COMMONS]
     if figure == "offset":
         return [Job(f"offset_{corner}_{seed}", offset_deck(corner, seed), out) for seed in OFFSET_SEEDS]
     raise ValueError(f"unknown figure {figure}")
@@ -454,7 +455,7 @@ def summarize(figure, corner, results):
         rows.append([figure, corner, "return_ns", f["return_ns"]])
         rows.append([figure, corner, "final_mv", f["final_mv"]])
     elif figure == "resolve":
-        for common in (0.05, 0.5):
+        for common in RESOLVE_COMMONS:
             f = figures(results[f"resolve_{corner}_{int(common * 100)}"],
                         ["resolve_ns", "q_first", "q_second"])
             if f["q_first"] > supply / 2 or f["q_second"] < supply / 2:

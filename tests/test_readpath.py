@@ -64,18 +64,18 @@ def test_staircase_runs_down_from_the_span():
 
 
 def test_offset_from_flip_known_answer():
-    # Decision 30 starts at 304 ns with INP - INN = 50 - 60 = -10 mV, and
-    # decision 29 gave 0 at -8 mV: Q = 1 needs INP below INN by 9 mV, so the
-    # offset is +9 mV with the sign of INP - INN at the switching point inverted.
-    flip = (30 * readpath.DECISION_NS + 4.0 + 0.8) * 1e-9
-    assert readpath.offset_from_flip(flip, 0.0, 1.8) == pytest.approx(9.0)
+    # Decision 23 starts at 234 ns with INP - INN = 80 - 92 = -12 mV, and
+    # decision 22 gave 0 at -8 mV: Q = 1 needs INP below INN by 10 mV, so the
+    # offset is +10 mV with the sign of INP - INN at the switching point inverted.
+    flip = (23 * readpath.DECISION_NS + 4.0 + 0.8) * 1e-9
+    assert readpath.offset_from_flip(flip, 0.0, 1.8) == pytest.approx(10.0)
 
 
 def test_offset_sign_follows_the_flip_time():
-    early = (10 * readpath.DECISION_NS + 4.5) * 1e-9
-    late = (40 * readpath.DECISION_NS + 4.5) * 1e-9
-    assert readpath.offset_from_flip(early, 0.0, 1.8) == pytest.approx(-31.0)
-    assert readpath.offset_from_flip(late, 0.0, 1.8) == pytest.approx(29.0)
+    early = (5 * readpath.DECISION_NS + 4.5) * 1e-9
+    late = (35 * readpath.DECISION_NS + 4.5) * 1e-9
+    assert readpath.offset_from_flip(early, 0.0, 1.8) == pytest.approx(-62.0)
+    assert readpath.offset_from_flip(late, 0.0, 1.8) == pytest.approx(58.0)
 
 
 def test_offset_outside_the_span_fails():
