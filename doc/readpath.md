@@ -1,6 +1,8 @@
 # phekey read path
 
-The read path turns the level of each middle node X into a bit on Q. A row's cell inverters are powered through the row driver's header one cycle before the read. In the read cycle the precharge releases the bitline, the word line connects each inverter to its bitline for the high half of CLK_READ, and a cell holding a 1 discharges its bitline. At the falling edge the StrongARM sense amplifier compares the bitline with VREF and a set-reset latch holds Q until the next decision. Every figure in this note is from schematic simulation in ngspice 45 with the kit's combined SKY130 models and the estimated wire loads given in section 2. Nothing here is from an extracted layout.
+The read path of revision 2 compares each cell with a replica of itself. Every column holds 16 puc_cell on its bitline BL and one ref_cell on its reference bitline BLR. The ref_cell is a copy of puc_cell whose middle node XR is sampled from VREF while SMP is high. SMP falls half a cycle before the read, the row supply VDDR[r] and the reference supply VDDRF rise at the next rising edge, and X and XR take the same power-up kick. Both bitlines are held at VSS by their precharges until GD, about 1.5 ns after that edge. The word lines WL[r] and WLR then open for about 2 ns, and each inverter's pull-up charges its bitline through an NMOS pass gate. A cell whose X lies above XR pulls more weakly than the replica, so BL stays below BLR. SAE fires as the word lines close, and a PMOS-input StrongARM sense amplifier sets Q = 1 when BL < BLR. A set-reset latch holds Q until the next evaluation, and the sequencer loads it at the rising edge that ends the cycle.
+
+Every figure in this note is from schematic simulation in ngspice 45 with the kit's combined SKY130 models and the wire estimates of section 3. Nothing here is from an extracted layout. Each figure names the run that made it. The block figures come from `python3 sizing/readpath.py --figure NAME`, which writes its decks, logs and a CSV table to build/readpath/.
 
 ## 1. Blocks
 
@@ -8,66 +10,166 @@ The blocks and their ports are listed in the next table, each port list in subci
 
 | block | ports | function |
 |---|---|---|
-| precharge | VDD BL PCHB | PMOS from VDD to BL while PCHB is low |
-| sense_amp | VDD VSS SAE INP INN Q | StrongARM latch with kickback cancellers, output buffers and a NAND set-reset latch. Q = 1 when INP < INN |
-| read_ctrl | VDD VSS CLK READ PCHB SAE | PCHB = READ, SAE = READ and not CLK, one per array |
-| row_driver | VDD VSS CLK ROW ROWPWR WL VDDR | WL = ROW and CLK, VDDR follows ROWPWR through a PMOS header and is pulled to VSS while ROWPWR is low |
-| array_enable | VDD VSS EN VDDA | stack of two high-threshold PMOS from VDD to VDDA, pull-down to VSS while EN is low |
-| column | VDD VDDA VDDR0..VDDR15 VSS WL0..WL15 PCHB SAE VREF Q | 16 puc_cell on one bitline with one precharge and one sense_amp (netlist level) |
+| puc_cell | VDD VDDA VDDR VSS WL BL | leaker pair, island junction, start-level MIM pair on X, read inverter on VDDR, NMOS pass gate to BL |
+| ref_cell | VDD VDDA VDDR VSS WL SMP SMPB VREF BL | puc_cell's devices in the same order, with a transmission gate from VREF to XR while SMP is high |
+| precharge | VSS BL PCH | NMOS from BL to VSS while PCH is high |
+| sense_amp | VDD VSS IDLE SAE INP INN Q | PMOS-input StrongARM, evaluating while SAE is high, NAND set-reset latch, Q = 1 when INP < INN, Q held low by an NMOS while IDLE is high |
+| column | VDD VDDA VDDP IDLE VDDR0..VDDR15 VDDRF VSS WL0..WL15 WLR PCH SAE SMP SMPB VREF Q | 16 puc_cell on BL, one ref_cell and 15 dummy pass gates on BLR, a precharge on each bitline, sense_amp on VDDP (netlist level) |
+
+## 2. Devices
 
 The main device sizes are given in the next table. The reason for each size is given beside the device in its netlist.
 
 | block | device | W / L (um) |
 |---|---|---|
-| precharge | pfet_01v8 | 0.84 / 0.15 |
-| sense_amp | tail nfet_01v8 | 2.0 / 0.15 |
-| sense_amp | input pair, nfet_01v8 | 1.0 / 0.45 |
-| sense_amp | kickback cancellers, nfet_01v8 | 0.5 / 0.45 |
-| sense_amp | cross-coupled latch, nfet and pfet | 1.0 / 0.3 |
-| read_ctrl | SAE final stage, pfet / nfet | 8.0 / 4.0 at L = 0.15 |
-| row_driver | WL inverter, pfet / nfet | 2.0 / 1.0 at L = 0.15 |
-| row_driver | VDDR header, pfet_01v8 | 8.0 / 0.15 |
-| array_enable | VDDA header, two pfet_01v8_hvt in series | 0.42 / 1.0 each |
+| puc_cell | MIM from X to VDDA, cap_mim_m3_1 | 1.0 / 2.15 |
+| puc_cell | MIM from X to VSS, cap_mim_m3_1 | 1.0 / 1.0 |
+| puc_cell | inverter pull-up, pfet_01v8_lvt | 0.42 / 0.35 |
+| puc_cell | inverter pull-down, nfet_01v8 | 0.42 / 0.15 |
+| puc_cell | pull-down current limit, nfet_01v8, gate on VDD | 0.42 / 4.0 |
+| puc_cell | pass gate, nfet_01v8_lvt | 0.42 / 0.15 |
+| ref_cell | sampling gate, nfet_01v8 and pfet_01v8_lvt | 0.42 / 0.15 and 0.42 / 0.35 |
+| column | BLR dummy pass gates, nfet_01v8_lvt, gate on VSS | 15 x 0.42 / 0.15 |
+| precharge | nfet_01v8 | 0.42 / 0.15 |
+| sense_amp | tail, pfet_01v8 | 4.0 / 0.15 |
+| sense_amp | input pair, pfet_01v8_lvt | 4.0 / 0.5 |
+| sense_amp | latch pfets, pfet_01v8_lvt | 2.0 / 0.7 |
+| sense_amp | latch nfets, nfet_01v8 | 1.5 / 0.5 |
+| sense_amp | reset nfets, IDLE clamp | 0.42 / 0.15 |
 
-## 2. Loads
+The cell inverter's pull-down runs through a long nfet whose gate sits on VDD. It holds the crowbar current with X at VREF to about 3 uA at tt without adding gate area to X, where every 0.1 fF moves the start level by about 8 mV. The pass gate is an lvt device, because a 01v8 pass gate held BL near 0.65 V at fs, 85 C, 1.62 V and squeezed the difference between cells at VREF ± 20 mV to 10 mV.
 
-The bitline carries an estimated 20 fF of metal (16 cell pitches of about 6 um at 0.2 fF/um) besides the 16 pass-gate drains, the precharge drain and the amplifier gate, about 30 fF in all. Each word line, each VDDR and the PCHB, SAE and VREF nets are estimated at 26 fF of wire across 16 column pitches of about 8 um. The readout bench loads every row and control net with the other 15 columns as kit transistors with m = 15 (pass-gate gates on WL, copies of the cell inverter on VDDR with their inputs 150 mV above mid-supply, precharge gates on PCHB, and a copy of the amplifier core on SAE and VREF). VDDA carries 100 fF for the other 240 cells and its wire. VREF comes from a mid-supply source through 1 kohm with 1 pF to VSS.
+## 3. Loads
 
-## 3. Figures
+BL and BLR run side by side over 16 cell pitches of about 6 um. Each carries an estimated 19 fF of wire to VSS, and 5 fF couple one to the other. With 16 pass-gate drains, the precharge drain and the amplifier's input gate each bitline holds about 40 fF. BLR carries 15 dummy pass gates, gate and cell side on VSS, so that both bitlines see the same drains and the same leakage.
 
-The block figures at each corner are given in the next table. Resolve time runs from SAE at half supply to Q at half supply for 50 mV on either side, with each input a floating 35 fF bitline. Kickback is the largest excursion of VREF from mid-supply, either way, with 16 amplifiers on it, within 2.5 ns of the evaluating edge and of the reset edge, for all 16 bitlines at VDD or all at VDD/2 - 300 mV. The VDDR figures are for 16 cell inverters with their inputs 150 mV above mid-supply. The VDDA ramp runs from EN to 90 % of VDD into 150 fF. The VDDA ramp figures were taken with a thick-oxide header, which was replaced by the stack of 1.8 V high-threshold devices because the IP is built on the 1.8 V devices, and they have not been run again for the stack.
+The readout testbench loads every shared net with the other 15 columns, built by benches/make_readout.py from the device lines of the drawn blocks, each 15 wide. Each row's VDDR carries 15 copies of the cell inverter with the input at VDD/2, where it draws its largest current, and each WL carries 15 pass gates into one lumped bitline of 15 x 35 fF with 15 precharges. VDDRF, WLR, SMP, SMPB and VREF carry 15 copies of the replica's inverter, pass gate and sampling gate, with 15 x 11.4 fF on the lumped XR node. SAE carries 15 copies of the amplifier's enable inverter. Each row, control and supply wire is estimated at 26 fF across 16 column pitches of about 8 um. VREF comes from a mid-supply source through 1 kohm with 1 pF to VSS.
 
-| figure | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| resolve time, +-50 mV (ns) | 0.64 | 1.72 | 0.38 | 0.78 | 1.24 |
-| SAE rise, 10 to 90 % (ns) | 0.20 | 0.26 | 0.17 | 0.24 | 0.21 |
-| kickback at evaluation (mV) | 11.7 | 9.0 | 14.6 | 11.5 | 9.9 |
-| kickback at reset (mV) | 10.0 | 7.0 | 14.4 | 9.1 | 8.6 |
-| precharge, 0 V to VDD - 50 mV (ns) | 0.95 | 1.33 | 0.75 | 1.15 | 0.93 |
-| WL rise, 10 to 90 % (ns) | 0.22 | 0.31 | 0.19 | 0.28 | 0.23 |
-| VDDR, ROWPWR to 90 % of VDD (ns) | 0.13 | 0.17 | 0.11 | 0.15 | 0.16 |
-| VDDR peak current (mA) | 1.08 | 0.67 | 1.40 | 0.76 | 0.85 |
-| VDDR droop in steady state (mV) | 42 | 15 | 61 | 24 | 28 |
-| VDDA ramp (ns) | 48 | 77 | 35 | 73 | 50 |
-| VDDA header leakage while off (fA) | 0.27 | 0.004 | 105 | 11 | 236 |
-| same, share of 256 leakers' current (%) | 0.0004 | 0.0002 | 0.003 | 0.0002 | 0.05 |
+## 4. Block figures
 
-The input offset of the sense amplifier was measured at tt, 27 C, 1.8 V with the kit's tt_mm models. Two runs (seeds 11 and 12) of 48 amplifiers each took BL - VREF down from +60 mV to -60 mV in 1 mV steps, one decision each 10 ns, and each amplifier's offset is the input at which its Q last rose. The 96 offsets have a mean of -1.1 mV and a sigma of 10.3 mV. These runs had full-width cancellers. The cancellers are gate capacitors on the inputs and take no part in the decision, so the half-width ones were not run again. The first latch drove the NAND inputs directly, and the state of the NAND latch then loaded OUTP and OUTN unequally. It showed 14 mV of hysteresis without mismatch, which the output buffers removed (0.6 mV, one ramp step).
+### 4.1 Cell
 
-Without the cancellers the evaluating edge pulled VREF down by 23 mV at ff. Full-width cancellers overshot to +26 mV, because the pair already conducts weakly before the edge, and half-width ones leave 14.6 mV.
+The start level is X 50 ns after VDDA has ramped from VSS to VDD in 1 us, with X released from VSS before the ramp, against VDD/2. C_X is the total capacitance of X, taken from the slope of X with 1 nA into it after the ramp. The crowbar current is the supply current of one cell inverter with X held at VDD/2. The figures at each corner are given in the next table (run `--figure start --figure crowbar`).
 
-## 4. Readout
+| figure | tt 27 C 1.8 V | ss 0 C 1.62 V | ff 85 C 1.98 V | sf 85 C 1.62 V | fs 85 C 1.62 V | bound |
+|---|---|---|---|---|---|---|
+| start level of X against VDD/2 (mV) | +3.7 | −23.9 | +39.1 | +40.4 | −39.7 | ±30 |
+| C_X (fF) | 11.4 | 11.9 | 10.9 | 10.8 | 12.1 | 8 |
+| inverter current, X at VDD/2 (uA) | 3.12 | 0.84 | 5.90 | 2.99 | 0.92 | 4 at tt |
 
-The readout bench (benches/readout.sp) forces a pattern of 16 levels on the middle nodes of one column, half at a rail and half at VDD/2 +- 150 mV, reads the 16 rows at 50 MHz with the product's timing, then forces the complement and reads them again. It prints bit_errors (reads whose Q differs from the forced side, plus reads that could not be measured), bl_swing_min_mv (the least BL - VREF margin at SAE, positive on the correct side), bl_fall_ns (the longest time from the rising edge for a 1 to take BL below VREF - 200 mV, 20 ns if it never does in its cycle), sense_errors (decisions that disagree with the sign of BL - VREF where that is 50 mV or more) and kicked (reads whose X lies on the other side of VDD/2 one nanosecond after the word line opens). Each corner was run by `signoff sim signoff/phekey.toml readout --corner C` with its two fixed-seed mismatch samples, and the results are given in the next table.
+X to VSS already carries 2.8 fF at tt before any MIM: 1.8 fF of island junction, 0.6 fF of inverter gate and 0.3 fF of lower drain, against 0.3 fF from X to VDDA. The rules allow no MIM narrower than 1 um, about 2.6 fF, so a pair of MIMs that balances the divider holds at least 10.8 fF. The island junction's capacitance moves from 1.2 fF at sf to 2.3 fF at fs, which sets the spread of the start level over the corners. A single MIM from X to VDDA (1 x 1 um, C_X of 5.7 to 6.4 fF) gave a start level from −71 mV at fs to +79 mV at sf, and the pair of the table halves that spread.
 
-| corner | bit_errors | bl_swing_min_mv | bl_fall_ns | sense_errors | wall time (s) |
-|---|---|---|---|---|---|
-| tt, 27 C, 1.80 V | 0 | 706 to 721 | 4.9 to 5.2 | 0 | 68 |
-| ss, 0 C, 1.62 V | 0 | 545 to 597 | 7.0 to 7.4 | 0 | 68 |
-| ff, 85 C, 1.98 V | 0 | 651 to 663 | 4.2 to 4.4 | 0 | 66 |
-| sf, 85 C, 1.62 V | 0 | 700 to 713 | 4.4 to 4.5 | 0 | 67 |
-| fs, 85 C, 1.62 V | 8 | -803 to -758 | 20 | 0 | 63 |
+### 4.2 Sampling gate
 
-The readout fails at fs. The eight errors are the cells forced to VDD/2 + 150 mV, which should read 1. Powering the row lifts their X to about 1.08 V, but the cell inverter then holds Y at only 0.48 to 0.62 V, and in the 10 ns of the word line the bitline falls only to 1.29 to 1.62 V, well above VREF. The amplifier decides every such read correctly for the bitline it sees (sense_errors = 0). The cells at the rails take the bitline below 10 mV at fs. The fault lies in the cell's pull-down at that corner and is not closed in the read path.
+The injection is XR less VREF 3 ns after SMP falls, with VREF fed through 1 kohm and 1 pF and SMP and SMPB switching in 150 ps from 100 ohm. It was run at 0, 27 and 85 C and 1.62, 1.8 and 1.98 V at each process corner (run `--figure inject`). The next table gives the injection at each corner's own temperature and supply and its span over the nine points.
 
-The bench runs two transients of 690 ns at one corner in 63 to 68 s of wall time, the two samples running side by side on one thread each.
+| figure | tt | ss | ff | sf | fs | bound |
+|---|---|---|---|---|---|---|
+| injection at the corner's point (mV) | −1.5 | −8.2 | +8.7 | −9.9 | +13.0 | 2 |
+| span over temperature and supply (mV) | 7.7 | 6.9 | 7.9 | 6.0 | 8.1 | 1 |
+
+The nfet's and pfet's channel charges cancel only where their thresholds are alike, so the injection follows the process corner and moves by about 7 mV over 0 to 85 C. Half-length dummies of each switch on the opposite edge cut the move to 2.2 mV at tt, but their channels added 2.5 fF to XR, and X then took 10 mV more kick than XR. Without the dummies XR takes the kick of X within 0.7 mV at every corner (section 4.3).
+
+### 4.3 Bitline difference
+
+Four columns are read at once, with cell 0 of each held at VREF − 100, − 20, + 20 and + 100 mV until 5 ns after SMP falls and then released. The replicas sample VREF through the sampling gates, the supplies rise 10 ns later and the word lines open 1.5 ns after that for 2 ns, all from ideal sources with 100 ps edges. BL − BLR is taken where SAE crosses half supply, and the kick is the move of X and of XR from before the supplies rise to the word lines' opening, for the cell at VREF + 20 mV. The figures are given in the next table (run `--figure read`).
+
+| figure | tt | ss | ff | sf | fs | bound |
+|---|---|---|---|---|---|---|
+| BL − BLR, X = VREF − 100 mV (mV) | +202 | +118 | +171 | +138 | +50 | at least +50 |
+| BL − BLR, X = VREF − 20 mV (mV) | +34.6 | +13.8 | +57.5 | +12.7 | +19.3 | at least +15 |
+| BL − BLR, X = VREF + 20 mV (mV) | −46.8 | −36.3 | −31.4 | −42.8 | −7.1 | at most −15 |
+| BL − BLR, X = VREF + 100 mV (mV) | −197 | −138 | −210 | −125 | −106 | at most −50 |
+| Q of the four cells, −100 to +100 mV | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 |
+| BLR at SAE (V) | 0.671 | 0.338 | 1.083 | 0.345 | 0.742 | |
+| pass gate ceiling, VDD − Vtn (V) | 1.168 | 0.904 | 1.463 | 1.145 | 0.947 | at least BLR + 0.1 |
+| kick of X and of XR (mV) | 52.5, 52.1 | 29.4, 30.1 | 86.7, 84.3 | 38.7, 39.9 | 67.7, 65.5 | |
+
+The differences are not symmetric about VREF, because the sampling gate leaves XR off VREF by its injection (section 4.2), and the read gain of 1.25 to 2.2 mV of bitline per mV of X (0.7 at fs) carries that offset to the bitlines. The cells at VREF − 20 mV miss 15 mV at ss and sf, where the injection pulls XR down by 8 to 10 mV. At fs the replica's bitline reaches 0.74 V against a ceiling of 0.95 V, the two bitlines converge at the ceiling, and the cells at VREF − 100 and + 20 mV miss their bounds.
+
+### 4.4 Precharge and sense amplifier
+
+The precharge returns a 40 fF bitline from 0.5 V. The resolve time runs from SAE at half supply to Q at half supply for 15 mV across the inputs, each a 35 fF bitline fed through 10 kohm. The figures are given in the next table (runs `--figure precharge` and `--figure resolve`).
+
+| figure | tt | ss | ff | sf | fs | bound |
+|---|---|---|---|---|---|---|
+| precharge, 0.5 V to 5 mV (ns) | 0.49 | 0.65 | 0.44 | 0.54 | 0.73 | 20 |
+| resolve, inputs at 0.05 V (ns) | 0.86 | 1.41 | 0.67 | 1.05 | 1.10 | 2 |
+| resolve, inputs at 0.3 V (ns) | 0.83 | 1.35 | 0.65 | 1.02 | 1.07 | 2 |
+| resolve, inputs at 0.5 V (ns) | 0.82 | 1.34 | 0.64 | 1.02 | 1.07 | 2 |
+
+The input offset was measured with the kit's mismatch section of each corner (the `_mm` sections of the combined library, such as tt_mm, loaded by the sizing deck with seeds 2101 and 2102). Each run holds 32 amplifiers with INN at 0.25 V, steps INP from INN + 80 mV down to INN − 80 mV in 4 mV steps, one decision each 10 ns, and takes each amplifier's offset from the step at which its Q first rises (run `--figure offset`). The results are given in the next table, from 64 amplifiers a corner.
+
+| figure | tt | ss | ff | sf | fs | bound |
+|---|---|---|---|---|---|---|
+| offset, mean (mV) | −2.4 | −1.9 | −3.4 | −3.9 | −1.7 | |
+| offset, sigma (mV) | 16.8 | 18.2 | 21.1 | 18.8 | 14.1 | 10 |
+
+The first amplifier had a 01v8 input pair of 2 x 0.5 um and 01v8 latch devices, and gave 14.5 mV of offset sigma at tt. A 4 x 0.5 um pair gave 13.1 mV, so the input pair was not the main source. With 01v8 latch pfets the latch loop had too little gain at ss, 0 C, 1.62 V and hung near 0.6 V, so the latch pfets are lvt. A 01v8 input pair of 4 x 0.5 um with lvt latch pfets gave 7.9 mV, but it turned off with its inputs near 1 V at ff and near 0.75 V at fs and decided those reads wrongly, and at ss it inverted its decision with both inputs at 0.5 V. The lvt input pair decides at every corner and level met, and gives 16.8 mV at tt with either 4 or 6 um of width. Its large overdrive makes the pair's current mismatch count as much as its threshold mismatch.
+
+## 5. Readout
+
+The readout testbench (benches/readout.sp, written by benches/make_readout.py) reads one column at 50 MHz with the product's timing. The sequencer's outputs enter as 100-ohm sources behind kit buffers: EN_READ rises first, ROW[r], ROWREF and READ rise and fall on falling edges of CLK_READ, and ROWPWR[r] and ROWPWRREF rise and fall on rising edges, 0.3 ns after their edge. read_power, read_ctrl, 16 row drivers and the reference row driver are the periphery's own blocks, loaded as section 3 gives. A fixture of 1 mS holds X of the cell to be read at its level and lets it go 2 ns before READ rises, so X takes the row supply's kick as XR does. Each row is read in turn every two cycles, first with a pattern of levels at the rails, at VDD/2 ± 100 mV and at VDD/2 ± 20 mV, then with its complement. The testbench includes every subcircuit file it uses.
+
+Its figures are listed in the next table.
+
+| figure | meaning |
+|---|---|
+| bit_errors | reads of cells at the rails or at VDD/2 ± 100 mV whose Q differs from the side of X, plus reads that could not be measured |
+| margin_100_mv | least BL − BLR at SAE, on the correct side, for cells at VDD/2 ± 100 mV |
+| margin_20_mv | the same for cells at VDD/2 ± 20 mV |
+| weak_errors | reads of cells at VDD/2 ± 20 mV whose Q differs from the side of X |
+| blr_max_v, blr_headroom_mv | highest BLR at SAE, and the pass gate's ceiling less 0.1 V less that BLR |
+| droop_vddr_mv, droop_vddrf_mv | VDD less the lowest row and reference supply while the word lines are open |
+| droop_gap_mv | largest difference between the row supply and the reference supply at the same time |
+| failures | reads whose measurements failed |
+
+The pass gate's ceiling is taken from a copy of the pass gate with its gate and drain at the word line's high level and 100 nA out of its source. The results are given in the next table, each cell giving the two mismatch samples of `signoff sim signoff/phekey.toml readout --corner C`.
+
+| figure | tt | ss | ff | sf | fs | bound |
+|---|---|---|---|---|---|---|
+| bit_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 1 | 0 |
+| margin_100_mv | 69.5 to 125.5 | 58.3 to 100.6 | 61.9 to 122.5 | 67.2 to 124.3 | 0.3 to 26.0 | at least 50 |
+| margin_20_mv | −37.9 to −3.3 | −35.0 to −18.1 | −51.1 to −15.7 | −23.7 to −13.1 | −2.8 to 3.3 | at least 15 |
+| weak_errors | 0 to 1 | 1, 1 | 1 to 2 | 0 to 1 | 0 to 2 | |
+| blr_max_v | 0.646 to 0.691 | 0.445 to 0.450 | 0.892 to 0.932 | 0.440 to 0.475 | 0.791 to 0.804 | |
+| blr_headroom_mv | 339 to 367 | 309 to 321 | 383 to 408 | 532 to 551 | 8.8 to 12.2 | at least 0 |
+| droop_vddr_mv | 24.0 to 25.2 | 15.2 to 16.0 | 37.2 to 37.4 | 19.5 | 25.9 to 26.2 | |
+| droop_vddrf_mv | 22.1 to 22.2 | 13.7 to 13.9 | 33.6 to 33.8 | 17.6 to 18.0 | 23.1 | |
+| droop_gap_mv | 2.6 to 3.1 | 1.7 to 2.3 | 3.7 to 4.1 | 1.8 to 1.9 | 3.0 to 3.2 | 4 |
+| failures | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Where a cell gives a range, it runs from the lesser to the greater of the two samples. The readout is error-free at tt, ss, ff and sf. At fs, 85 C, 1.62 V one read of a cell 100 mV from VDD/2 fails in one sample, and the least margin of those cells is 0.3 to 26 mV. There the replica's pull-up, fast pfet against slow nfet, takes BLR to within 12 mV of the ceiling less 0.1 V by the time SAE fires, and both bitlines crowd against the pass gate's ceiling. With mismatch, the cells at VDD/2 ± 20 mV fall short of 15 mV at every corner and some read wrongly, because the mismatch between a cell's pull-up and its column's replica, referred to X, is of the same size as 20 mV. Without mismatch they meet it at tt and ff (section 4.3).
+
+One run of the testbench at tt without mismatch, started directly with ngspice on one thread, took 154 s of CPU time. It gave no errors, 181 mV for margin_100_mv, 37.5 mV for margin_20_mv, no weak errors, 362 mV of BLR headroom and droops of 23.0 and 21.5 mV, 2.2 mV apart.
+
+## 6. Crossing runs
+
+The crossing runs were made once each, outside CI, with the block decks of section 4 (`--corner ss_cold`, `ff_hot_low`, `ss_high_rc`, `ff_low_rc`). The passives runs load the FET parameters of one corner with the resistor and capacitor parameters of the other extreme, through a library section that the sizing script writes. The figures are given in the next table.
+
+| figure | ss, 0 C, 1.62 V | ff, 85 C, 1.62 V | ss, high R and C, 0 C, 1.62 V | ff, low R and C, 85 C, 1.98 V |
+|---|---|---|---|---|
+| start level of X against VDD/2 (mV) | −23.9 | +28.7 | +11.6 | −6.0 |
+| C_X (fF) | 11.9 | 11.0 | 14.1 | 9.1 |
+| inverter current, X at VDD/2 (uA) | 0.84 | 2.79 | 0.84 | 5.90 |
+| BL − BLR, X = VREF − 100 / − 20 mV (mV) | +118 / +13.8 | +140 / +44.6 | +121 / +15.8 | +192 / +58.8 |
+| BL − BLR, X = VREF + 20 / + 100 mV (mV) | −36.3 / −138 | −26.8 / −168 | −34.8 / −137 | −30.2 / −204 |
+| Q of the four cells | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 |
+| BLR at SAE, ceiling (V) | 0.338, 0.904 | 0.780, 1.118 | 0.341, 0.904 | 1.046, 1.463 |
+| kick of X and of XR (mV) | 29.4, 30.1 | 66.7, 65.1 | 25.1, 25.8 | 102, 98.5 |
+| resolve, inputs at 0.05 / 0.5 V (ns) | 1.41 / 1.34 | 0.88 / 0.85 | 1.41 / 1.34 | 0.67 / 0.64 |
+
+Every crossing run decides the four cells correctly. The slow and cold point is the ss corner's own, and its cells at VREF − 20 mV miss 15 mV by 1.2 mV as in section 4.3. With high passives the MIMs grow against the junctions and gates, and the start level moves up by 35 mV from the ss point, while low passives move it down by 45 mV from the ff point. The readout testbench was also run at ff, 85 C, 1.62 V by `signoff sim signoff/phekey.toml readout --corner ff --at vdd=1.62` with its two mismatch samples: {FF162}.
+
+## 7. Open items
+
+The items below are not met by this first cut of revision 2. Each gives the figure that misses and its cause.
+
+| item | figure | cause |
+|---|---|---|
+| C_X at most 8 fF | 10.8 to 12.1 fF | two MIMs of the least width 1 um against 2.8 fF of junctions and gates on X's VSS side (section 4.1) |
+| start level within 30 mV of VDD/2 | −40 mV at fs, +39 and +40 mV at ff and sf | the island junction's capacitance changes by a factor of two between sf and fs |
+| injection on XR at most 2 mV, moving at most 1 mV | −9.9 to +13 mV, moving 6 to 8 mV | the sampling gate's nfet and pfet charges follow their own process corners and temperatures |
+| amplifier offset at most 10 mV, one sigma | 14.1 to 21.1 mV | the lvt pair's overdrive of about 1 V with inputs near VSS, while the 01v8 pair that met 7.9 mV turned off at ff and fs |
+| readout at fs, 85 C, 1.62 V | 1 error, margin_100_mv 0.3 to 26 | the replica's bitline reaches the pass gate's ceiling before SAE |
+| cells at VREF ± 20 mV at least 15 mV | 12.7 mV at sf and 13.8 at ss without mismatch, negative with it | the sampling gate's injection, and the pull-up mismatch between a cell and its replica |
