@@ -34,7 +34,7 @@ disland X    VDD  island_pw2dn area=1.69 pj=5.2
 xdnw    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=9.0 perim=12.0
 
 * ---------------------------------------------------------- start level divider
-* X to VSS already carries 2.8 fF at tt (island 1.8, inverter 0.6, lower
+* X to VSS already carries 2.8 fF at tt (island 1.8, inverter 0.5, lower
 * drain 0.3) against 0.3 fF to VDDA, so the VDDA side gets the larger MIM.
 * 1 x 1 um is the least MIM width the rules allow
 xcapa   X    VDDA sky130_fd_pr__cap_mim_m3_1 w=1.0 l=2.15

@@ -41,7 +41,7 @@ The cell inverter's pull-down runs through a long nfet whose gate sits on VDD. I
 
 ## 3. Loads
 
-BL and BLR run side by side over 16 cell pitches of about 6 um. Each carries an estimated 19 fF of wire to VSS, and 5 fF couple one to the other. With 16 pass-gate drains, the precharge drain and the amplifier's input gate each bitline holds about 40 fF. BLR carries 15 dummy pass gates, gate and cell side on VSS, so that both bitlines see the same drains and the same leakage.
+BL and BLR run side by side over 16 cell pitches of about 6 um. Each carries an estimated 19 fF of wire to VSS, and 5 fF couple one to the other. With 16 pass-gate drains, the precharge drain and the amplifier's input gate each bitline holds about 45 fF. BLR carries 15 dummy pass gates, gate and cell side on VSS, so that both bitlines see the same drains and the same leakage.
 
 The readout testbench loads every shared net with the other 15 columns, built by benches/make_readout.py from the device lines of the drawn blocks, each 15 wide. Each row's VDDR carries 15 copies of the cell inverter with the input at VDD/2, where it draws its largest current, and each WL carries 15 pass gates into one lumped bitline of 15 x 35 fF with 15 precharges. VDDRF, WLR, SMP, SMPB and VREF carry 15 copies of the replica's inverter, pass gate and sampling gate, with 15 x 11.4 fF on the lumped XR node. SAE carries 15 copies of the amplifier's enable inverter. Each row, control and supply wire is estimated at 26 fF across 16 column pitches of about 8 um. VREF comes from a mid-supply source through 1 kohm with 1 pF to VSS.
 
@@ -57,7 +57,7 @@ The start level is X 50 ns after VDDA has ramped from VSS to VDD in 1 us, with X
 | C_X (fF) | 11.4 | 11.9 | 10.9 | 10.8 | 12.1 | 8 |
 | inverter current, X at VDD/2 (uA) | 3.12 | 0.84 | 5.90 | 2.99 | 0.92 | 4 at tt |
 
-X to VSS already carries 2.8 fF at tt before any MIM: 1.8 fF of island junction, 0.6 fF of inverter gate and 0.3 fF of lower drain, against 0.3 fF from X to VDDA. The rules allow no MIM narrower than 1 um, about 2.6 fF, so a pair of MIMs that balances the divider holds at least 10.8 fF. The island junction's capacitance moves from 1.2 fF at sf to 2.3 fF at fs, which sets the spread of the start level over the corners. A single MIM from X to VDDA (1 x 1 um, C_X of 5.7 to 6.4 fF) gave a start level from −71 mV at fs to +79 mV at sf, and the pair of the table halves that spread.
+X to VSS already carries 2.8 fF at tt before any MIM: 1.8 fF of island junction, about 0.5 fF of inverter gate and 0.3 fF of lower drain, against 0.3 fF from X to VDDA. The rules allow no MIM narrower than 1 um, about 2.6 fF, so a pair of MIMs that balances the divider holds at least 10.8 fF. The island junction's capacitance moves from 1.2 fF at sf to 2.3 fF at fs, which sets the spread of the start level over the corners. A single MIM from X to VDDA (1 x 1 um, C_X of 5.2 to 6.4 fF) gave a start level from −71 mV at fs to +79 mV at sf, and the pair of the table halves that spread.
 
 ### 4.2 Sampling gate
 
@@ -68,7 +68,7 @@ The injection is XR less VREF 3 ns after SMP falls, with VREF fed through 1 kohm
 | injection at the corner's point (mV) | −1.5 | −8.2 | +8.7 | −9.9 | +13.0 | 2 |
 | span over temperature and supply (mV) | 7.7 | 6.9 | 7.9 | 6.0 | 8.1 | 1 |
 
-The nfet's and pfet's channel charges cancel only where their thresholds are alike, so the injection follows the process corner and moves by about 7 mV over 0 to 85 C. Half-length dummies of each switch on the opposite edge cut the move to 2.2 mV at tt, but their channels added 2.5 fF to XR, and X then took 10 mV more kick than XR. Without the dummies XR takes the kick of X within 0.7 mV at every corner (section 4.3).
+The nfet's and pfet's channel charges cancel only where their thresholds are alike, so the injection follows the process corner and moves by about 7 mV over 0 to 85 C. Half-length dummies of each switch on the opposite edge cut the move to 2.2 mV at tt, but their channels added 2.5 fF to XR, and X then took 10 mV more kick than XR. Without the dummies XR takes the kick of X within 2.4 mV at every corner (section 4.3).
 
 ### 4.3 Bitline difference
 
@@ -105,7 +105,7 @@ The input offset was measured with the kit's mismatch section of each corner (th
 | offset, mean (mV) | −2.4 | −1.9 | −3.4 | −3.9 | −1.7 | |
 | offset, sigma (mV) | 16.8 | 18.2 | 21.1 | 18.8 | 14.1 | 10 |
 
-The first amplifier had a 01v8 input pair of 2 x 0.5 um and 01v8 latch devices, and gave 14.5 mV of offset sigma at tt. A 4 x 0.5 um pair gave 13.1 mV, so the input pair was not the main source. With 01v8 latch pfets the latch loop had too little gain at ss, 0 C, 1.62 V and hung near 0.6 V, so the latch pfets are lvt. A 01v8 input pair of 4 x 0.5 um with lvt latch pfets gave 7.9 mV, but it turned off with its inputs near 1 V at ff and near 0.75 V at fs and decided those reads wrongly, and at ss it inverted its decision with both inputs at 0.5 V. The lvt input pair decides at every corner and level met, and gives 16.8 mV at tt with either 4 or 6 um of width. Its large overdrive makes the pair's current mismatch count as much as its threshold mismatch.
+The first amplifier had a 01v8 input pair of 2 x 0.5 um and 01v8 latch devices, and gave 14.5 mV of offset sigma at tt. A 4 x 0.5 um pair gave 13.1 mV, so the input pair was not the main source. With 01v8 latch pfets the latch loop had too little gain at ss, 0 C, 1.62 V and hung near 0.6 V, so the latch pfets are lvt. A 01v8 input pair of 4 x 0.5 um with lvt latch pfets gave 7.9 mV, but it turned off with its inputs near 1 V at ff and near 0.75 V at fs and decided those reads wrongly, and at ss it inverted its decision with both inputs at 0.5 V. The lvt input pair decides correctly at every corner over the bitline levels of the readout, and gives 16.8 mV at tt with either 4 or 6 um of width. Its large overdrive makes the pair's current mismatch count as much as its threshold mismatch.
 
 ## 5. Readout
 
@@ -139,7 +139,7 @@ The pass gate's ceiling is taken from a copy of the pass gate with its gate and 
 | droop_gap_mv | 2.6 to 3.1 | 1.7 to 2.3 | 3.7 to 4.1 | 1.8 to 1.9 | 3.0 to 3.2 | 4 |
 | failures | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Where a cell gives a range, it runs from the lesser to the greater of the two samples. The readout is error-free at tt, ss, ff and sf. At fs, 85 C, 1.62 V one read of a cell 100 mV from VDD/2 fails in one sample, and the least margin of those cells is 0.3 to 26 mV. There the replica's pull-up, fast pfet against slow nfet, takes BLR to within 12 mV of the ceiling less 0.1 V by the time SAE fires, and both bitlines crowd against the pass gate's ceiling. With mismatch, the cells at VDD/2 ± 20 mV fall short of 15 mV at every corner and some read wrongly, because the mismatch between a cell's pull-up and its column's replica, referred to X, is of the same size as 20 mV. Without mismatch they meet it at tt and ff (section 4.3).
+Where a cell gives a range, it runs from the lesser to the greater of the two samples. The readout is error-free at tt, ss, ff and sf. At fs, 85 C, 1.62 V one read of a cell 100 mV from VDD/2 fails in one sample, and the least margin of those cells is 0.3 to 26 mV. There the replica's pull-up is strong and the pass gate's ceiling low, so the pull-up takes BLR to within 12 mV of the ceiling less 0.1 V by the time SAE fires, and both bitlines crowd against the pass gate's ceiling. With mismatch, the cells at VDD/2 ± 20 mV fall short of 15 mV at every corner and some read wrongly, because the mismatch between a cell's pull-up and its column's replica, referred to X, is of the same size as 20 mV. Without mismatch they meet it at tt and ff (section 4.3).
 
 One run of the testbench at tt without mismatch, started directly with ngspice on one thread, took 154 s of CPU time. It gave no errors, 181 mV for margin_100_mv, 37.5 mV for margin_20_mv, no weak errors, 362 mV of BLR headroom and droops of 23.0 and 21.5 mV, 2.2 mV apart.
 
@@ -159,7 +159,7 @@ The crossing runs were made once each, outside CI, with the block decks of secti
 | kick of X and of XR (mV) | 29.4, 30.1 | 66.7, 65.1 | 25.1, 25.8 | 102, 98.5 |
 | resolve, inputs at 0.05 / 0.5 V (ns) | 1.41 / 1.34 | 0.88 / 0.85 | 1.41 / 1.34 | 0.67 / 0.64 |
 
-Every crossing run decides the four cells correctly. The slow and cold point is the ss corner's own, and its cells at VREF − 20 mV miss 15 mV by 1.2 mV as in section 4.3. With high passives the MIMs grow against the junctions and gates, and the start level moves up by 35 mV from the ss point, while low passives move it down by 45 mV from the ff point. The readout testbench was also run at ff, 85 C, 1.62 V by `signoff sim signoff/phekey.toml readout --corner ff --at vdd=1.62` with its two mismatch samples: {FF162}.
+Every crossing run decides the four cells correctly. The slow and cold point is the ss corner's own, and its cells at VREF − 20 mV miss 15 mV by 1.2 mV as in section 4.3. With high passives the MIMs grow against the junctions and gates, and the start level moves up by 35 mV from the ss point, while low passives move it down by 45 mV from the ff point. The readout testbench was also run at ff, 85 C, 1.62 V by `signoff sim signoff/phekey.toml readout --corner ff --at vdd=1.62` with its two mismatch samples. It gave no errors in either sample, margin_100_mv of 62.4 to 101.2, margin_20_mv of −47.7 to −13.0 with up to 2 weak errors, 143 to 171 mV of BLR headroom, droops of 29.2 to 29.8 mV on VDDR and 26.3 to 26.6 mV on VDDRF, and a droop gap of 3.4 to 3.6 mV.
 
 ## 7. Open items
 
@@ -173,3 +173,5 @@ The items below are not met by this first cut of revision 2. Each gives the figu
 | amplifier offset at most 10 mV, one sigma | 14.1 to 21.1 mV | the lvt pair's overdrive of about 1 V with inputs near VSS, while the 01v8 pair that met 7.9 mV turned off at ff and fs |
 | readout at fs, 85 C, 1.62 V | 1 error, margin_100_mv 0.3 to 26 | the replica's bitline reaches the pass gate's ceiling before SAE |
 | cells at VREF ± 20 mV at least 15 mV | 12.7 mV at sf and 13.8 at ss without mismatch, negative with it | the sampling gate's injection, and the pull-up mismatch between a cell and its replica |
+
+The fs readout and the ss margins pull the pull-up's length in opposite directions. One run of `--figure read` at fs and ss on a copy of both cells with the pull-up at 0.42 / 0.5 um took BLR at fs to 0.51 V and BL − BLR for X = VREF − 100 mV to +147 mV there, but cut the ss differences for VREF ± 100 mV to +82 and −89 mV without mismatch, against +118 and −138 mV at 0.35 um.
