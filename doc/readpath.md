@@ -174,4 +174,4 @@ The items below are not met by this first cut of revision 2. Each gives the figu
 | readout at fs, 85 C, 1.62 V | 1 error, margin_100_mv 0.3 to 26 | the replica's bitline reaches the pass gate's ceiling before SAE |
 | cells at VREF ± 20 mV at least 15 mV | 12.7 mV at sf and 13.8 at ss without mismatch, negative with it | the sampling gate's injection, and the pull-up mismatch between a cell and its replica |
 
-The fs readout and the ss margins pull the pull-up's length in opposite directions. One run of `--figure read` at fs and ss on a copy of both cells with the pull-up at 0.42 / 0.5 um took BLR at fs to 0.51 V and BL − BLR for X = VREF − 100 mV to +147 mV there, but cut the ss differences for VREF ± 100 mV to +82 and −89 mV without mismatch, against +118 and −138 mV at 0.35 um.
+The fs readout and the ss margins pull the pull-up's length in opposite directions. One run of `--figure read` at fs and ss on a copy of both cells with the pull-up at 0.42 / 0.5 um took BLR at fs to 0.51 V and BL − BLR for X = VREF − 100 mV to +147 mV there, but cut the ss differences for VREF ± 100 mV to +82 and −89 mV without mismatch, against +118 and −138 mV at 0.35 um. At 0.42 um the same run gave BLR at fs of 0.64 V with +111 mV for VREF − 100 mV, and +97 and −116 mV at ss.
