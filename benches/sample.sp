@@ -89,8 +89,11 @@ while k < 7
 * X stays within 1 mV of VDD/2. From 1 us
 * the enable is low and every X is held at VSS, as its leakers leave it
 * while VDDA is down; the hold is released at 9 us, enable returns at
-* 10 us and the cells relax for about ten relaxation times. The read
-* periphery stays unpowered (EN_READ low until 10 ns of the read run).
+* 10 us and the cells relax for about ten relaxation times. CLK_READ is
+* stopped meanwhile, and the read periphery is powered but idle (row
+* supplies and word lines low, bitlines at VSS), which leaves the cells as
+* the unpowered periphery would and spares the solver nodes that only
+* leakage defines.
   let trelax = 2
   if tnow < 10
     let trelax = 30
@@ -103,7 +106,8 @@ while k < 7
   alter @istart[pwl] = [ 0 $&half 1e-6 $&half 1.001e-6 0 ]
   alter @isctl[pwl] = [ 0 1e-9 1e-6 1e-9 1.001e-6 1e-6 9e-6 1e-6 9.001e-6 0 ]
   alter @ihctl[pwl] = [ 0 0 1 0 ]
-  alter @ienr_s[pwl] = [ 0 0 1 0 ]
+  alter @ienr_s[pwl] = [ 0 0.018 1 0.018 ]
+  alter @iclk_s[pulse] = [ 0 0 10e-9 0.1e-9 0.1e-9 9.9e-9 20e-9 ]
   tran 1m $&trelax 0 $&tmax
   let c = 0
   while c < 16
@@ -141,7 +145,7 @@ while k < 7
   alter @ien[pwl] = [ 0 0.018 1 0.018 ]
   alter @isctl[pwl] = [ 0 0 1 0 ]
   alter @ihctl[pwl] = [ 0 1e-6 75e-9 1e-6 75.1e-9 0 ]
-  alter @ienr_s[pwl] = [ 0 0 10e-9 0 10.1e-9 0.018 ]
+  alter @iclk_s[pulse] = [ 0 0.018 10e-9 0.1e-9 0.1e-9 9.9e-9 20e-9 ]
   tran 10p 730n 0 0.5n
   let r = 0
   while r < 16
