@@ -1,0 +1,421 @@
+# ------------------------------------------------------------------ #
+# column.py  phekey column layout in SKY130, drawn with gdstk        #
+# ------------------------------------------------------------------ #
+import os
+import sys
+
+import gdstk
+
+# ---------------------------------------------------------------- layers
+LAYER = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "boundary": (235, 4),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# ---------------------------------------------------------------- device sizes
+LEAK_W, LEAK_L = 0.42, 0.5          # both leakers
+LOWER_DRAIN = 0.41                  # 0.12 um longer than a minimum drain
+INVN_W, INVN_L = 0.42, 0.3
+INVP_W, INVP_L = 0.42, 0.35
+PASS_W, PASS_L = 0.42, 0.15
+MIM_W, MIM_L = 1.4, 1.4             # each of the two MIMs on X
+TG_N_W, TG_N_L = 0.42, 0.15         # sampling gate halves
+TG_P_W, TG_P_L = 0.42, 0.15
+PRE_W, PRE_L = 0.84, 0.15
+
+# ---------------------------------------------------------------- cell frame
+ISLAND_MARGIN = 0.34                # leaker diffusion to the n-well ring
+ISLAND_H = 1.27                     # n-well spacing across the island (nwell.2a)
+DNW_INSIDE = 1.03                   # island to deep n-well edge (nwell.6)
+NWELL_OUT = 0.4                     # n-well beyond deep n-well (nwell.5a)
+CELL_H = 4.2
+
+SD = 0.29                           # minimum contacted source or drain
+SD_TAP = 0.30                       # source beside a butted tap (poly.6)
+TAP = 0.32                          # butted tap
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    number, datatype = LAYER[layer]
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=number, datatype=datatype))
+
+
+def label(cell, layer, text, x, y):
+    number, texttype = TEXT[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+
+# ---------------------------------------------------------------- contacts and vias
+def mcon(cell, x, y):
+    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, "met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+
+def via1(cell, x, y):
+    box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(cell, "met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    box(cell, "met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(cell, x, y):
+    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    box(cell, "met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def via3(cell, x, y):
+    box(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "met3", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+    box(cell, "met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def stack(cell, x, y, top):
+    # met1 up to met3 (or met4) at one point
+    via1(cell, x, y)
+    via2(cell, x, y)
+    if top == "met4":
+        via3(cell, x, y)
+
+
+# ---------------------------------------------------------------- transistor
+def contact_column(cell, x, y, w):
+    # licons along one source or drain, with li over them
+    count = max(1, int((w - 0.08 + 0.17 + 1e-9) // 0.34))
+    span = count * 0.17 + (count - 1) * 0.17
+    bottom = y + (w - span) / 2
+    for k in range(count):
+        box(cell, "licon", x, bottom + 0.34 * k, x + 0.17, bottom + 0.34 * k + 0.17)
+    box(cell, "li", x, bottom - 0.08, x + 0.17, bottom + span + 0.08)
+    return (x, bottom - 0.08, x + 0.17, bottom + span + 0.08)
+
+
+def gate_contact(cell, x, y, gate_left, gate_right, offset=0.0):
+    # poly pad with licon at (x, y) lower left, joined to the gate
+    centre = x + 0.085
+    box(cell, "licon", x, y, x + 0.17, y + 0.17)
+    box(cell, "poly", x - 0.05, y - 0.08, x + 0.22, y + 0.25)
+    box(cell, "npc", x - 0.1, y - 0.1, x + 0.27, y + 0.27)
+    box(cell, "li", x, y - 0.08, x + 0.17, y + 0.25)
+    return centre
+
+
+def mos(cell, x, y, w, gates, kind="n", lvt=False, tap=False, gate_pads=()):
+    """Diffusion from x, y with gates given as (length, drain length) in turn."""
+    source = SD_TAP if tap else SD
+    edges = [x]
+    position = x + source
+    for length, following in gates:
+        edges.append(position)
+        position += length
+        edges.append(position)
+        position += following
+    right = position
+    box(cell, "diff", x, y, right, y + w)
+    implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    box(cell, implant, x - (0 if tap else 0.125), y - 0.125, right + 0.125, y + w + 0.125)
+    terminals = []
+    terminals.append(contact_column(cell, x + source - 0.055 - 0.17, y, w))
+    gate_boxes = []
+    for k in range(len(gates)):
+        left_edge, right_edge = edges[1 + 2 * k], edges[2 + 2 * k]
+        box(cell, "poly", left_edge, y - 0.13, right_edge, y + w + 0.13)
+        gate_boxes.append((left_edge, right_edge))
+        if lvt:
+            box(cell, "lvtn", left_edge - 0.18, y - 0.18, right_edge + 0.18, y + w + 0.18)
+        terminals.append(contact_column(cell, right_edge + 0.055, y, w))
+    if tap:
+        box(cell, "tap", x - TAP, y, x, y + w)
+        box(cell, tap_implant, x - TAP - 0.125, y - 0.125, x, y + w + 0.125)
+        tap_li = contact_column(cell, x - 0.28, y, w)
+        box(cell, "li", tap_li[0], tap_li[1], terminals[0][2], tap_li[3])
+    return terminals, gate_boxes
+
+
+def mim(cell, x, y):
+    # capm at (x, y) over its met3 plate, via3 array up to met4
+    box(cell, "capm", x, y, x + MIM_W, y + MIM_L)
+    box(cell, "met3", x - 0.14, y - 0.14, x + MIM_W + 0.14, y + MIM_L + 0.14)
+    box(cell, "met4", x, y, x + MIM_W, y + MIM_L)
+    columns = int((MIM_W - 0.28 + 0.2 + 1e-9) // 0.4)
+    rows = int((MIM_L - 0.28 + 0.2 + 1e-9) // 0.4)
+    left = x + (MIM_W - (0.4 * columns - 0.2)) / 2
+    bottom = y + (MIM_L - (0.4 * rows - 0.2)) / 2
+    for i in range(columns):
+        for j in range(rows):
+            box(cell, "via3", left + 0.4 * i, bottom + 0.4 * j,
+                left + 0.4 * i + 0.2, bottom + 0.4 * j + 0.2)
+
+
+# ---------------------------------------------------------------- puc_cell
+ISLAND_W = ISLAND_MARGIN + TAP + SD_TAP + LEAK_L + LOWER_DRAIN + ISLAND_MARGIN
+ISLAND_Y = (CELL_H - ISLAND_H) / 2
+UPPER_X = NWELL_OUT + DNW_INSIDE
+LOWER_X = UPPER_X + ISLAND_W + 0.84
+DNW_RIGHT = LOWER_X + ISLAND_W + DNW_INSIDE
+NWELL_RIGHT = DNW_RIGHT + NWELL_OUT
+
+# met1 tracks (bottom, top)
+VDD_TRACK = (0.10, 0.38)
+VDDR_TRACK = (0.53, 0.79)
+Y_TRACK = (0.94, 1.18)
+WL_TRACK = (1.33, 1.61)
+X_TRACK = (2.81, 3.07)
+VSS_TRACK = (3.21, 3.51)
+VDDA_TRACK = (3.80, 4.10)
+X_MCON = 2.94
+
+STRIP_X = NWELL_RIGHT + 0.34 + TAP
+CELL_W = STRIP_X + SD_TAP + INVN_L + SD + PASS_L + SD + 0.55
+BL_PAD = (1.95, 2.45)
+
+
+def leaker(cell, island_x, drain):
+    """One leaker in its island; returns source, drain and gate li boxes."""
+    x = island_x + ISLAND_MARGIN + TAP
+    y = ISLAND_Y + (ISLAND_H - LEAK_W) / 2
+    (source, drain_li), gates = mos(cell, x, y, LEAK_W, [(LEAK_L, drain)], lvt=True, tap=True)
+    left, right = gates[0]
+    pad_x = (left + right) / 2 - 0.085
+    gate_contact(cell, pad_x, y + LEAK_W + 0.19, left, right)
+    box(cell, "poly", left, y + LEAK_W, right, y + LEAK_W + 0.19)
+    # gate to source and tap
+    box(cell, "li", source[0], source[1], source[2], y + LEAK_W + 0.44)
+    box(cell, "li", source[0], y + LEAK_W + 0.11, pad_x + 0.17, y + LEAK_W + 0.44)
+    return source, drain_li, pad_x
+
+
+def draw_puc_cell(library):
+    cell = library.new_cell("puc_cell")
+    box(cell, "boundary", 0, 0, CELL_W, CELL_H)
+
+    # wells: one deep n-well, n-well ring around two equal islands
+    box(cell, "dnwell", NWELL_OUT, 0, DNW_RIGHT, CELL_H)
+    top = ISLAND_Y + ISLAND_H
+    box(cell, "nwell", 0, -NWELL_OUT, NWELL_RIGHT, ISLAND_Y)
+    box(cell, "nwell", 0, top, NWELL_RIGHT, CELL_H + NWELL_OUT)
+    box(cell, "nwell", 0, ISLAND_Y, UPPER_X, top)
+    box(cell, "nwell", UPPER_X + ISLAND_W, ISLAND_Y, LOWER_X, top)
+    box(cell, "nwell", LOWER_X + ISLAND_W, ISLAND_Y, NWELL_RIGHT, top)
+
+    # rails
+    for track in (VDD_TRACK, VDDR_TRACK, WL_TRACK, VSS_TRACK, VDDA_TRACK):
+        box(cell, "met1", 0, track[0], CELL_W, track[1])
+
+    # leakers, drawn alike
+    up_source, up_drain, up_gate = leaker(cell, UPPER_X, SD)
+    low_source, low_drain, low_gate = leaker(cell, LOWER_X, LOWER_DRAIN)
+    box(cell, "li", up_gate, X_MCON - 0.1, up_gate + 0.17, X_MCON + 0.1)
+    box(cell, "li", up_gate, up_source[3], up_gate + 0.17, X_MCON + 0.1)
+    mcon(cell, up_gate + 0.085, X_MCON)
+    box(cell, "li", up_drain[0], up_drain[1], up_drain[2], VDDA_TRACK[1] - 0.05)
+    mcon(cell, up_drain[0] + 0.085, sum(VDDA_TRACK) / 2)
+    box(cell, "li", low_gate, low_source[3], low_gate + 0.17, VSS_TRACK[1] - 0.05)
+    mcon(cell, low_gate + 0.085, sum(VSS_TRACK) / 2)
+    box(cell, "li", low_drain[0], low_drain[1], low_drain[2], X_MCON + 0.1)
+    mcon(cell, low_drain[0] + 0.085, X_MCON)
+
+    # inverter pfet below the gap between the islands
+    gap_centre = UPPER_X + ISLAND_W + 0.42
+    px = gap_centre - INVP_L / 2 - SD
+    py = ISLAND_Y - 0.18 - INVP_W - 0.05
+    (p_source, p_drain), p_gates = mos(cell, px, py, INVP_W, [(INVP_L, SD)], kind="p", lvt=True)
+    left, right = p_gates[0]
+    box(cell, "poly", left, py + INVP_W, right, X_MCON - 0.12)
+    gate_contact(cell, gap_centre - 0.085, X_MCON - 0.085, left, right)
+    mcon(cell, gap_centre, X_MCON)
+    box(cell, "li", p_source[0], VDDR_TRACK[0] + 0.03, p_source[2], p_source[3])
+    mcon(cell, p_source[0] + 0.085, sum(VDDR_TRACK) / 2)
+    box(cell, "li", p_drain[0], Y_TRACK[0] + 0.03, p_drain[2], p_drain[3])
+    mcon(cell, p_drain[0] + 0.085, sum(Y_TRACK) / 2)
+
+    # n-well tap on VDD
+    box(cell, "tap", 1.0, 0.125, 1.6, 0.375)
+    box(cell, "nsdm", 0.875, 0.0, 1.725, 0.5)
+    box(cell, "licon", 1.215, 0.165, 1.385, 0.335)
+    box(cell, "li", 1.1, 0.165, 1.5, 0.335)
+    mcon(cell, 1.3, 0.25)
+
+    # inverter nfet and pass gate on one diffusion, substrate tap on VSS
+    ny = 1.95
+    (n_source, n_mid, n_drain), n_gates = mos(
+        cell, STRIP_X, ny, INVN_W, [(INVN_L, SD), (PASS_L, SD)], tap=True)
+    left, right = n_gates[0]
+    centre = (left + right) / 2
+    box(cell, "poly", left, ny + INVN_W, right, ny + INVN_W + 0.2)
+    gate_contact(cell, centre - 0.085, ny + INVN_W + 0.19, left, right)
+    box(cell, "li", centre - 0.085, ny + INVN_W + 0.11, centre + 0.085, X_MCON + 0.1)
+    mcon(cell, centre, X_MCON)
+    tap_x = STRIP_X - 0.28
+    box(cell, "li", tap_x, n_source[1], tap_x + 0.17, VSS_TRACK[1] - 0.05)
+    mcon(cell, tap_x + 0.085, sum(VSS_TRACK) / 2)
+    box(cell, "li", n_mid[0], Y_TRACK[0] + 0.03, n_mid[2], n_mid[3])
+    mcon(cell, n_mid[0] + 0.085, sum(Y_TRACK) / 2)
+    left, right = n_gates[1]
+    pad_x = right + 0.05
+    box(cell, "poly", left, ny - 0.46, pad_x + 0.22, ny - 0.13)
+    gate_contact(cell, pad_x, ny - 0.38, left, right)
+    box(cell, "li", pad_x, WL_TRACK[0] + 0.03, pad_x + 0.17, ny - 0.13)
+    mcon(cell, pad_x + 0.085, sum(WL_TRACK) / 2)
+    box(cell, "li", n_drain[0], n_drain[1], n_drain[2], n_drain[3])
+    mcon(cell, n_drain[0] + 0.085, sum(BL_PAD) / 2)
+    box(cell, "met1", n_drain[0] - 0.06, BL_PAD[0], CELL_W - 0.1, BL_PAD[1])
+
+    # local X and Y wires
+    box(cell, "met1", up_gate + 0.085 - 0.145, X_TRACK[0], centre + 0.145, X_TRACK[1])
+    box(cell, "met1", p_drain[0], Y_TRACK[0], n_mid[2] + 0.06, Y_TRACK[1])
+
+    # MIMs: X on the top plates, VDDA and VSS plates below
+    plate_bottom = (CELL_H - MIM_L) / 2 - 0.14
+    vdda_x = 0.6
+    x_pad = vdda_x + MIM_W + 0.28 + 1.2
+    vss_x = x_pad + 0.38 + 1.2
+    mim(cell, vdda_x + 0.14, plate_bottom + 0.14)
+    mim(cell, vss_x + 0.14, plate_bottom + 0.14)
+    box(cell, "met3", vdda_x, plate_bottom, vdda_x + MIM_W + 0.28, VDDA_TRACK[1])
+    stack(cell, vdda_x + 0.5, sum(VDDA_TRACK) / 2, "met3")
+    box(cell, "met3", vss_x, plate_bottom, vss_x + MIM_W + 0.28, VSS_TRACK[1])
+    stack(cell, vss_x + 0.5, sum(VSS_TRACK) / 2, "met3")
+    box(cell, "met3", x_pad, X_TRACK[0] - 0.2, x_pad + 0.38, X_TRACK[1] + 0.2)
+    stack(cell, x_pad + 0.19, X_MCON, "met4")
+    box(cell, "met4", vdda_x + 0.14, X_MCON - 0.165, vss_x + 0.14 + MIM_W, X_MCON + 0.165)
+
+    # ports
+    label(cell, "met1", "VDD", 0.2, sum(VDD_TRACK) / 2)
+    label(cell, "met1", "VDDR", 0.2, sum(VDDR_TRACK) / 2)
+    label(cell, "met1", "WL", 0.2, sum(WL_TRACK) / 2)
+    label(cell, "met1", "VSS", 0.2, sum(VSS_TRACK) / 2)
+    label(cell, "met1", "VDDA", 0.2, sum(VDDA_TRACK) / 2)
+    label(cell, "met1", "BL", CELL_W - 0.25, sum(BL_PAD) / 2)
+    return cell
+
+
+# ---------------------------------------------------------------- ref_cell
+REF_H = 6.7
+XR_TRACK = (4.30, 4.54)
+SMPB_TRACK = (4.70, 4.94)
+SMP_TRACK = (5.10, 5.34)
+VREF_TRACK = (6.25, 6.49)
+TG_Y = 5.55
+RISER_X = 7.0
+
+
+def sampling_half(cell, x, w, length, kind):
+    """Half of the sampling gate: VREF on the left, XR on the right."""
+    (source, drain), gates = mos(cell, x, TG_Y, w, [(length, SD)], kind=kind)
+    left, right = gates[0]
+    pad_x = left - 0.22
+    box(cell, "poly", pad_x - 0.05, TG_Y - 0.485, right, TG_Y - 0.13)
+    gate_contact(cell, pad_x, TG_Y - 0.405, left, right)
+    rail = SMP_TRACK if kind == "n" else SMPB_TRACK
+    box(cell, "li", pad_x, rail[0] + 0.03, pad_x + 0.17, TG_Y - 0.155)
+    mcon(cell, pad_x + 0.085, sum(rail) / 2)
+    box(cell, "li", source[0], source[1], source[2], VREF_TRACK[1] - 0.03)
+    mcon(cell, source[0] + 0.085, sum(VREF_TRACK) / 2)
+    box(cell, "li", drain[0], XR_TRACK[0] + 0.03, drain[2], drain[3])
+    mcon(cell, drain[0] + 0.085, sum(XR_TRACK) / 2)
+    return drain[0] + 0.085
+
+
+def draw_ref_cell(library, puc):
+    cell = library.new_cell("ref_cell")
+    box(cell, "boundary", 0, 0, CELL_W, REF_H)
+    cell.add(gdstk.Reference(puc))
+
+    # sampling gate, pfet in an n-well arm of the ring
+    px = 6.2
+    p_end = px + 2 * SD + TG_P_L
+    box(cell, "nwell", px - 0.5, CELL_H, p_end + 0.5, TG_Y + TG_P_W + 0.18)
+    p_xr = sampling_half(cell, px, TG_P_W, TG_P_L, "p")
+    nx = NWELL_RIGHT + 0.745
+    n_xr = sampling_half(cell, nx, TG_N_W, TG_N_L, "n")
+
+    # substrate tap, its li overlapping the cell's VSS tap li
+    box(cell, "tap", nx - 0.545, TG_Y, nx - 0.275, TG_Y + TG_N_W)
+    box(cell, "psdm", nx - 0.67, TG_Y - 0.125, nx - 0.125, TG_Y + TG_N_W + 0.125)
+    box(cell, "licon", nx - 0.495, TG_Y + (TG_N_W - 0.17) / 2, nx - 0.325, TG_Y + (TG_N_W + 0.17) / 2)
+    box(cell, "li", nx - 0.495, VSS_TRACK[0] + 0.05, nx - 0.325, TG_Y + (TG_N_W + 0.17) / 2 + 0.08)
+
+    # XR down to the cell's X
+    for track in (XR_TRACK, SMPB_TRACK, SMP_TRACK, VREF_TRACK):
+        if track is not XR_TRACK:
+            box(cell, "met1", 0, track[0], CELL_W, track[1])
+    box(cell, "met1", p_xr - 0.145, XR_TRACK[0], n_xr + 0.145, XR_TRACK[1])
+    via1(cell, RISER_X, sum(XR_TRACK) / 2)
+    via1(cell, RISER_X, X_MCON)
+    box(cell, "met2", RISER_X - 0.1, X_MCON, RISER_X + 0.1, sum(XR_TRACK) / 2)
+
+    # ports
+    label(cell, "met1", "VDD", 0.2, sum(VDD_TRACK) / 2)
+    label(cell, "met1", "VDDR", 0.2, sum(VDDR_TRACK) / 2)
+    label(cell, "met1", "WL", 0.2, sum(WL_TRACK) / 2)
+    label(cell, "met1", "VSS", 0.2, sum(VSS_TRACK) / 2)
+    label(cell, "met1", "VDDA", 0.2, sum(VDDA_TRACK) / 2)
+    label(cell, "met1", "BL", CELL_W - 0.25, sum(BL_PAD) / 2)
+    label(cell, "met1", "SMP", 0.2, sum(SMP_TRACK) / 2)
+    label(cell, "met1", "SMPB", 0.2, sum(SMPB_TRACK) / 2)
+    label(cell, "met1", "VREF", 0.2, sum(VREF_TRACK) / 2)
+    return cell
+
+
+# ---------------------------------------------------------------- precharge
+PRE_H = 2.0
+
+
+def draw_precharge(library):
+    cell = library.new_cell("precharge")
+    x, y = 0.6, 0.55
+    (source, drain), gates = mos(cell, x, y, PRE_W, [(PRE_L, SD)], tap=True)
+    left, right = gates[0]
+    width = x + SD_TAP + PRE_L + SD + 0.45
+    box(cell, "boundary", 0, 0, width, PRE_H)
+    pad_x = (left + right) / 2 - 0.085
+    box(cell, "poly", left, y + PRE_W, right, y + PRE_W + 0.2)
+    gate_contact(cell, pad_x, y + PRE_W + 0.19, left, right)
+    top = y + PRE_W + 0.44
+    box(cell, "met1", 0, top - 0.24, width, top + 0.02)
+    mcon(cell, pad_x + 0.085, top - 0.11)
+    box(cell, "li", x - 0.28, 0.13, x - 0.11, source[3])
+    box(cell, "met1", 0, 0.1, width, 0.38)
+    mcon(cell, x - 0.195, 0.24)
+    mcon(cell, drain[0] + 0.085, (drain[1] + drain[3]) / 2)
+    box(cell, "met1", drain[0] - 0.06, drain[1], width - 0.05, drain[3])
+    label(cell, "met1", "VSS", 0.2, 0.24)
+    label(cell, "met1", "PCH", 0.2, top - 0.11)
+    label(cell, "met1", "BL", drain[0] + 0.085, (drain[1] + drain[3]) / 2)
+    return cell
+
+
+# ---------------------------------------------------------------- output
+def island_figures():
+    return ISLAND_W * ISLAND_H, 2 * (ISLAND_W + ISLAND_H)
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(folder, exist_ok=True)
+    library = gdstk.Library("phekey", unit=1e-6, precision=1e-9)
+    puc = draw_puc_cell(library)
+    cells = {"puc_cell": puc, "ref_cell": draw_ref_cell(library, puc),
+             "precharge": draw_precharge(library)}
+    for name, cell in cells.items():
+        single = gdstk.Library("phekey", unit=1e-6, precision=1e-9)
+        single.add(cell, *cell.dependencies(True))
+        single.write_gds(os.path.join(folder, name + ".gds"))
+    area, perimeter = island_figures()
+    print(f"island  {ISLAND_W:.3f} x {ISLAND_H:.3f} um  area {area:.4f} um2  perimeter {perimeter:.3f} um")
+    print(f"puc_cell  {CELL_W:.3f} x {CELL_H:.3f} um")
+
+
+if __name__ == "__main__":
+    main()
