@@ -170,14 +170,15 @@ VDD_TRACK = (0.10, 0.38)
 VDDR_TRACK = (0.53, 0.79)
 Y_TRACK = (0.94, 1.18)
 WL_TRACK = (1.33, 1.61)
-X_TRACK = (2.81, 3.07)
+X_TRACK = (2.69, 2.95)
 VSS_TRACK = (3.21, 3.51)
 VDDA_TRACK = (3.80, 4.10)
-X_MCON = 2.94
+X_MCON = 2.82
 
 STRIP_X = NWELL_RIGHT + 0.34 + TAP
 CELL_W = STRIP_X + SD_TAP + INVN_L + SD + PASS_L + SD + 0.55
-BL_PAD = (1.95, 2.45)
+BL_X = STRIP_X + SD_TAP + INVN_L + SD + PASS_L + 0.055 + 0.085
+BL_Y = 2.2
 
 
 def leaker(cell, island_x, drain):
@@ -268,8 +269,8 @@ def draw_puc_cell(library):
     box(cell, "li", pad_x, WL_TRACK[0] + 0.03, pad_x + 0.17, ny - 0.13)
     mcon(cell, pad_x + 0.085, sum(WL_TRACK) / 2)
     box(cell, "li", n_drain[0], n_drain[1], n_drain[2], n_drain[3])
-    mcon(cell, n_drain[0] + 0.085, sum(BL_PAD) / 2)
-    box(cell, "met1", n_drain[0] - 0.06, BL_PAD[0], CELL_W - 0.1, BL_PAD[1])
+    mcon(cell, BL_X, BL_Y)
+    box(cell, "met1", BL_X - 0.145, BL_Y - 0.165, BL_X + 0.145, BL_Y + 0.165)
 
     # local X and Y wires
     box(cell, "met1", up_gate + 0.085 - 0.145, X_TRACK[0], centre + 0.145, X_TRACK[1])
@@ -296,7 +297,7 @@ def draw_puc_cell(library):
     label(cell, "met1", "WL", 0.2, sum(WL_TRACK) / 2)
     label(cell, "met1", "VSS", 0.2, sum(VSS_TRACK) / 2)
     label(cell, "met1", "VDDA", 0.2, sum(VDDA_TRACK) / 2)
-    label(cell, "met1", "BL", CELL_W - 0.25, sum(BL_PAD) / 2)
+    label(cell, "met1", "BL", BL_X, BL_Y)
     return cell
 
 
@@ -361,7 +362,7 @@ def draw_ref_cell(library, puc):
     label(cell, "met1", "WL", 0.2, sum(WL_TRACK) / 2)
     label(cell, "met1", "VSS", 0.2, sum(VSS_TRACK) / 2)
     label(cell, "met1", "VDDA", 0.2, sum(VDDA_TRACK) / 2)
-    label(cell, "met1", "BL", CELL_W - 0.25, sum(BL_PAD) / 2)
+    label(cell, "met1", "BL", BL_X, BL_Y)
     label(cell, "met1", "SMP", 0.2, sum(SMP_TRACK) / 2)
     label(cell, "met1", "SMPB", 0.2, sum(SMPB_TRACK) / 2)
     label(cell, "met1", "VREF", 0.2, sum(VREF_TRACK) / 2)
@@ -370,11 +371,15 @@ def draw_ref_cell(library, puc):
 
 # ---------------------------------------------------------------- precharge
 PRE_H = 2.0
+PRE_X, PRE_Y = 0.6, 0.55
+PRE_DRAIN = PRE_X + SD_TAP + PRE_L + 0.055 + 0.085
+PRE_DRAIN_Y = PRE_Y + PRE_W / 2
+PRE_PCH = (PRE_Y + PRE_W + 0.2, PRE_Y + PRE_W + 0.46)
 
 
 def draw_precharge(library):
     cell = library.new_cell("precharge")
-    x, y = 0.6, 0.55
+    x, y = PRE_X, PRE_Y
     (source, drain), gates = mos(cell, x, y, PRE_W, [(PRE_L, SD)], tap=True)
     left, right = gates[0]
     width = x + SD_TAP + PRE_L + SD + 0.45
@@ -382,17 +387,100 @@ def draw_precharge(library):
     pad_x = (left + right) / 2 - 0.085
     box(cell, "poly", left, y + PRE_W, right, y + PRE_W + 0.2)
     gate_contact(cell, pad_x, y + PRE_W + 0.19, left, right)
-    top = y + PRE_W + 0.44
-    box(cell, "met1", 0, top - 0.24, width, top + 0.02)
-    mcon(cell, pad_x + 0.085, top - 0.11)
+    box(cell, "met1", 0, PRE_PCH[0], width, PRE_PCH[1])
+    mcon(cell, pad_x + 0.085, sum(PRE_PCH) / 2)
     box(cell, "li", x - 0.28, 0.13, x - 0.11, source[3])
     box(cell, "met1", 0, 0.1, width, 0.38)
     mcon(cell, x - 0.195, 0.24)
     mcon(cell, drain[0] + 0.085, (drain[1] + drain[3]) / 2)
     box(cell, "met1", drain[0] - 0.06, drain[1], width - 0.05, drain[3])
     label(cell, "met1", "VSS", 0.2, 0.24)
-    label(cell, "met1", "PCH", 0.2, top - 0.11)
+    label(cell, "met1", "PCH", 0.2, sum(PRE_PCH) / 2)
     label(cell, "met1", "BL", drain[0] + 0.085, (drain[1] + drain[3]) / 2)
+    return cell
+
+
+# ---------------------------------------------------------------- column
+DUMMY_X = CELL_W + 0.17
+BLR_X = DUMMY_X + SD_TAP + PASS_L + 0.055 + 0.085
+COL_W = BLR_X + 1.29
+ROWS = 16
+STRAPS = {"VDD": 0.3, "VDDA": 1.1, "VSS": 5.56}
+PRE_GAP = 2.6                       # precharges below the deep n-well
+SA_GAP = 4.6                        # any other n-well to deep n-well (nwell.7)
+
+
+def dummy_drain(cell, y):
+    """Pass gate held off, its drain on BLR, in line with the cell's pass gate."""
+    ny = y + 1.95
+    (source, drain), gates = mos(cell, DUMMY_X, ny, PASS_W, [(PASS_L, SD)], tap=True)
+    left, right = gates[0]
+    centre = (left + right) / 2
+    box(cell, "poly", left, ny + PASS_W, right, ny + PASS_W + 0.3)
+    gate_contact(cell, centre - 0.085, ny + PASS_W + 0.25, left, right)
+    tap_x = DUMMY_X - 0.28
+    for x, bottom in ((tap_x + 0.085, source[1]), (centre, ny + PASS_W + 0.17)):
+        box(cell, "li", x - 0.085, bottom, x + 0.085, y + VSS_TRACK[1] - 0.05)
+        mcon(cell, x, y + sum(VSS_TRACK) / 2)
+    mcon(cell, BLR_X, y + BL_Y)
+    box(cell, "met1", BLR_X - 0.145, y + BL_Y - 0.165, BLR_X + 0.145, y + BL_Y + 0.165)
+    via1(cell, BLR_X, y + BL_Y)
+
+
+def draw_column(library, puc, ref, pre):
+    cell = library.new_cell("column")
+    base = SA_GAP + PRE_GAP
+    top = base + ROWS * CELL_H + REF_H
+    box(cell, "boundary", 0, 0, COL_W, top)
+
+    # cells, and 15 dummy drains that match the reference cell's one on BLR
+    for row in range(ROWS):
+        y = base + row * CELL_H
+        cell.add(gdstk.Reference(puc, (0, y)))
+        if row < ROWS - 1:
+            dummy_drain(cell, y)
+        via1(cell, BL_X, y + BL_Y)
+        via1(cell, STRAPS["VDD"], y + sum(VDD_TRACK) / 2)
+        for track in (VDD_TRACK, VDDR_TRACK, WL_TRACK, VSS_TRACK, VDDA_TRACK):
+            box(cell, "met1", CELL_W - 0.1, y + track[0], COL_W, y + track[1])
+        label(cell, "met1", f"WL{row}", 0.2, y + sum(WL_TRACK) / 2)
+        label(cell, "met1", f"VDDR{row}", 0.2, y + sum(VDDR_TRACK) / 2)
+
+    # reference row, its bitline pad carried over to BLR
+    y = base + ROWS * CELL_H
+    cell.add(gdstk.Reference(ref, (0, y)))
+    via1(cell, STRAPS["VDD"], y + sum(VDD_TRACK) / 2)
+    box(cell, "met1", BL_X - 0.145, y + BL_Y - 0.165, BLR_X + 0.145, y + BL_Y + 0.165)
+    via1(cell, BLR_X, y + BL_Y)
+    for track in (VDD_TRACK, VDDR_TRACK, WL_TRACK, VSS_TRACK, VDDA_TRACK,
+                  SMPB_TRACK, SMP_TRACK, VREF_TRACK):
+        box(cell, "met1", CELL_W - 0.1, y + track[0], COL_W, y + track[1])
+    label(cell, "met1", "WLR", 0.2, y + sum(WL_TRACK) / 2)
+    label(cell, "met1", "VDDRF", 0.2, y + sum(VDDR_TRACK) / 2)
+    label(cell, "met1", "SMP", 0.2, y + sum(SMP_TRACK) / 2)
+    label(cell, "met1", "SMPB", 0.2, y + sum(SMPB_TRACK) / 2)
+    label(cell, "met1", "VREF", 0.2, y + sum(VREF_TRACK) / 2)
+
+    # bitline pair and supply straps
+    strap_top = base + ROWS * CELL_H + CELL_H
+    pre_y = base - PRE_GAP
+    for x in (BL_X, BLR_X):
+        box(cell, "met2", x - 0.1, pre_y, x + 0.1, strap_top)
+    for name, x in STRAPS.items():
+        bottom = pre_y if name == "VSS" else base
+        box(cell, "met2", x - 0.2, bottom, x + 0.2, strap_top)
+        label(cell, "met2", name, x, base + 0.5 * CELL_H)
+
+    # precharges, the one on BLR mirrored
+    cell.add(gdstk.Reference(pre, (BL_X - PRE_DRAIN, pre_y)))
+    cell.add(gdstk.Reference(pre, (BLR_X + PRE_DRAIN, pre_y), rotation=3.141592653589793,
+                             x_reflection=True))
+    via1(cell, BL_X, pre_y + PRE_DRAIN_Y)
+    via1(cell, BLR_X, pre_y + PRE_DRAIN_Y)
+    box(cell, "met1", STRAPS["VSS"] - 0.2, pre_y + 0.1, COL_W, pre_y + 0.38)
+    via1(cell, STRAPS["VSS"], pre_y + 0.24)
+    box(cell, "met1", BL_X - PRE_DRAIN, pre_y + PRE_PCH[0], COL_W, pre_y + PRE_PCH[1])
+    label(cell, "met1", "PCH", COL_W - 0.2, pre_y + sum(PRE_PCH) / 2)
     return cell
 
 
@@ -408,6 +496,7 @@ def main():
     puc = draw_puc_cell(library)
     cells = {"puc_cell": puc, "ref_cell": draw_ref_cell(library, puc),
              "precharge": draw_precharge(library)}
+    cells["column"] = draw_column(library, puc, cells["ref_cell"], cells["precharge"])
     for name, cell in cells.items():
         single = gdstk.Library("phekey", unit=1e-6, precision=1e-9)
         single.add(cell, *cell.dependencies(True))
@@ -415,6 +504,7 @@ def main():
     area, perimeter = island_figures()
     print(f"island  {ISLAND_W:.3f} x {ISLAND_H:.3f} um  area {area:.4f} um2  perimeter {perimeter:.3f} um")
     print(f"puc_cell  {CELL_W:.3f} x {CELL_H:.3f} um")
+    print(f"column    {COL_W:.3f} x {SA_GAP + PRE_GAP + ROWS * CELL_H + REF_H:.3f} um")
 
 
 if __name__ == "__main__":
