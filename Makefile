@@ -50,6 +50,31 @@ sizing:
 whole: cosim
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
+# ---------------------------------------------------------------- layout
+# GDS of the drawn leaves and the column, and the netlists that LVS reads
+LAYOUT_NETLISTS := puc_cell ref_cell precharge sense_amp column
+JUNCTIONS       := island_pw2dn|parasitic__diode_ps2dn
+
+.PHONY: layout layout-picture
+
+layout: build/gds/column.gds $(LAYOUT_NETLISTS:%=build/layout/%.spice)
+
+build/gds/column.gds: layout/column.py
+	$(PYTHON) layout/column.py build/gds
+
+# The well junctions of the island are no drawn devices, so they are left
+# out of the netlist that the layout is matched with (doc/layout.md, 3).
+build/layout/%.spice: design/%.spice
+	mkdir -p $(dir $@)
+	awk '/^\+/ { if (skip) next } { skip = 0 } /$(JUNCTIONS)/ { skip = 1; next } { print }' $< > $@
+
+build/layout/column.spice: $(LAYOUT_NETLISTS:%=design/%.spice)
+	mkdir -p $(dir $@)
+	awk '/^\+/ { if (skip) next } { skip = 0 } /$(JUNCTIONS)/ { skip = 1; next } { print }' $^ > $@
+
+layout-picture: build/gds/column.gds
+	$${PYTHON_EXE:-python3} layout/picture.py build/gds/column.gds doc/column.png
+
 # ---------------------------------------------------------------- checks
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -400,6 +400,155 @@ def draw_precharge(library):
     return cell
 
 
+# ---------------------------------------------------------------- sense_amp
+# Each row is one or more diffusions. Contacts are routed down and gates up,
+# each net to its own met1 track, and tracks of a net meet on its met2 column.
+SA_W = 12.7
+SA_COLUMNS = {
+    "VDD": 0.4, "IDLE": 1.0, "SAE": 1.6, "SAEB": 2.2, "SETB": 2.8, "CLRB": 3.4,
+    "Q": 4.0, "QB": 4.6, "VSS": 5.56, "TAIL": 6.2, "DP": 6.8, "DN": 7.4,
+    "OUTP": 8.0, "OUTN": 8.6, "INP": 9.94, "INN": 11.42,
+}
+TRACK_PITCH = 0.4
+PAD_TIER = 0.5
+PAD_GAP = 0.27                      # pad li 0.17 clear of the contact li
+
+# Input pair and latch in common centroid, with a dummy poly stripe at each
+# end. The inner contact of each pair is twice as long, so both sides carry
+# the same junction area.
+DUMMY = ("", 0)
+SA_ROWS = [
+    ("n", ["VSS", "SAEB", "SETB", "CLRB", "Q", "QB"],
+          ["SAE", "OUTP", "OUTN", "SETB", "QB", "Q", "CLRB", "IDLE"], [
+        (0.42, ["SAEB", ("SAE", 0.15), "VSS", ("SAE", 0.15), "SAEB"]),
+        (0.42, ["SETB", ("OUTP", 0.15), "VSS", ("OUTN", 0.15), "CLRB"]),
+        (0.84, ["Q", ("SETB", 0.15), "", ("QB", 0.15), "VSS", ("Q", 0.15), "", ("CLRB", 0.15), "QB"]),
+        (0.42, ["VSS", ("IDLE", 0.15), "Q"]),
+    ]),
+    ("n", ["OUTP", "VSS", "OUTN", "DP", "DN"], ["OUTN", "OUTP", "SAEB"], [
+        (0.5, [DUMMY, "OUTP", ("OUTN", 0.3), "VSS", ("OUTP", 0.3), "OUTN*",
+               ("OUTP", 0.3), "VSS", ("OUTN", 0.3), "OUTP", DUMMY]),
+        (0.42, ["OUTP", ("SAEB", 0.15), "VSS", ("SAEB", 0.15), "OUTN"]),
+        (0.42, ["DP", ("SAEB", 0.15), "VSS", ("SAEB", 0.15), "DN"]),
+    ]),
+    ("p", ["DP", "TAIL", "DN", "VDD"], ["INP", "INN", "SAEB"], [
+        (1.0, [DUMMY, "DP", ("INP", 0.5), "TAIL", ("INN", 0.5), "DN*",
+               ("INN", 0.5), "TAIL", ("INP", 0.5), "DP", DUMMY]),
+        (2.0, ["VDD", ("SAEB", 0.15), "TAIL", ("SAEB", 0.15), "VDD"]),
+    ]),
+    ("p", ["DP", "OUTP", "OUTN", "DN"], ["OUTN", "OUTP"], [
+        (0.5, [DUMMY, "DP", ("OUTN", 0.3), "OUTP"]),
+        (0.5, ["OUTN", ("OUTP", 0.3), "DN*", ("OUTP", 0.3), "OUTN"]),
+        (0.5, ["OUTP", ("OUTN", 0.3), "DP", DUMMY]),
+    ]),
+    ("p", ["VDD", "SAEB", "SETB", "CLRB", "Q", "QB"],
+          ["SAE", "OUTP", "OUTN", "SETB", "QB", "CLRB", "Q"], [
+        (0.84, ["SAEB", ("SAE", 0.15), "VDD", ("SAE", 0.15), "SAEB"]),
+        (0.84, ["SETB", ("OUTP", 0.15), "VDD", ("OUTN", 0.15), "CLRB"]),
+        (0.84, ["VDD", ("SETB", 0.15), "Q", ("QB", 0.15), "VDD", ("CLRB", 0.15), "QB",
+                ("Q", 0.15), "VDD"]),
+    ]),
+]
+
+
+def fingers(cell, x, y, w, kind, items):
+    """One diffusion from x, y; returns contact and gate connections."""
+    position = x
+    contacts, gates, stripes = [], [], []
+    for item in items:
+        if item == DUMMY:
+            stripes.append(len(gates))
+        elif isinstance(item, tuple):
+            net, length = item
+            gates.append((net, position, position + length))
+            position += length
+        elif item.endswith("*"):
+            contacts.append((item[:-1], contact_column(cell, position + SD - 0.085, y, w)))
+            position += 2 * SD
+        elif item:
+            contacts.append((item, contact_column(cell, position + 0.06, y, w)))
+            position += SD
+        else:
+            position += 0.3
+    box(cell, "diff", x, y, position, y + w)
+    length = gates[0][2] - gates[0][1]
+    for k in stripes:
+        left = x - 0.075 - length if k == 0 else position + 0.075
+        box(cell, "poly", left, y - 0.13, left + length, y + w + 0.13)
+    pads = []
+    for k, (net, left, right) in enumerate(gates):
+        centre = (left + right) / 2
+        pad_y = y + w + PAD_GAP + (k % 2) * PAD_TIER
+        box(cell, "poly", left, y - 0.13, right, pad_y)
+        box(cell, "licon", centre - 0.085, pad_y, centre + 0.085, pad_y + 0.17)
+        box(cell, "poly", centre - 0.135, pad_y - 0.08, centre + 0.135, pad_y + 0.25)
+        pads.append((net, (centre - 0.085, pad_y - 0.08, centre + 0.085, pad_y + 0.25)))
+    return contacts, pads, position
+
+
+def draw_sense_amp(library):
+    cell = library.new_cell("sense_amp")
+    tracks = {}
+    tapped = set()
+    y = 0.5
+    nwell_bottom = None
+    for kind, below, above, diffusions in SA_ROWS:
+        y += TRACK_PITCH * len(below) + 0.25
+        if kind == "p" and nwell_bottom is None:
+            nwell_bottom = y - TRACK_PITCH * len(below) - 0.6
+        height = max(w for w, _ in diffusions)
+        x = 1.0
+        contacts, pads = [], []
+        for w, items in diffusions:
+            c, p, x = fingers(cell, x, y + height - w, w, kind, items)
+            contacts += c
+            pads += p
+            x += 0.8
+        box(cell, "nsdm" if kind == "n" else "psdm", 0.875, y - 0.125, x - 0.675, y + height + 0.125)
+        if kind not in tapped:
+            tapped.add(kind)
+            rail = "VSS" if kind == "n" else "VDD"
+            box(cell, "tap", x, y, x + 0.41, y + 0.42)
+            box(cell, "psdm" if kind == "n" else "nsdm", x - 0.125, y - 0.125, x + 0.535, y + 0.545)
+            contacts.append((rail, contact_column(cell, x + 0.12, y, 0.42)))
+            x += 0.41
+        pad_top = y + height + PAD_GAP + PAD_TIER + 0.25
+        box(cell, "npc", 0.5, y + height + 0.09, x, pad_top + 0.1)
+
+        # contacts down, gates up
+        for net, li in contacts:
+            track_y = y - 0.3 - TRACK_PITCH * below.index(net)
+            box(cell, "li", li[0], track_y - 0.1, li[2], li[3])
+            mcon(cell, li[0] + 0.085, track_y)
+            tracks.setdefault((net, track_y), []).append(li[0] + 0.085)
+        for net, li in pads:
+            track_y = pad_top + 0.3 + TRACK_PITCH * above.index(net)
+            box(cell, "li", li[0], li[1], li[2], track_y + 0.1)
+            mcon(cell, li[0] + 0.085, track_y)
+            tracks.setdefault((net, track_y), []).append(li[0] + 0.085)
+        y = pad_top + 0.3 + TRACK_PITCH * len(above) + 0.3
+    top = y
+    box(cell, "nwell", 0, nwell_bottom, SA_W, top)
+
+    # tracks and met2 columns
+    spans = {}
+    for (net, track_y), xs in tracks.items():
+        column = SA_COLUMNS[net]
+        box(cell, "met1", min(xs + [column]) - 0.16, track_y - 0.13, max(xs + [column]) + 0.16, track_y + 0.13)
+        via1(cell, column, track_y)
+        low, high = spans.get(net, (track_y, track_y))
+        spans[net] = (min(low, track_y), max(high, track_y))
+    for net, (low, high) in spans.items():
+        column = SA_COLUMNS[net]
+        if net in ("INP", "INN"):
+            high = top
+        box(cell, "met2", column - 0.1, low - 0.13, column + 0.1, high + 0.13)
+        if net in ("VDD", "VSS", "IDLE", "SAE", "INP", "INN", "Q"):
+            label(cell, "met2", net, column, high)
+    box(cell, "boundary", 0, 0, SA_W, top)
+    return cell
+
+
 # ---------------------------------------------------------------- column
 DUMMY_X = CELL_W + 0.17
 BLR_X = DUMMY_X + SD_TAP + PASS_L + 0.055 + 0.085
@@ -496,6 +645,7 @@ def main():
     puc = draw_puc_cell(library)
     cells = {"puc_cell": puc, "ref_cell": draw_ref_cell(library, puc),
              "precharge": draw_precharge(library)}
+    cells["sense_amp"] = draw_sense_amp(library)
     cells["column"] = draw_column(library, puc, cells["ref_cell"], cells["precharge"])
     for name, cell in cells.items():
         single = gdstk.Library("phekey", unit=1e-6, precision=1e-9)
