@@ -26,7 +26,7 @@ PASS_W, PASS_L = 0.42, 0.15
 MIM_W, MIM_L = 1.4, 1.4             # each of the two MIMs on X
 TG_N_W, TG_N_L = 0.42, 0.15         # sampling gate halves
 TG_P_W, TG_P_L = 0.42, 0.15
-PRE_W, PRE_L = 0.84, 0.15
+PRE_W, PRE_L = 0.42, 0.15
 
 # ---------------------------------------------------------------- cell frame
 ISLAND_MARGIN = 0.34                # leaker diffusion to the n-well ring
@@ -386,7 +386,7 @@ def draw_precharge(library):
     box(cell, "boundary", 0, 0, width, PRE_H)
     pad_x = (left + right) / 2 - 0.085
     box(cell, "poly", left, y + PRE_W, right, y + PRE_W + 0.2)
-    gate_contact(cell, pad_x, y + PRE_W + 0.19, left, right)
+    gate_contact(cell, pad_x, y + PRE_W + PAD_GAP, left, right)
     box(cell, "met1", 0, PRE_PCH[0], width, PRE_PCH[1])
     mcon(cell, pad_x + 0.085, sum(PRE_PCH) / 2)
     box(cell, "li", x - 0.28, 0.13, x - 0.11, source[3])
@@ -410,6 +410,7 @@ SA_COLUMNS = {
     "OUTP": 8.0, "OUTN": 8.6, "INP": 9.94, "INN": 11.42,
 }
 TRACK_PITCH = 0.4
+SA_PORTS = ("VDD", "VSS", "IDLE", "SAE", "INP", "INN", "Q")
 PAD_TIER = 0.5
 PAD_GAP = 0.27                      # pad li 0.17 clear of the contact li
 
@@ -540,11 +541,11 @@ def draw_sense_amp(library):
         spans[net] = (min(low, track_y), max(high, track_y))
     for net, (low, high) in spans.items():
         column = SA_COLUMNS[net]
-        if net in ("INP", "INN"):
+        if net in SA_PORTS:
             high = top
         box(cell, "met2", column - 0.1, low - 0.13, column + 0.1, high + 0.13)
-        if net in ("VDD", "VSS", "IDLE", "SAE", "INP", "INN", "Q"):
-            label(cell, "met2", net, column, high)
+        if net in SA_PORTS:
+            label(cell, "met2", net, column, high - 0.2)
     box(cell, "boundary", 0, 0, SA_W, top)
     return cell
 
@@ -576,9 +577,10 @@ def dummy_drain(cell, y):
     via1(cell, BLR_X, y + BL_Y)
 
 
-def draw_column(library, puc, ref, pre):
+def draw_column(library, puc, ref, pre, sense):
     cell = library.new_cell("column")
-    base = SA_GAP + PRE_GAP
+    sense_top = sense.bounding_box()[1][1]
+    base = sense_top + SA_GAP + PRE_GAP
     top = base + ROWS * CELL_H + REF_H
     box(cell, "boundary", 0, 0, COL_W, top)
 
@@ -614,9 +616,9 @@ def draw_column(library, puc, ref, pre):
     strap_top = base + ROWS * CELL_H + CELL_H
     pre_y = base - PRE_GAP
     for x in (BL_X, BLR_X):
-        box(cell, "met2", x - 0.1, pre_y, x + 0.1, strap_top)
+        box(cell, "met2", x - 0.1, sense_top - 0.3, x + 0.1, strap_top)
     for name, x in STRAPS.items():
-        bottom = pre_y if name == "VSS" else base
+        bottom = sense_top - 0.3 if name == "VSS" else base
         box(cell, "met2", x - 0.2, bottom, x + 0.2, strap_top)
         label(cell, "met2", name, x, base + 0.5 * CELL_H)
 
@@ -630,6 +632,11 @@ def draw_column(library, puc, ref, pre):
     via1(cell, STRAPS["VSS"], pre_y + 0.24)
     box(cell, "met1", BL_X - PRE_DRAIN, pre_y + PRE_PCH[0], COL_W, pre_y + PRE_PCH[1])
     label(cell, "met1", "PCH", COL_W - 0.2, pre_y + sum(PRE_PCH) / 2)
+
+    # sense amplifier below, on VDDP
+    cell.add(gdstk.Reference(sense))
+    for net, name in (("VDD", "VDDP"), ("IDLE", "IDLE"), ("SAE", "SAE"), ("Q", "Q")):
+        label(cell, "met2", name, SA_COLUMNS[net], sense_top - 0.4)
     return cell
 
 
@@ -646,7 +653,8 @@ def main():
     cells = {"puc_cell": puc, "ref_cell": draw_ref_cell(library, puc),
              "precharge": draw_precharge(library)}
     cells["sense_amp"] = draw_sense_amp(library)
-    cells["column"] = draw_column(library, puc, cells["ref_cell"], cells["precharge"])
+    cells["column"] = draw_column(library, puc, cells["ref_cell"], cells["precharge"],
+                                  cells["sense_amp"])
     for name, cell in cells.items():
         single = gdstk.Library("phekey", unit=1e-6, precision=1e-9)
         single.add(cell, *cell.dependencies(True))
@@ -654,7 +662,8 @@ def main():
     area, perimeter = island_figures()
     print(f"island  {ISLAND_W:.3f} x {ISLAND_H:.3f} um  area {area:.4f} um2  perimeter {perimeter:.3f} um")
     print(f"puc_cell  {CELL_W:.3f} x {CELL_H:.3f} um")
-    print(f"column    {COL_W:.3f} x {SA_GAP + PRE_GAP + ROWS * CELL_H + REF_H:.3f} um")
+    column = cells["column"].bounding_box()
+    print(f"column    {COL_W:.3f} x {column[1][1]:.3f} um")
 
 
 if __name__ == "__main__":
