@@ -20,12 +20,12 @@ TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # ---------------------------------------------------------------- device sizes
 LEAK_W, LEAK_L = 0.42, 0.5          # both leakers
 LOWER_DRAIN = 0.41                  # 0.12 um longer than a minimum drain
-INVN_W, INVN_L = 0.42, 0.3
+INVN_W, INVN_L = 0.42, 0.15
 INVP_W, INVP_L = 0.42, 0.35
+LIMIT_W, LIMIT_L = 0.42, 4.0        # inverter current limit, gate on VDD
 PASS_W, PASS_L = 0.42, 0.15
-MIM_W, MIM_L = 1.4, 1.4             # each of the two MIMs on X
-TG_N_W, TG_N_L = 0.42, 0.15         # sampling gate halves
-TG_P_W, TG_P_L = 0.42, 0.15
+MIM_VDDA = (1.0, 2.15)              # X to VDDA, width and length
+MIM_VSS = (1.0, 1.0)                # X to VSS
 PRE_W, PRE_L = 0.42, 0.15
 
 # ---------------------------------------------------------------- cell frame
@@ -36,6 +36,9 @@ NWELL_OUT = 0.4                     # n-well beyond deep n-well (nwell.5a)
 CELL_H = 4.2
 
 SD = 0.29                           # minimum contacted source or drain
+TRACK_PITCH = 0.4                   # met1 tracks of the finger rows
+PAD_TIER = 0.5                      # gate pads of neighbouring fingers staggered
+PAD_GAP = 0.27                      # pad li 0.17 clear of the contact li
 SD_TAP = 0.30                       # source beside a butted tap (poly.6)
 TAP = 0.32                          # butted tap
 
@@ -142,15 +145,16 @@ def mos(cell, x, y, w, gates, kind="n", lvt=False, tap=False, gate_pads=()):
     return terminals, gate_boxes
 
 
-def mim(cell, x, y):
+def mim(cell, x, y, size):
     # capm at (x, y) over its met3 plate, via3 array up to met4
-    box(cell, "capm", x, y, x + MIM_W, y + MIM_L)
-    box(cell, "met3", x - 0.14, y - 0.14, x + MIM_W + 0.14, y + MIM_L + 0.14)
-    box(cell, "met4", x, y, x + MIM_W, y + MIM_L)
-    columns = int((MIM_W - 0.28 + 0.2 + 1e-9) // 0.4)
-    rows = int((MIM_L - 0.28 + 0.2 + 1e-9) // 0.4)
-    left = x + (MIM_W - (0.4 * columns - 0.2)) / 2
-    bottom = y + (MIM_L - (0.4 * rows - 0.2)) / 2
+    w, l = size
+    box(cell, "capm", x, y, x + w, y + l)
+    box(cell, "met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
+    box(cell, "met4", x, y, x + w, y + l)
+    columns = int((w - 0.28 + 0.2 + 1e-9) // 0.4)
+    rows = int((l - 0.28 + 0.2 + 1e-9) // 0.4)
+    left = x + (w - (0.4 * columns - 0.2)) / 2
+    bottom = y + (l - (0.4 * rows - 0.2)) / 2
     for i in range(columns):
         for j in range(rows):
             box(cell, "via3", left + 0.4 * i, bottom + 0.4 * j,
@@ -175,10 +179,19 @@ VSS_TRACK = (3.21, 3.51)
 VDDA_TRACK = (3.80, 4.10)
 X_MCON = 2.82
 
-STRIP_X = NWELL_RIGHT + 0.34 + TAP
-CELL_W = STRIP_X + SD_TAP + INVN_L + SD + PASS_L + SD + 0.55
-BL_X = STRIP_X + SD_TAP + INVN_L + SD + PASS_L + 0.055 + 0.085
+STRIP_X = NWELL_RIGHT + 0.34
+STRIP_Y = 1.95
+LIMIT_Y = 0.55
+LIMIT_END = STRIP_X + SD + LIMIT_L + SD_TAP
+CELL_W = LIMIT_END + TAP + 0.35
+Y_LEN = 0.6                         # lvtn of the pass gate 0.415 from the inverter (lvtn.3b)
+BL_X = STRIP_X + SD + INVN_L + Y_LEN + PASS_L + 0.055 + 0.085
 BL_Y = 2.2
+
+# the column's dummy drain on BLR sits beside the pass gate, over the limit
+DUMMY_X = STRIP_X + SD + INVN_L + Y_LEN + PASS_L + SD + 0.27 + TAP
+BLR_X = DUMMY_X + SD_TAP + PASS_L + 0.055 + 0.085
+STRAPS = {"VDD": 0.3, "VDDA": 1.1, "VSS": 0.6 + MIM_VDDA[0] + 0.28 + 1.2 + 0.38 + 1.2 + 0.5}
 
 
 def leaker(cell, island_x, drain):
@@ -247,49 +260,68 @@ def draw_puc_cell(library):
     box(cell, "li", 1.1, 0.165, 1.5, 0.335)
     mcon(cell, 1.3, 0.25)
 
-    # inverter nfet and pass gate on one diffusion, substrate tap on VSS
-    ny = 1.95
-    (n_source, n_mid, n_drain), n_gates = mos(
-        cell, STRIP_X, ny, INVN_W, [(INVN_L, SD), (PASS_L, SD)], tap=True)
+    # inverter nfet and pass gate on one diffusion, current limit below
+    ny = STRIP_Y
+    (n_limit, n_mid, n_drain), n_gates = mos(
+        cell, STRIP_X, ny, INVN_W, [(INVN_L, Y_LEN), (PASS_L, SD)])
     left, right = n_gates[0]
     centre = (left + right) / 2
-    box(cell, "poly", left, ny + INVN_W, right, ny + INVN_W + 0.2)
-    gate_contact(cell, centre - 0.085, ny + INVN_W + 0.19, left, right)
-    box(cell, "li", centre - 0.085, ny + INVN_W + 0.11, centre + 0.085, X_MCON + 0.1)
+    box(cell, "poly", left, ny + INVN_W, right, ny + INVN_W + PAD_GAP)
+    gate_contact(cell, centre - 0.085, ny + INVN_W + PAD_GAP, left, right)
+    box(cell, "li", centre - 0.085, ny + INVN_W + PAD_GAP, centre + 0.085, X_MCON + 0.1)
     mcon(cell, centre, X_MCON)
-    tap_x = STRIP_X - 0.28
-    box(cell, "li", tap_x, n_source[1], tap_x + 0.17, VSS_TRACK[1] - 0.05)
-    mcon(cell, tap_x + 0.085, sum(VSS_TRACK) / 2)
     box(cell, "li", n_mid[0], Y_TRACK[0] + 0.03, n_mid[2], n_mid[3])
     mcon(cell, n_mid[0] + 0.085, sum(Y_TRACK) / 2)
     left, right = n_gates[1]
+    box(cell, "lvtn", left - 0.18, ny - 0.18, right + 0.18, ny + PASS_W + 0.18)
     pad_x = right + 0.05
     box(cell, "poly", left, ny - 0.46, pad_x + 0.22, ny - 0.13)
     gate_contact(cell, pad_x, ny - 0.38, left, right)
     box(cell, "li", pad_x, WL_TRACK[0] + 0.03, pad_x + 0.17, ny - 0.13)
     mcon(cell, pad_x + 0.085, sum(WL_TRACK) / 2)
-    box(cell, "li", n_drain[0], n_drain[1], n_drain[2], n_drain[3])
     mcon(cell, BL_X, BL_Y)
     box(cell, "met1", BL_X - 0.145, BL_Y - 0.165, BL_X + 0.145, BL_Y + 0.165)
+
+    # limit: NL under the inverter's source, VSS and a butted tap at the far end
+    (l_drain, l_source), l_gates = mos(cell, STRIP_X, LIMIT_Y, LIMIT_W, [(LIMIT_L, SD_TAP)])
+    left, right = l_gates[0]
+    centre_limit = (left + right) / 2
+    box(cell, "poly", centre_limit - 0.2, LIMIT_Y - 0.44, centre_limit + 0.2, LIMIT_Y - 0.13)
+    gate_contact(cell, centre_limit - 0.085, LIMIT_Y - 0.36, left, right)
+    mcon(cell, centre_limit, sum(VDD_TRACK) / 2)
+    box(cell, "li", l_drain[0], l_drain[1], l_drain[2], n_limit[3])
+    box(cell, "tap", LIMIT_END, LIMIT_Y, LIMIT_END + TAP, LIMIT_Y + LIMIT_W)
+    box(cell, "psdm", LIMIT_END, LIMIT_Y - 0.125, LIMIT_END + TAP + 0.125, LIMIT_Y + LIMIT_W + 0.125)
+    tap_li = contact_column(cell, LIMIT_END + 0.11, LIMIT_Y, LIMIT_W)
+    box(cell, "li", l_source[0], l_source[1], tap_li[2], l_source[3])
+    box(cell, "li", tap_li[0], tap_li[1], tap_li[2], VSS_TRACK[1] - 0.05)
+    mcon(cell, tap_li[0] + 0.085, sum(VSS_TRACK) / 2)
 
     # local X and Y wires
     box(cell, "met1", up_gate + 0.085 - 0.145, X_TRACK[0], centre + 0.145, X_TRACK[1])
     box(cell, "met1", p_drain[0], Y_TRACK[0], n_mid[2] + 0.06, Y_TRACK[1])
 
-    # MIMs: X on the top plates, VDDA and VSS plates below
-    plate_bottom = (CELL_H - MIM_L) / 2 - 0.14
+    # MIMs: X on the top plates and a met4 bar, VDDA and VSS plates below
+    bar = (X_MCON - 0.165, X_MCON + 0.165)
     vdda_x = 0.6
-    x_pad = vdda_x + MIM_W + 0.28 + 1.2
+    vdda_y = (CELL_H - MIM_VDDA[1]) / 2
+    x_pad = vdda_x + MIM_VDDA[0] + 0.28 + 1.2
     vss_x = x_pad + 0.38 + 1.2
-    mim(cell, vdda_x + 0.14, plate_bottom + 0.14)
-    mim(cell, vss_x + 0.14, plate_bottom + 0.14)
-    box(cell, "met3", vdda_x, plate_bottom, vdda_x + MIM_W + 0.28, VDDA_TRACK[1])
-    stack(cell, vdda_x + 0.5, sum(VDDA_TRACK) / 2, "met3")
-    box(cell, "met3", vss_x, plate_bottom, vss_x + MIM_W + 0.28, VSS_TRACK[1])
+    vss_y = bar[1] - MIM_VSS[1]
+    mim(cell, vdda_x + 0.14, vdda_y, MIM_VDDA)
+    mim(cell, vss_x + 0.14, vss_y, MIM_VSS)
+    # The VDDA plate stops 1.34 um short of the next cell's capm (capm.11),
+    # so a met2 jog takes it up to the rail.
+    plate_top = CELL_H + vdda_y - 1.34
+    box(cell, "met3", vdda_x, vdda_y - 0.14, vdda_x + MIM_VDDA[0] + 0.28, plate_top)
+    via2(cell, vdda_x + 0.5, plate_top - 0.165)
+    via1(cell, vdda_x + 0.5, sum(VDDA_TRACK) / 2)
+    box(cell, "met2", vdda_x + 0.4, plate_top - 0.3, vdda_x + 0.6, sum(VDDA_TRACK) / 2)
+    box(cell, "met3", vss_x, vss_y - 0.14, vss_x + MIM_VSS[0] + 0.28, VSS_TRACK[1])
     stack(cell, vss_x + 0.5, sum(VSS_TRACK) / 2, "met3")
     box(cell, "met3", x_pad, X_TRACK[0] - 0.2, x_pad + 0.38, X_TRACK[1] + 0.2)
     stack(cell, x_pad + 0.19, X_MCON, "met4")
-    box(cell, "met4", vdda_x + 0.14, X_MCON - 0.165, vss_x + 0.14 + MIM_W, X_MCON + 0.165)
+    box(cell, "met4", vdda_x + 0.14, bar[0], vss_x + 0.14 + MIM_VSS[0], bar[1])
 
     # ports
     label(cell, "met1", "VDD", 0.2, sum(VDD_TRACK) / 2)
@@ -302,30 +334,17 @@ def draw_puc_cell(library):
 
 
 # ---------------------------------------------------------------- ref_cell
-REF_H = 6.7
-XR_TRACK = (4.30, 4.54)
-SMPB_TRACK = (4.70, 4.94)
-SMP_TRACK = (5.10, 5.34)
-VREF_TRACK = (6.25, 6.49)
-TG_Y = 5.55
+# Sampling gate and its half-length dummies above a puc_cell instance
+REF_H = 7.6
+TG_Y = 5.1
+TG_BELOW = ["VREF", "XR"]
+TG_ABOVE = ["SMP", "SMPB"]
+TG_P = [(0.5, ["VREF", ("SMPB", 0.7), "XR"]), (0.42, ["XR", ("SMP", 0.35), "XR"])]
+TG_N = [(0.42, ["VREF", ("SMP", 0.3), "XR", ("SMPB", 0.15), "XR"])]
+TG_P_X, TG_N_X = 5.3, 9.0
+TG_RAILS = {"VREF": TG_Y - 0.3, "SMP": TG_Y + 0.5 + PAD_GAP + PAD_TIER + 0.55,
+            "SMPB": TG_Y + 0.5 + PAD_GAP + PAD_TIER + 0.55 + TRACK_PITCH}
 RISER_X = 7.0
-
-
-def sampling_half(cell, x, w, length, kind):
-    """Half of the sampling gate: VREF on the left, XR on the right."""
-    (source, drain), gates = mos(cell, x, TG_Y, w, [(length, SD)], kind=kind)
-    left, right = gates[0]
-    pad_x = left - 0.22
-    box(cell, "poly", pad_x - 0.05, TG_Y - 0.485, right, TG_Y - 0.13)
-    gate_contact(cell, pad_x, TG_Y - 0.405, left, right)
-    rail = SMP_TRACK if kind == "n" else SMPB_TRACK
-    box(cell, "li", pad_x, rail[0] + 0.03, pad_x + 0.17, TG_Y - 0.155)
-    mcon(cell, pad_x + 0.085, sum(rail) / 2)
-    box(cell, "li", source[0], source[1], source[2], VREF_TRACK[1] - 0.03)
-    mcon(cell, source[0] + 0.085, sum(VREF_TRACK) / 2)
-    box(cell, "li", drain[0], XR_TRACK[0] + 0.03, drain[2], drain[3])
-    mcon(cell, drain[0] + 0.085, sum(XR_TRACK) / 2)
-    return drain[0] + 0.085
 
 
 def draw_ref_cell(library, puc):
@@ -333,39 +352,37 @@ def draw_ref_cell(library, puc):
     box(cell, "boundary", 0, 0, CELL_W, REF_H)
     cell.add(gdstk.Reference(puc))
 
-    # sampling gate, pfet in an n-well arm of the ring
-    px = 6.2
-    p_end = px + 2 * SD + TG_P_L
-    box(cell, "nwell", px - 0.5, CELL_H, p_end + 0.5, TG_Y + TG_P_W + 0.18)
-    p_xr = sampling_half(cell, px, TG_P_W, TG_P_L, "p")
-    nx = NWELL_RIGHT + 0.745
-    n_xr = sampling_half(cell, nx, TG_N_W, TG_N_L, "n")
+    # pfet half in an n-well arm of the ring, nfet half in the substrate
+    tracks = {}
+    height = max(w for w, _ in TG_P + TG_N)
+    p_end, pad_top = route_row(cell, TG_P_X, TG_Y, "p", TG_BELOW, TG_ABOVE, TG_P, tracks, height=height)
+    box(cell, "nwell", TG_P_X - 0.3, CELL_H, p_end + 0.3, TG_Y + height + 0.18)
+    box(cell, "lvtn", TG_P_X - 0.18, TG_Y - 0.18, p_end + 0.18, TG_Y + height + 0.18)
+    n_end, _ = route_row(cell, TG_N_X, TG_Y, "n", TG_BELOW, TG_ABOVE, TG_N, tracks, height=height)
 
-    # substrate tap, its li overlapping the cell's VSS tap li
-    box(cell, "tap", nx - 0.545, TG_Y, nx - 0.275, TG_Y + TG_N_W)
-    box(cell, "psdm", nx - 0.67, TG_Y - 0.125, nx - 0.125, TG_Y + TG_N_W + 0.125)
-    box(cell, "licon", nx - 0.495, TG_Y + (TG_N_W - 0.17) / 2, nx - 0.325, TG_Y + (TG_N_W + 0.17) / 2)
-    box(cell, "li", nx - 0.495, VSS_TRACK[0] + 0.05, nx - 0.325, TG_Y + (TG_N_W + 0.17) / 2 + 0.08)
+    # substrate tap down to the cell's VSS rail
+    tap_li = tap_column(cell, n_end + 0.8, TG_Y + height - 0.42, "n")
+    box(cell, "li", tap_li[0], VSS_TRACK[0] + 0.03, tap_li[2], tap_li[3])
+    mcon(cell, tap_li[0] + 0.085, sum(VSS_TRACK) / 2)
 
-    # XR down to the cell's X
-    for track in (XR_TRACK, SMPB_TRACK, SMP_TRACK, VREF_TRACK):
-        if track is not XR_TRACK:
-            box(cell, "met1", 0, track[0], CELL_W, track[1])
-    box(cell, "met1", p_xr - 0.145, XR_TRACK[0], n_xr + 0.145, XR_TRACK[1])
-    via1(cell, RISER_X, sum(XR_TRACK) / 2)
+    # rails, and XR down to the cell's X
+    for (net, track_y), xs in tracks.items():
+        if net == "XR":
+            box(cell, "met1", min(xs + [RISER_X]) - 0.16, track_y - 0.13, max(xs + [RISER_X]) + 0.16, track_y + 0.13)
+            via1(cell, RISER_X, track_y)
+            box(cell, "met2", RISER_X - 0.1, X_MCON, RISER_X + 0.1, track_y)
+        else:
+            box(cell, "met1", 0, track_y - 0.13, CELL_W, track_y + 0.13)
+            label(cell, "met1", net, 0.2, track_y)
     via1(cell, RISER_X, X_MCON)
-    box(cell, "met2", RISER_X - 0.1, X_MCON, RISER_X + 0.1, sum(XR_TRACK) / 2)
 
-    # ports
+    # ports of the cell below
     label(cell, "met1", "VDD", 0.2, sum(VDD_TRACK) / 2)
     label(cell, "met1", "VDDR", 0.2, sum(VDDR_TRACK) / 2)
     label(cell, "met1", "WL", 0.2, sum(WL_TRACK) / 2)
     label(cell, "met1", "VSS", 0.2, sum(VSS_TRACK) / 2)
     label(cell, "met1", "VDDA", 0.2, sum(VDDA_TRACK) / 2)
     label(cell, "met1", "BL", BL_X, BL_Y)
-    label(cell, "met1", "SMP", 0.2, sum(SMP_TRACK) / 2)
-    label(cell, "met1", "SMPB", 0.2, sum(SMPB_TRACK) / 2)
-    label(cell, "met1", "VREF", 0.2, sum(VREF_TRACK) / 2)
     return cell
 
 
@@ -406,13 +423,10 @@ def draw_precharge(library):
 SA_W = 12.7
 SA_COLUMNS = {
     "VDD": 0.4, "IDLE": 1.0, "SAE": 1.6, "SAEB": 2.2, "SETB": 2.8, "CLRB": 3.4,
-    "Q": 4.0, "QB": 4.6, "VSS": 5.56, "TAIL": 6.2, "DP": 6.8, "DN": 7.4,
-    "OUTP": 8.0, "OUTN": 8.6, "INP": 9.94, "INN": 11.42,
+    "Q": 4.0, "QB": 4.6, "VSS": STRAPS["VSS"], "TAIL": 6.2, "DP": 6.8, "DN": 7.4,
+    "OUTP": 8.0, "OUTN": 8.6, "INP": BL_X, "INN": BLR_X,
 }
-TRACK_PITCH = 0.4
 SA_PORTS = ("VDD", "VSS", "IDLE", "SAE", "INP", "INN", "Q")
-PAD_TIER = 0.5
-PAD_GAP = 0.27                      # pad li 0.17 clear of the contact li
 
 # Input pair and latch in common centroid, with a dummy poly stripe at each
 # end. The inner contact of each pair is twice as long, so both sides carry
@@ -487,6 +501,40 @@ def fingers(cell, x, y, w, kind, items):
     return contacts, pads, position
 
 
+def route_row(cell, x, y, kind, below, above, diffusions, tracks, spacing=0.8, height=None):
+    """Diffusions of one row from x, contacts down and gates up to their tracks."""
+    height = height or max(w for w, _ in diffusions)
+    start = x
+    contacts, pads = [], []
+    for w, items in diffusions:
+        c, p, x = fingers(cell, x, y + height - w, w, kind, items)
+        contacts += c
+        pads += p
+        x += spacing
+    end = x - spacing
+    box(cell, "nsdm" if kind == "n" else "psdm", start - 0.125, y - 0.125, end + 0.125, y + height + 0.125)
+    pad_top = y + height + PAD_GAP + PAD_TIER + 0.25
+    box(cell, "npc", start - 0.1, y + height + 0.09, end + 0.1, pad_top + 0.1)
+    for net, li in contacts:
+        track_y = y - 0.3 - TRACK_PITCH * below.index(net)
+        box(cell, "li", li[0], track_y - 0.1, li[2], li[3])
+        mcon(cell, li[0] + 0.085, track_y)
+        tracks.setdefault((net, track_y), []).append(li[0] + 0.085)
+    for net, li in pads:
+        track_y = pad_top + 0.3 + TRACK_PITCH * above.index(net)
+        box(cell, "li", li[0], li[1], li[2], track_y + 0.1)
+        mcon(cell, li[0] + 0.085, track_y)
+        tracks.setdefault((net, track_y), []).append(li[0] + 0.085)
+    return end, pad_top
+
+
+def tap_column(cell, x, y, kind):
+    """Substrate or n-well tap, 0.41 um long, for a row's track below."""
+    box(cell, "tap", x, y, x + 0.41, y + 0.42)
+    box(cell, "psdm" if kind == "n" else "nsdm", x - 0.125, y - 0.125, x + 0.535, y + 0.545)
+    return contact_column(cell, x + 0.12, y, 0.42)
+
+
 def draw_sense_amp(library):
     cell = library.new_cell("sense_amp")
     tracks = {}
@@ -497,36 +545,15 @@ def draw_sense_amp(library):
         y += TRACK_PITCH * len(below) + 0.25
         if kind == "p" and nwell_bottom is None:
             nwell_bottom = y - TRACK_PITCH * len(below) - 0.6
-        height = max(w for w, _ in diffusions)
-        x = 1.0
-        contacts, pads = [], []
-        for w, items in diffusions:
-            c, p, x = fingers(cell, x, y + height - w, w, kind, items)
-            contacts += c
-            pads += p
-            x += 0.8
-        box(cell, "nsdm" if kind == "n" else "psdm", 0.875, y - 0.125, x - 0.675, y + height + 0.125)
+        end, pad_top = route_row(cell, 1.0, y, kind, below, above, diffusions, tracks)
         if kind not in tapped:
             tapped.add(kind)
             rail = "VSS" if kind == "n" else "VDD"
-            box(cell, "tap", x, y, x + 0.41, y + 0.42)
-            box(cell, "psdm" if kind == "n" else "nsdm", x - 0.125, y - 0.125, x + 0.535, y + 0.545)
-            contacts.append((rail, contact_column(cell, x + 0.12, y, 0.42)))
-            x += 0.41
-        pad_top = y + height + PAD_GAP + PAD_TIER + 0.25
-        box(cell, "npc", 0.5, y + height + 0.09, x, pad_top + 0.1)
-
-        # contacts down, gates up
-        for net, li in contacts:
-            track_y = y - 0.3 - TRACK_PITCH * below.index(net)
+            li = tap_column(cell, end + 0.8, y, kind)
+            track_y = y - 0.3 - TRACK_PITCH * below.index(rail)
             box(cell, "li", li[0], track_y - 0.1, li[2], li[3])
             mcon(cell, li[0] + 0.085, track_y)
-            tracks.setdefault((net, track_y), []).append(li[0] + 0.085)
-        for net, li in pads:
-            track_y = pad_top + 0.3 + TRACK_PITCH * above.index(net)
-            box(cell, "li", li[0], li[1], li[2], track_y + 0.1)
-            mcon(cell, li[0] + 0.085, track_y)
-            tracks.setdefault((net, track_y), []).append(li[0] + 0.085)
+            tracks.setdefault((rail, track_y), []).append(li[0] + 0.085)
         y = pad_top + 0.3 + TRACK_PITCH * len(above) + 0.3
     top = y
     box(cell, "nwell", 0, nwell_bottom, SA_W, top)
@@ -551,11 +578,8 @@ def draw_sense_amp(library):
 
 
 # ---------------------------------------------------------------- column
-DUMMY_X = CELL_W + 0.17
-BLR_X = DUMMY_X + SD_TAP + PASS_L + 0.055 + 0.085
-COL_W = BLR_X + 1.29
+COL_W = CELL_W
 ROWS = 16
-STRAPS = {"VDD": 0.3, "VDDA": 1.1, "VSS": 5.56}
 PRE_GAP = 2.6                       # precharges below the deep n-well
 SA_GAP = 4.6                        # any other n-well to deep n-well (nwell.7)
 
@@ -563,7 +587,7 @@ SA_GAP = 4.6                        # any other n-well to deep n-well (nwell.7)
 def dummy_drain(cell, y):
     """Pass gate held off, its drain on BLR, in line with the cell's pass gate."""
     ny = y + 1.95
-    (source, drain), gates = mos(cell, DUMMY_X, ny, PASS_W, [(PASS_L, SD)], tap=True)
+    (source, drain), gates = mos(cell, DUMMY_X, ny, PASS_W, [(PASS_L, SD)], lvt=True, tap=True)
     left, right = gates[0]
     centre = (left + right) / 2
     box(cell, "poly", left, ny + PASS_W, right, ny + PASS_W + 0.3)
@@ -592,8 +616,6 @@ def draw_column(library, puc, ref, pre, sense):
             dummy_drain(cell, y)
         via1(cell, BL_X, y + BL_Y)
         via1(cell, STRAPS["VDD"], y + sum(VDD_TRACK) / 2)
-        for track in (VDD_TRACK, VDDR_TRACK, WL_TRACK, VSS_TRACK, VDDA_TRACK):
-            box(cell, "met1", CELL_W - 0.1, y + track[0], COL_W, y + track[1])
         label(cell, "met1", f"WL{row}", 0.2, y + sum(WL_TRACK) / 2)
         label(cell, "met1", f"VDDR{row}", 0.2, y + sum(VDDR_TRACK) / 2)
 
@@ -603,14 +625,10 @@ def draw_column(library, puc, ref, pre, sense):
     via1(cell, STRAPS["VDD"], y + sum(VDD_TRACK) / 2)
     box(cell, "met1", BL_X - 0.145, y + BL_Y - 0.165, BLR_X + 0.145, y + BL_Y + 0.165)
     via1(cell, BLR_X, y + BL_Y)
-    for track in (VDD_TRACK, VDDR_TRACK, WL_TRACK, VSS_TRACK, VDDA_TRACK,
-                  SMPB_TRACK, SMP_TRACK, VREF_TRACK):
-        box(cell, "met1", CELL_W - 0.1, y + track[0], COL_W, y + track[1])
     label(cell, "met1", "WLR", 0.2, y + sum(WL_TRACK) / 2)
     label(cell, "met1", "VDDRF", 0.2, y + sum(VDDR_TRACK) / 2)
-    label(cell, "met1", "SMP", 0.2, y + sum(SMP_TRACK) / 2)
-    label(cell, "met1", "SMPB", 0.2, y + sum(SMPB_TRACK) / 2)
-    label(cell, "met1", "VREF", 0.2, y + sum(VREF_TRACK) / 2)
+    for net, rail_y in TG_RAILS.items():
+        label(cell, "met1", net, 0.2, y + rail_y)
 
     # bitline pair and supply straps
     strap_top = base + ROWS * CELL_H + CELL_H
