@@ -335,16 +335,17 @@ def draw_puc_cell(library):
 
 # ---------------------------------------------------------------- ref_cell
 # Sampling gate and its half-length dummies above a puc_cell instance
-REF_H = 7.6
-TG_Y = 5.1
-TG_BELOW = ["VREF", "XR"]
+# XR keeps one free track from VREF and from VDDA, so it carries little
+# more wire than X does
+TG_Y = 5.66
+TG_BELOW = ["VREF", "", "XR"]
 TG_ABOVE = ["SMP", "SMPB"]
 TG_P = [(0.5, ["VREF", ("SMPB", 0.7), "XR"]), (0.42, ["XR", ("SMP", 0.35), "XR"])]
-TG_N = [(0.42, ["VREF", ("SMP", 0.3), "XR", ("SMPB", 0.15), "XR"])]
-TG_P_X, TG_N_X = 5.3, 9.0
+TG_N = [(0.42, ["XR", ("SMPB", 0.15), "XR", ("SMP", 0.3), "VREF"])]
+TG_P_X = 4.2
 TG_RAILS = {"VREF": TG_Y - 0.3, "SMP": TG_Y + 0.5 + PAD_GAP + PAD_TIER + 0.55,
             "SMPB": TG_Y + 0.5 + PAD_GAP + PAD_TIER + 0.55 + TRACK_PITCH}
-RISER_X = 7.0
+REF_H = TG_RAILS["SMPB"] + 0.35
 
 
 def draw_ref_cell(library, puc):
@@ -358,7 +359,8 @@ def draw_ref_cell(library, puc):
     p_end, pad_top = route_row(cell, TG_P_X, TG_Y, "p", TG_BELOW, TG_ABOVE, TG_P, tracks, height=height)
     box(cell, "nwell", TG_P_X - 0.3, CELL_H, p_end + 0.3, TG_Y + height + 0.18)
     box(cell, "lvtn", TG_P_X - 0.18, TG_Y - 0.18, p_end + 0.18, TG_Y + height + 0.18)
-    n_end, _ = route_row(cell, TG_N_X, TG_Y, "n", TG_BELOW, TG_ABOVE, TG_N, tracks, height=height)
+    riser = p_end + 0.3
+    n_end, _ = route_row(cell, riser + 0.5, TG_Y, "n", TG_BELOW, TG_ABOVE, TG_N, tracks, height=height)
 
     # substrate tap down to the cell's VSS rail
     tap_li = tap_column(cell, n_end + 0.8, TG_Y + height - 0.42, "n")
@@ -368,13 +370,13 @@ def draw_ref_cell(library, puc):
     # rails, and XR down to the cell's X
     for (net, track_y), xs in tracks.items():
         if net == "XR":
-            box(cell, "met1", min(xs + [RISER_X]) - 0.16, track_y - 0.13, max(xs + [RISER_X]) + 0.16, track_y + 0.13)
-            via1(cell, RISER_X, track_y)
-            box(cell, "met2", RISER_X - 0.1, X_MCON, RISER_X + 0.1, track_y)
+            box(cell, "met1", min(xs) - 0.16, track_y - 0.13, max(xs) + 0.16, track_y + 0.13)
+            via1(cell, riser, track_y)
+            box(cell, "met2", riser - 0.1, X_MCON, riser + 0.1, track_y)
         else:
             box(cell, "met1", 0, track_y - 0.13, CELL_W, track_y + 0.13)
             label(cell, "met1", net, 0.2, track_y)
-    via1(cell, RISER_X, X_MCON)
+    via1(cell, riser, X_MCON)
 
     # ports of the cell below
     label(cell, "met1", "VDD", 0.2, sum(VDD_TRACK) / 2)
