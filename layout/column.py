@@ -170,12 +170,13 @@ DNW_RIGHT = LOWER_X + ISLAND_W + DNW_INSIDE
 NWELL_RIGHT = DNW_RIGHT + NWELL_OUT
 
 # met1 tracks (bottom, top)
+# WL and Y run low, away from the island on X, which they would kick
 VDD_TRACK = (0.10, 0.38)
-VDDR_TRACK = (0.53, 0.79)
+WL_TRACK = (0.53, 0.79)
 Y_TRACK = (0.94, 1.18)
-WL_TRACK = (1.33, 1.61)
+VDDR_TRACK = (1.33, 1.61)
 X_TRACK = (2.69, 2.95)
-VSS_TRACK = (3.21, 3.51)
+VSS_TRACK = (3.36, 3.62)
 VDDA_TRACK = (3.80, 4.10)
 X_MCON = 2.82
 
@@ -232,9 +233,9 @@ def draw_puc_cell(library):
     box(cell, "li", up_gate, X_MCON - 0.1, up_gate + 0.17, X_MCON + 0.1)
     box(cell, "li", up_gate, up_source[3], up_gate + 0.17, X_MCON + 0.1)
     mcon(cell, up_gate + 0.085, X_MCON)
-    box(cell, "li", up_drain[0], up_drain[1], up_drain[2], VDDA_TRACK[1] - 0.05)
+    box(cell, "li", up_drain[0], up_drain[1], up_drain[2], sum(VDDA_TRACK) / 2 + 0.1)
     mcon(cell, up_drain[0] + 0.085, sum(VDDA_TRACK) / 2)
-    box(cell, "li", low_gate, low_source[3], low_gate + 0.17, VSS_TRACK[1] - 0.05)
+    box(cell, "li", low_gate, low_source[3], low_gate + 0.17, sum(VSS_TRACK) / 2 + 0.1)
     mcon(cell, low_gate + 0.085, sum(VSS_TRACK) / 2)
     box(cell, "li", low_drain[0], low_drain[1], low_drain[2], X_MCON + 0.1)
     mcon(cell, low_drain[0] + 0.085, X_MCON)
@@ -248,9 +249,9 @@ def draw_puc_cell(library):
     box(cell, "poly", left, py + INVP_W, right, X_MCON - 0.12)
     gate_contact(cell, gap_centre - 0.085, X_MCON - 0.085, left, right)
     mcon(cell, gap_centre, X_MCON)
-    box(cell, "li", p_source[0], VDDR_TRACK[0] + 0.03, p_source[2], p_source[3])
+    box(cell, "li", p_source[0], p_source[1], p_source[2], VDDR_TRACK[1] - 0.03)
     mcon(cell, p_source[0] + 0.085, sum(VDDR_TRACK) / 2)
-    box(cell, "li", p_drain[0], Y_TRACK[0] + 0.03, p_drain[2], p_drain[3])
+    box(cell, "li", p_drain[0], min(p_drain[1], Y_TRACK[0] + 0.03), p_drain[2], p_drain[3])
     mcon(cell, p_drain[0] + 0.085, sum(Y_TRACK) / 2)
 
     # n-well tap on VDD
@@ -294,7 +295,7 @@ def draw_puc_cell(library):
     box(cell, "psdm", LIMIT_END, LIMIT_Y - 0.125, LIMIT_END + TAP + 0.125, LIMIT_Y + LIMIT_W + 0.125)
     tap_li = contact_column(cell, LIMIT_END + 0.11, LIMIT_Y, LIMIT_W)
     box(cell, "li", l_source[0], l_source[1], tap_li[2], l_source[3])
-    box(cell, "li", tap_li[0], tap_li[1], tap_li[2], VSS_TRACK[1] - 0.05)
+    box(cell, "li", tap_li[0], tap_li[1], tap_li[2], sum(VSS_TRACK) / 2 + 0.1)
     mcon(cell, tap_li[0] + 0.085, sum(VSS_TRACK) / 2)
 
     # local X and Y wires
@@ -596,7 +597,7 @@ def dummy_drain(cell, y):
     gate_contact(cell, centre - 0.085, ny + PASS_W + 0.25, left, right)
     tap_x = DUMMY_X - 0.28
     for x, bottom in ((tap_x + 0.085, source[1]), (centre, ny + PASS_W + 0.17)):
-        box(cell, "li", x - 0.085, bottom, x + 0.085, y + VSS_TRACK[1] - 0.05)
+        box(cell, "li", x - 0.085, bottom, x + 0.085, y + sum(VSS_TRACK) / 2 + 0.1)
         mcon(cell, x, y + sum(VSS_TRACK) / 2)
     mcon(cell, BLR_X, y + BL_Y)
     box(cell, "met1", BLR_X - 0.145, y + BL_Y - 0.165, BLR_X + 0.145, y + BL_Y + 0.165)
