@@ -51,26 +51,44 @@ whole: cosim
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
 # ---------------------------------------------------------------- layout
-# GDS of the drawn leaves and the column, and the netlists that LVS reads
-LAYOUT_NETLISTS := puc_cell ref_cell precharge sense_amp column
+# GDS of the drawn blocks, the netlists that LVS matches them with, and the
+# island's well junctions that go beside the drawn cores (doc/layout.md, 3)
+LAYOUT_NETLISTS := precharge sense_amp column puc_core ref_core
 JUNCTIONS       := island_pw2dn|parasitic__diode_ps2dn
+DROP_JUNCTIONS  := awk '/^\+/ { if (skip) next } { skip = 0 } /$(JUNCTIONS)/ { skip = 1; next } { print }'
+KEEP_JUNCTIONS  := awk '/^\+/ { if (keep) print; next } { keep = 0 } /$(JUNCTIONS)/ { keep = 1; print }'
+NODE_puc        := X
+NODE_ref        := XR
 
 .PHONY: layout layout-picture
 
-layout: build/gds/column.gds $(LAYOUT_NETLISTS:%=build/layout/%.spice)
+layout: build/gds/column.gds $(LAYOUT_NETLISTS:%=build/layout/%.spice) \
+        build/layout/puc_cell_junctions.spice build/layout/ref_cell_junctions.spice
 
 build/gds/column.gds: layout/column.py
 	$(PYTHON) layout/column.py build/gds
 
-# The well junctions of the island are no drawn devices, so they are left
-# out of the netlist that the layout is matched with (doc/layout.md, 3).
 build/layout/%.spice: design/%.spice
 	mkdir -p $(dir $@)
-	awk '/^\+/ { if (skip) next } { skip = 0 } /$(JUNCTIONS)/ { skip = 1; next } { print }' $< > $@
+	$(DROP_JUNCTIONS) $< > $@
 
-build/layout/column.spice: $(LAYOUT_NETLISTS:%=design/%.spice)
+# the column, junctions left out: Magic extracts none
+build/layout/column.spice: $(addprefix design/,puc_cell.spice ref_cell.spice precharge.spice sense_amp.spice column.spice)
 	mkdir -p $(dir $@)
-	awk '/^\+/ { if (skip) next } { skip = 0 } /$(JUNCTIONS)/ { skip = 1; next } { print }' $^ > $@
+	$(DROP_JUNCTIONS) $^ > $@
+
+# drawn core: the cell less its junctions, with the island node as a port
+build/layout/%_core.spice: design/%_cell.spice
+	mkdir -p $(dir $@)
+	$(DROP_JUNCTIONS) $< | sed -e 's/^\.subckt $*_cell \(.*\)$$/.subckt $*_core \1 $(NODE_$*)/' \
+	    -e 's/^\.ends $*_cell/.ends $*_core/' > $@
+
+# the cell again: its core and, beside it, the junctions of design/
+build/layout/%_cell_junctions.spice: design/%_cell.spice
+	mkdir -p $(dir $@)
+	{ grep '^\.subckt $*_cell ' $< | sed 's/$$/ /'; \
+	  grep '^\.subckt $*_cell ' $< | sed -e 's/^\.subckt $*_cell /xcore /' -e 's/$$/ $(NODE_$*) $*_core/'; \
+	  $(KEEP_JUNCTIONS) $<; echo '.ends $*_cell'; } > $@
 
 layout-picture: build/gds/column.gds
 	$${PYTHON_EXE:-python3} layout/picture.py build/gds/column.gds doc/column.png

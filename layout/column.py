@@ -211,7 +211,7 @@ def leaker(cell, island_x, drain):
 
 
 def draw_puc_cell(library):
-    cell = library.new_cell("puc_cell")
+    cell = library.new_cell("puc_core")
     box(cell, "boundary", 0, 0, CELL_W, CELL_H)
 
     # wells: one deep n-well, n-well ring around two equal islands
@@ -331,6 +331,7 @@ def draw_puc_cell(library):
     label(cell, "met1", "VSS", 0.2, sum(VSS_TRACK) / 2)
     label(cell, "met1", "VDDA", 0.2, sum(VDDA_TRACK) / 2)
     label(cell, "met1", "BL", BL_X, BL_Y)
+    label(cell, "met1", "X", x_pad + 0.19, X_MCON)
     return cell
 
 
@@ -350,7 +351,7 @@ REF_H = TG_RAILS["SMPB"] + 0.35
 
 
 def draw_ref_cell(library, puc):
-    cell = library.new_cell("ref_cell")
+    cell = library.new_cell("ref_core")
     box(cell, "boundary", 0, 0, CELL_W, REF_H)
     cell.add(gdstk.Reference(puc))
 
@@ -386,6 +387,7 @@ def draw_ref_cell(library, puc):
     label(cell, "met1", "VSS", 0.2, sum(VSS_TRACK) / 2)
     label(cell, "met1", "VDDA", 0.2, sum(VDDA_TRACK) / 2)
     label(cell, "met1", "BL", BL_X, BL_Y)
+    label(cell, "met1", "XR", riser, X_MCON)
     return cell
 
 
@@ -662,8 +664,13 @@ def draw_column(library, puc, ref, pre, sense):
 
 
 # ---------------------------------------------------------------- output
-def island_figures():
-    return ISLAND_W * ISLAND_H, 2 * (ISLAND_W + ISLAND_H)
+def junction_figures():
+    """Island, and the deep n-well's share of one row in the column."""
+    island = (ISLAND_W * ISLAND_H, 2 * (ISLAND_W + ISLAND_H))
+    width = DNW_RIGHT - NWELL_OUT
+    height = (ROWS + 1) * CELL_H
+    well = (width * CELL_H, 2 * (width + height) / (ROWS + 1))
+    return island, well
 
 
 def main():
@@ -671,18 +678,19 @@ def main():
     os.makedirs(folder, exist_ok=True)
     library = gdstk.Library("phekey", unit=1e-6, precision=1e-9)
     puc = draw_puc_cell(library)
-    cells = {"puc_cell": puc, "ref_cell": draw_ref_cell(library, puc),
+    cells = {"puc_core": puc, "ref_core": draw_ref_cell(library, puc),
              "precharge": draw_precharge(library)}
     cells["sense_amp"] = draw_sense_amp(library)
-    cells["column"] = draw_column(library, puc, cells["ref_cell"], cells["precharge"],
+    cells["column"] = draw_column(library, puc, cells["ref_core"], cells["precharge"],
                                   cells["sense_amp"])
     for name, cell in cells.items():
         single = gdstk.Library("phekey", unit=1e-6, precision=1e-9)
         single.add(cell, *cell.dependencies(True))
         single.write_gds(os.path.join(folder, name + ".gds"))
-    area, perimeter = island_figures()
-    print(f"island  {ISLAND_W:.3f} x {ISLAND_H:.3f} um  area {area:.4f} um2  perimeter {perimeter:.3f} um")
-    print(f"puc_cell  {CELL_W:.3f} x {CELL_H:.3f} um")
+    (area, perimeter), (well_area, well_perimeter) = junction_figures()
+    print(f"island    {ISLAND_W:.3f} x {ISLAND_H:.3f} um  area {area:.4f} um2  perimeter {perimeter:.3f} um")
+    print(f"deep n-well per row  area {well_area:.4f} um2  perimeter {well_perimeter:.3f} um")
+    print(f"puc_core  {CELL_W:.3f} x {CELL_H:.3f} um")
     column = cells["column"].bounding_box()
     print(f"column    {COL_W:.3f} x {column[1][1]:.3f} um")
 
