@@ -435,7 +435,7 @@ SA_PORTS = ("VDD", "VSS", "IDLE", "SAE", "INP", "INN", "Q")
 
 # Input pair and latch in common centroid, with a dummy poly stripe at each
 # end. The inner contact of each pair is twice as long, so both sides carry
-# the same junction area.
+# the same junction area. The pair lies under BL and BLR.
 DUMMY = ("", 0)
 SA_ROWS = [
     ("n", ["VSS", "SAEB", "SETB", "CLRB", "Q", "QB"],
@@ -452,10 +452,10 @@ SA_ROWS = [
         (0.42, ["DP", ("SAEB", 0.15), "VSS", ("SAEB", 0.15), "DN"]),
     ]),
     ("p", ["DP", "TAIL", "DN", "VDD"], ["INP", "INN", "SAEB"], [
+        (2.0, ["VDD", ("SAEB", 0.15), "TAIL", ("SAEB", 0.15), "VDD"]),
         (1.0, [DUMMY, "DP", ("INP", 0.5), "TAIL", ("INN", 0.5), "DN*",
                ("INN", 0.5), "TAIL", ("INP", 0.5), "DP", DUMMY]),
-        (2.0, ["VDD", ("SAEB", 0.15), "TAIL", ("SAEB", 0.15), "VDD"]),
-    ]),
+    ], 4.0),
     ("p", ["DP", "OUTP", "OUTN", "DN"], ["OUTN", "OUTP"], [
         (0.5, [DUMMY, "DP", ("OUTN", 0.3), "OUTP"]),
         (0.5, ["OUTN", ("OUTP", 0.3), "DN*", ("OUTP", 0.3), "OUTN"]),
@@ -546,11 +546,11 @@ def draw_sense_amp(library):
     tapped = set()
     y = 0.5
     nwell_bottom = None
-    for kind, below, above, diffusions in SA_ROWS:
+    for kind, below, above, diffusions, *start in SA_ROWS:
         y += TRACK_PITCH * len(below) + 0.25
         if kind == "p" and nwell_bottom is None:
             nwell_bottom = y - TRACK_PITCH * len(below) - 0.6
-        end, pad_top = route_row(cell, 1.0, y, kind, below, above, diffusions, tracks)
+        end, pad_top = route_row(cell, (start or [1.0])[0], y, kind, below, above, diffusions, tracks)
         if kind not in tapped:
             tapped.add(kind)
             rail = "VSS" if kind == "n" else "VDD"
