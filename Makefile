@@ -72,10 +72,10 @@ build/layout/%.spice: design/%.spice
 	mkdir -p $(dir $@)
 	$(DROP_JUNCTIONS) $< > $@
 
-# the column, junctions left out: Magic extracts none
+# the column less junctions and wire estimates, which Magic extracts itself
 build/layout/column.spice: $(addprefix design/,puc_cell.spice ref_cell.spice precharge.spice sense_amp.spice column.spice)
 	mkdir -p $(dir $@)
-	$(DROP_JUNCTIONS) $^ > $@
+	$(DROP_JUNCTIONS) $^ | awk '/^\+/ { if (skip) next } { skip = 0 } /^[cC]/ { skip = 1; next } { print }' > $@
 
 # drawn core: the cell less its junctions, with the island node as a port
 build/layout/%_core.spice: design/%_cell.spice

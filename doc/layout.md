@@ -86,7 +86,8 @@ and signoff/puc_cell.toml lists puc_core. The X node keeps its name, so probes
 such as v(xg0.x0.x) still reach it.
 
 The column is matched and extracted as a whole, and its netlist
-(build/layout/column.spice) leaves the junctions out. Its readout bench sets
+(build/layout/column.spice) leaves out the junctions and the wire estimates of
+design/column.spice, whose place the extracted wiring takes. Its readout bench sets
 X and reads it within one 20 ns cycle, where the junction currents are
 negligible, but their capacitance is missing from the extracted X nodes.
 
