@@ -425,7 +425,7 @@ def draw_precharge(library):
 # ---------------------------------------------------------------- sense_amp
 # Each row is one or more diffusions. Contacts are routed down and gates up,
 # each net to its own met1 track, and tracks of a net meet on its met2 column.
-SA_W = 12.7
+SA_W = CELL_W                       # n-wells of abutting columns merge
 SA_COLUMNS = {
     "VDD": 0.4, "IDLE": 1.0, "SAE": 1.6, "SAEB": 2.2, "SETB": 2.8, "CLRB": 3.4,
     "Q": 4.0, "QB": 4.6, "VSS": STRAPS["VSS"], "TAIL": 6.2, "DP": 6.8, "DN": 7.4,

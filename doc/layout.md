@@ -23,7 +23,7 @@ The drawn blocks are listed in the next table.
 | cell | puc_core | 13.72 x 4.20 | leakers in two islands, MIMs, inverter with its current limit, pass gate |
 | reference cell | ref_core | 13.72 x 8.23 | one puc_core instance, the sampling gate and its dummies above it |
 | precharge | precharge | 1.79 x 2.00 | one nfet with a butted substrate tap |
-| sense amplifier | sense_amp | 12.70 x 33.73 | five rows of fingers, met1 tracks, a met2 column for each net |
+| sense amplifier | sense_amp | 13.72 x 33.73 | five rows of fingers, met1 tracks, a met2 column for each net |
 | column | column | 13.72 x 116.49 | the blocks above, 15 dummy drains on BLR, straps and labels |
 
 ![Drawn column](column.png)
