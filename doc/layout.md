@@ -14,7 +14,9 @@ Every row has its own met1 rails, which run across the full width so that
 columns abut into the array. BL and BLR run on met2 from the sense amplifier
 to the reference cell. VDD, VDDA and VSS of the rows are joined by met2 straps.
 The n-well of the sense amplifier lies 4.6 um below the deep n-well of the
-cells (nwell.7), and the precharges sit in that gap.
+cells (nwell.7), and the precharges sit in that gap. Columns abut at a pitch
+of 13.72 um: their deep n-wells then stand 6.4 um apart (dnwell.2) and the
+n-wells of their amplifiers merge.
 
 The drawn blocks are listed in the next table.
 
