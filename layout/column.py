@@ -15,7 +15,7 @@ LAYER = {
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
     "boundary": (235, 4),
 }
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+TEXT = {"met1": (68, 5), "met2": (69, 5)}
 
 # ---------------------------------------------------------------- device sizes
 LEAK_W, LEAK_L = 0.42, 0.5          # both leakers
@@ -103,17 +103,15 @@ def contact_column(cell, x, y, w):
     return (x, bottom - 0.08, x + 0.17, bottom + span + 0.08)
 
 
-def gate_contact(cell, x, y, gate_left, gate_right, offset=0.0):
+def gate_contact(cell, x, y):
     # poly pad with licon at (x, y) lower left, joined to the gate
-    centre = x + 0.085
     box(cell, "licon", x, y, x + 0.17, y + 0.17)
     box(cell, "poly", x - 0.05, y - 0.08, x + 0.22, y + 0.25)
     box(cell, "npc", x - 0.1, y - 0.1, x + 0.27, y + 0.27)
     box(cell, "li", x, y - 0.08, x + 0.17, y + 0.25)
-    return centre
 
 
-def mos(cell, x, y, w, gates, kind="n", lvt=False, tap=False, gate_pads=()):
+def mos(cell, x, y, w, gates, kind="n", lvt=False, tap=False):
     """Diffusion from x, y with gates given as (length, drain length) in turn."""
     source = SD_TAP if tap else SD
     edges = [x]
@@ -202,7 +200,7 @@ def leaker(cell, island_x, drain):
     (source, drain_li), gates = mos(cell, x, y, LEAK_W, [(LEAK_L, drain)], lvt=True, tap=True)
     left, right = gates[0]
     pad_x = (left + right) / 2 - 0.085
-    gate_contact(cell, pad_x, y + LEAK_W + 0.19, left, right)
+    gate_contact(cell, pad_x, y + LEAK_W + 0.19)
     box(cell, "poly", left, y + LEAK_W, right, y + LEAK_W + 0.19)
     # gate to source and tap
     box(cell, "li", source[0], source[1], source[2], y + LEAK_W + 0.44)
@@ -247,7 +245,7 @@ def draw_puc_cell(library):
     (p_source, p_drain), p_gates = mos(cell, px, py, INVP_W, [(INVP_L, SD)], kind="p", lvt=True)
     left, right = p_gates[0]
     box(cell, "poly", left, py + INVP_W, right, X_MCON - 0.12)
-    gate_contact(cell, gap_centre - 0.085, X_MCON - 0.085, left, right)
+    gate_contact(cell, gap_centre - 0.085, X_MCON - 0.085)
     mcon(cell, gap_centre, X_MCON)
     box(cell, "li", p_source[0], p_source[1], p_source[2], VDDR_TRACK[1] - 0.03)
     mcon(cell, p_source[0] + 0.085, sum(VDDR_TRACK) / 2)
@@ -268,7 +266,7 @@ def draw_puc_cell(library):
     left, right = n_gates[0]
     centre = (left + right) / 2
     box(cell, "poly", left, ny + INVN_W, right, ny + INVN_W + PAD_GAP)
-    gate_contact(cell, centre - 0.085, ny + INVN_W + PAD_GAP, left, right)
+    gate_contact(cell, centre - 0.085, ny + INVN_W + PAD_GAP)
     box(cell, "li", centre - 0.085, ny + INVN_W + PAD_GAP, centre + 0.085, X_MCON + 0.1)
     mcon(cell, centre, X_MCON)
     box(cell, "li", n_mid[0], Y_TRACK[0] + 0.03, n_mid[2], n_mid[3])
@@ -277,7 +275,7 @@ def draw_puc_cell(library):
     box(cell, "lvtn", left - 0.18, ny - 0.18, right + 0.18, ny + PASS_W + 0.18)
     pad_x = right + 0.05
     box(cell, "poly", left, ny - 0.46, pad_x + 0.22, ny - 0.13)
-    gate_contact(cell, pad_x, ny - 0.38, left, right)
+    gate_contact(cell, pad_x, ny - 0.38)
     box(cell, "li", pad_x, WL_TRACK[0] + 0.03, pad_x + 0.17, ny - 0.13)
     mcon(cell, pad_x + 0.085, sum(WL_TRACK) / 2)
     mcon(cell, BL_X, BL_Y)
@@ -288,7 +286,7 @@ def draw_puc_cell(library):
     left, right = l_gates[0]
     centre_limit = (left + right) / 2
     box(cell, "poly", centre_limit - 0.2, LIMIT_Y - 0.44, centre_limit + 0.2, LIMIT_Y - 0.13)
-    gate_contact(cell, centre_limit - 0.085, LIMIT_Y - 0.36, left, right)
+    gate_contact(cell, centre_limit - 0.085, LIMIT_Y - 0.36)
     mcon(cell, centre_limit, sum(VDD_TRACK) / 2)
     box(cell, "li", l_drain[0], l_drain[1], l_drain[2], n_limit[3])
     box(cell, "tap", LIMIT_END, LIMIT_Y, LIMIT_END + TAP, LIMIT_Y + LIMIT_W)
@@ -408,7 +406,7 @@ def draw_precharge(library):
     box(cell, "boundary", 0, 0, width, PRE_H)
     pad_x = (left + right) / 2 - 0.085
     box(cell, "poly", left, y + PRE_W, right, y + PRE_W + 0.2)
-    gate_contact(cell, pad_x, y + PRE_W + PAD_GAP, left, right)
+    gate_contact(cell, pad_x, y + PRE_W + PAD_GAP)
     box(cell, "met1", 0, PRE_PCH[0], width, PRE_PCH[1])
     mcon(cell, pad_x + 0.085, sum(PRE_PCH) / 2)
     box(cell, "li", x - 0.28, 0.13, x - 0.11, source[3])
@@ -596,7 +594,7 @@ def dummy_drain(cell, y):
     left, right = gates[0]
     centre = (left + right) / 2
     box(cell, "poly", left, ny + PASS_W, right, ny + PASS_W + 0.3)
-    gate_contact(cell, centre - 0.085, ny + PASS_W + 0.25, left, right)
+    gate_contact(cell, centre - 0.085, ny + PASS_W + 0.25)
     tap_x = DUMMY_X - 0.28
     for x, bottom in ((tap_x + 0.085, source[1]), (centre, ny + PASS_W + 0.17)):
         box(cell, "li", x - 0.085, bottom, x + 0.085, y + sum(VSS_TRACK) / 2 + 0.1)
