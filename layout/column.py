@@ -27,6 +27,8 @@ PASS_W, PASS_L = 0.42, 0.15
 MIM_VDDA = (1.0, 2.15)              # X to VDDA, width and length
 MIM_VSS = (1.0, 1.0)                # X to VSS
 PRE_W, PRE_L = 0.42, 0.15
+PAIR_W, PAIR_L = 1.0, 0.5           # each of two fingers a side
+LATCH_P_L, LATCH_N_L = 0.3, 0.3     # latch fingers 0.5 um wide, two a side
 
 # ---------------------------------------------------------------- cell frame
 ISLAND_MARGIN = 0.34                # leaker diffusion to the n-well ring
@@ -444,20 +446,20 @@ SA_ROWS = [
         (0.42, ["VSS", ("IDLE", 0.15), "Q"]),
     ]),
     ("n", ["OUTP", "VSS", "OUTN", "DP", "DN"], ["OUTN", "OUTP", "SAEB"], [
-        (0.5, [DUMMY, "OUTP", ("OUTN", 0.3), "VSS", ("OUTP", 0.3), "OUTN*",
-               ("OUTP", 0.3), "VSS", ("OUTN", 0.3), "OUTP", DUMMY]),
+        (0.5, [DUMMY, "OUTP", ("OUTN", LATCH_N_L), "VSS", ("OUTP", LATCH_N_L), "OUTN*",
+               ("OUTP", LATCH_N_L), "VSS", ("OUTN", LATCH_N_L), "OUTP", DUMMY]),
         (0.42, ["OUTP", ("SAEB", 0.15), "VSS", ("SAEB", 0.15), "OUTN"]),
         (0.42, ["DP", ("SAEB", 0.15), "VSS", ("SAEB", 0.15), "DN"]),
     ]),
     ("p", ["DP", "TAIL", "DN", "VDD"], ["INP", "INN", "SAEB"], [
         (2.0, ["VDD", ("SAEB", 0.15), "TAIL", ("SAEB", 0.15), "VDD"]),
-        (1.0, [DUMMY, "DP", ("INP", 0.5), "TAIL", ("INN", 0.5), "DN*",
-               ("INN", 0.5), "TAIL", ("INP", 0.5), "DP", DUMMY]),
+        (PAIR_W, [DUMMY, "DP", ("INP", PAIR_L), "TAIL", ("INN", PAIR_L), "DN*",
+                  ("INN", PAIR_L), "TAIL", ("INP", PAIR_L), "DP", DUMMY]),
     ], 4.0),
     ("p", ["DP", "OUTP", "OUTN", "DN"], ["OUTN", "OUTP"], [
-        (0.5, [DUMMY, "DP", ("OUTN", 0.3), "OUTP"]),
-        (0.5, ["OUTN", ("OUTP", 0.3), "DN*", ("OUTP", 0.3), "OUTN"]),
-        (0.5, ["OUTP", ("OUTN", 0.3), "DP", DUMMY]),
+        (0.5, [DUMMY, "DP", ("OUTN", LATCH_P_L), "OUTP"]),
+        (0.5, ["OUTN", ("OUTP", LATCH_P_L), "DN*", ("OUTP", LATCH_P_L), "OUTN"]),
+        (0.5, ["OUTP", ("OUTN", LATCH_P_L), "DP", DUMMY]),
     ]),
     ("p", ["VDD", "SAEB", "SETB", "CLRB", "Q", "QB"],
           ["SAE", "OUTP", "OUTN", "SETB", "QB", "CLRB", "Q"], [
