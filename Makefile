@@ -52,7 +52,8 @@ whole: cosim
 
 # ---------------------------------------------------------------- layout
 # GDS of the drawn blocks, the netlists that LVS matches them with, and the
-# island's well junctions that go beside the drawn cores (doc/layout.md, 3)
+# island's well junctions that go beside the drawn cores (phekey column
+# layout, section 3)
 LAYOUT_NETLISTS := precharge sense_amp column puc_core ref_core
 JUNCTIONS       := island_pw2dn|parasitic__diode_ps2dn
 DROP_JUNCTIONS  := awk '/^\+/ { if (skip) next } { skip = 0 } /$(JUNCTIONS)/ { skip = 1; next } { print }'

@@ -15,7 +15,7 @@ columns abut into the array. BL and BLR run on met2 from the sense amplifier
 to the reference cell. VDD, VDDA and VSS of the rows are joined by met2 straps.
 The n-well of the sense amplifier lies 4.6 um below the deep n-well of the
 cells (nwell.7), and the precharges sit in that gap. Columns abut at a pitch
-of 13.72 um: their deep n-wells then stand 6.4 um apart (dnwell.2) and the
+of 13.72 um, where their deep n-wells stand 6.4 um apart (dnwell.2) and the
 n-wells of their amplifiers merge.
 
 The drawn blocks are listed in the next table.
@@ -37,8 +37,8 @@ Figure 1. The drawn column, from build/gds/column.gds by layout/picture.py
 
 The left part of the cell is a deep n-well with an n-well ring. Two holes in
 the ring are the p-well islands of the leakers, 2.21 x 1.27 um each, side by
-side and drawn alike: the same tap, source, gate and drain positions and the
-same orientation, 0.34 um from the tap to the ring and 0.425 um from the
+side and drawn alike, with the same tap, source, gate and drain positions and
+the same orientation, 0.34 um from the tap to the ring and 0.425 um from the
 diffusion to the ring above and below. The upper island is tied to X through
 its butted tap and the lower one to VSS. The lower leaker's drain is 0.41 um
 long against 0.29 um, inside the same island shape.
