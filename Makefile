@@ -73,7 +73,8 @@ build/layout/%.spice: design/%.spice
 	mkdir -p $(dir $@)
 	$(DROP_JUNCTIONS) $< > $@
 
-# the column less junctions and wire estimates, which Magic extracts itself
+# the column less its junctions, which Magic does not extract, and less the
+# wire estimates, whose place the extracted wiring takes
 build/layout/column.spice: $(addprefix design/,puc_cell.spice ref_cell.spice precharge.spice sense_amp.spice column.spice)
 	mkdir -p $(dir $@)
 	$(DROP_JUNCTIONS) $^ | awk '/^\+/ { if (skip) next } { skip = 0 } /^[cC]/ { skip = 1; next } { print }' > $@
@@ -87,7 +88,7 @@ build/layout/%_core.spice: design/%_cell.spice
 # the cell again: its core and, beside it, the junctions of design/
 build/layout/%_cell_junctions.spice: design/%_cell.spice
 	mkdir -p $(dir $@)
-	{ grep '^\.subckt $*_cell ' $< | sed 's/$$/ /'; \
+	{ grep '^\.subckt $*_cell ' $<; \
 	  grep '^\.subckt $*_cell ' $< | sed -e 's/^\.subckt $*_cell /xcore /' -e 's/$$/ $(NODE_$*) $*_core/'; \
 	  $(KEEP_JUNCTIONS) $<; echo '.ends $*_cell'; } > $@
 
