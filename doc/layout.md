@@ -107,7 +107,7 @@ column, is given in the next table. Device capacitances are not included.
 | net | total (fF) | largest parts (fF) |
 |---|---|---|
 | BL | 15.7 | BLR 4.1, VSS 4.1, VDD 1.4, VDDP 0.8, VDDA 0.8 |
-| BLR | 15.8 | VSS 6.1, BL 4.1, VDD 1.1, VDDP 1.0, VDDA 0.8 |
+| BLR | 15.8 | VSS 6.1, BL 4.1, VDD 1.1, VDDP 1.1, VDDA 0.8 |
 | X (row 3) | 3.6 | VSS 1.3, VDD 0.9, VDDA 0.6, VDDR 0.3, X of each neighbour 0.17 |
 | XR | 5.0 | VSS 1.8, VDD 1.1, VDDA 0.9, VREF 0.4, VDDRF 0.3 |
 
