@@ -31,6 +31,9 @@ rstart start 0 1
 ihctl  0 hctl pwl(0 1e-6 1 1e-6)
 rhctl  hctl 0 1
 
+* puc_cell as its drawn core with the island junctions beside it (make
+* layout); where puc_cell is simulated as a schematic, signoff supplies it
+.include $ROOT/build/layout/puc_cell_junctions.spice
 .include $ROOT/benches/cells256.spice
 
 .control
