@@ -1,43 +1,114 @@
 * ------------------------------------------------------------------ *
-* read_ctrl.spice  precharge release and sense enable                 *
+* read_ctrl.spice  read timing: precharge, word-line pulse, sense     *
 * ------------------------------------------------------------------ *
 
-.subckt read_ctrl VDD VSS CLK READ PCHB SAE
+.subckt read_ctrl VDD VDDP VSS EN_READ IDLE CLK READ PCH SAE SMP SMPB WLPULSE
 
-* ---------------------------------------------------------- READ inverter
-xrdbp   READB READ VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
-+       ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xrdbn   READB READ VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-+       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* ---------------------------------------------------------- G = READ and CLK
+* READ changes only while CLK is low, so G has no glitch
+xgnp1     GB       READ     VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgnp2     GB       CLK      VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgnn1     GB       CLK      GM   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgnn2     GM       READ     VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgp       G        GB       VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgn       G        GB       VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* ---------------------------------------------------------- PCHB driver
-* PCHB follows READ: 16 precharge gates and 130 um of wire, about 50 fF
-xpcbp   PCHB READB VDD  VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
-+       ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
-xpcbn   PCHB READB VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15
-+       ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1
+* ---------------------------------------------------------- GD, G delayed
+* 2 stages of L = 1 um: long channels set the delay, with no capacitor
+xdp0      D1       G        VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=1.0
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xdn0      D1       G        VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.0
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdp1      GD       D1       VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=1.0
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xdn1      GD       D1       VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.0
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* ---------------------------------------------------------- SAE = READ and not CLK
-* NOR of READB and CLK, then two stages into 16 sense amplifiers, about
-* 250 fF with the wire and the kickback cancellers (fan-out of 4 to 6 a stage)
-xnorp1  NORM  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15
-+       ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-xnorp2  SAEI  READB NORM VDD sky130_fd_pr__pfet_01v8     w=1.68 l=0.15
-+       ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-xnorn1  SAEI  CLK  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-+       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xnorn2  SAEI  READB VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-+       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* ---------------------------------------------------------- GDD, GD delayed
+xep0      E1       GD       VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=1.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xen0      E1       GD       VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xep1      E2       E1       VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=1.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xen1      E2       E1       VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xep2      GDDB     E2       VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=1.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xen2      GDDB     E2       VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xep3      GDD      GDDB     VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=1.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xen3      GDD      GDDB     VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-xsaebp  SAEB  SAEI VDD  VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
-+       ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
-xsaebn  SAEB  SAEI VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15
-+       ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1
+* ---------------------------------------------------------- WLPULSE = GD and not GDD
+* GDDB is the stage before GDD, so the pulse ends one stage early
+xwnp1     WPB      GD       VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xwnp2     WPB      GDDB     VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xwnn1     WPB      GD       WM   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xwnn2     WM       GDDB     VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* CLK inputs of 17 row drivers and 150 um of wire, about 80 fF
+xwpp      WLPULSE  WPB      VDDP VDDP sky130_fd_pr__pfet_01v8     w=3.0  l=0.15
++         ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xwpn      WLPULSE  WPB      VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15
++         ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
-* final stage: SAE rises in 0.26 ns (10 to 90 %) at ss, 0 C, 1.62 V
-xsaep   SAE   SAEB VDD  VDD  sky130_fd_pr__pfet_01v8     w=8.0  l=0.15
-+       ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
-xsaen   SAE   SAEB VSS  VSS  sky130_fd_pr__nfet_01v8     w=4.0  l=0.15
-+       ad=1.16   as=1.16   pd=8.58 ps=8.58 nf=1
+* ---------------------------------------------------------- SAE = GDD
+xsbp      SAEB     GDD      VDDP VDDP sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
++         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xsbn      SAEB     GDD      VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15
++         ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* 16 amplifier tails and resets and 100 um of wire, about 250 fF
+xsp       SAE      SAEB     VDDP VDDP sky130_fd_pr__pfet_01v8     w=8.0  l=0.15
++         ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xsn       SAE      SAEB     VSS  VSS  sky130_fd_pr__nfet_01v8     w=4.0  l=0.15
++         ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* ---------------------------------------------------------- PCH = not (EN_READ and GD)
+* On VDD, so PCH stays high and both bitlines at VSS while VDDP is off.
+* Both stacked nfets are off then, which keeps the gate's leakage low.
+* 32 precharge gates and 100 um of wire, about 80 fF
+xpcp1     PCH      EN_READ  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
++         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xpcp2     PCH      GD       VDD  VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
++         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xpcn1     PCH      GD       PM   VSS  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15
++         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xpcn2     PM       EN_READ  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15
++         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* ---------------------------------------------------------- SMP = not (EN_READ and READ)
+* On VDD from always-on inputs, so each XR follows VREF while VDDP is
+* off. The pfets are high-threshold because SMPB holds its pfet off
+* through the whole settle window.
+xsmpp1    SMP      EN_READ  VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xsmpp2    SMP      READ     VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xsmpn1    SMP      READ     SM   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xsmpn2    SM       EN_READ  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xsmbp     SMPB     SMP      VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
++         ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xsmbn     SMPB     SMP      VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* ---------------------------------------------------------- idle clamps
+xsaeclamp SAE      IDLE     VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xwpclamp  WLPULSE  IDLE     VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 .ends read_ctrl
