@@ -16,8 +16,11 @@ module phekey_seq (
     output logic        SDO_VALID,
     output logic        DONE,
     output logic        EN_ARRAY,
+    output logic        EN_READ,
     output logic [15:0] ROW,
     output logic [15:0] ROWPWR,
+    output logic        ROWREF,
+    output logic        ROWPWRREF,
     output logic        READ,
     input  logic [15:0] Q
 );
@@ -135,63 +138,87 @@ module phekey_seq (
     assign run_reset_n = run_reset_sync[1];
 
     logic        started;
+    logic        waking;
+    logic [1:0]  wake;
     logic        active;
     logic [8:0]  tick;
     logic        done_flag;
     logic [15:0] shift;
     logic        in_rows;
+    logic        row_start;
     logic [3:0]  row_index;
     logic [15:0] row_select;
 
     assign in_rows    = active & ~tick[8];
+    assign row_start  = in_rows & (tick[3:0] == 4'd0);
     assign row_index  = tick[7:4];
     assign row_select = 16'd1 << row_index;
 
-    // Row r uses ticks 16r (power), 16r+1 (read) and 16r+2 (load).
+    // EN_READ powers the read periphery from the first edge after READY.
+    // Row r is selected in the middle of tick 16r, powered through tick
+    // 16r+1 and loaded at the edge that ends it.
     always_ff @(posedge CLK_READ or negedge run_reset_n) begin
         if (!run_reset_n) begin
             started   <= 1'b0;
+            waking    <= 1'b0;
+            wake      <= '0;
             active    <= 1'b0;
             tick      <= '0;
             done_flag <= 1'b0;
+            EN_READ   <= 1'b0;
             ROWPWR    <= '0;
-            READ      <= 1'b0;
+            ROWPWRREF <= 1'b0;
             shift     <= '0;
             SDO_VALID <= 1'b0;
         end else begin
             if (!started) begin
                 started <= 1'b1;
-                active  <= 1'b1;
-                tick    <= '0;
+                waking  <= 1'b1;
+                EN_READ <= 1'b1;
+            end else if (waking) begin
+                wake <= wake + 2'd1;
+                if (wake == 2'd3) begin
+                    waking <= 1'b0;
+                    active <= 1'b1;
+                    tick   <= '0;
+                end
             end else if (active) begin
                 tick <= tick + 9'd1;
-                if (tick == 9'd258) begin
+                if (tick == 9'd257) begin
                     active    <= 1'b0;
                     done_flag <= 1'b1;
+                    EN_READ   <= 1'b0;
                 end
             end
 
-            ROWPWR <= (in_rows && tick[3:1] == 3'd0) ? row_select : 16'd0;
-            READ   <= in_rows && tick[3:0] == 4'd1;
+            ROWPWR    <= row_start ? row_select : 16'd0;
+            ROWPWRREF <= row_start;
 
             // column 0 leaves first
-            if (in_rows && tick[3:0] == 4'd2) begin
+            if (in_rows && tick[3:0] == 4'd1) begin
                 shift     <= Q;
                 SDO_VALID <= 1'b1;
             end else begin
                 shift <= {1'b0, shift[15:1]};
-                if (tick == 9'd258) SDO_VALID <= 1'b0;
+                if (tick == 9'd257) SDO_VALID <= 1'b0;
             end
         end
     end
 
     assign SDO = shift[0];
 
-    // ROW is registered on the falling edge so that WL = ROW & CLK_READ
-    // has no glitch. It opens for the high half of the read cycle only.
+    // The enables that are ANDed with CLK_READ change on the falling edge,
+    // so the word lines and the sense timing have no glitch.
     always_ff @(negedge CLK_READ or negedge run_reset_n) begin
-        if (!run_reset_n) ROW <= '0;
-        else              ROW <= READ ? 16'd0 : ROWPWR;
+        if (!run_reset_n) begin
+            ROW    <= '0;
+            ROWREF <= 1'b0;
+            READ   <= 1'b0;
+        end else begin
+            ROW    <= row_start ? row_select : 16'd0;
+            ROWREF <= row_start;
+            READ   <= row_start;
+        end
     end
 
     // ---------------------------------------------------------------- //

@@ -17,18 +17,21 @@ module phekey_seq_reset_tb;
     logic        SDO_VALID;
     logic        DONE;
     logic        EN_ARRAY;
+    logic        EN_READ;
     logic [15:0] ROW;
     logic [15:0] ROWPWR;
+    logic        ROWREF;
+    logic        ROWPWRREF;
     logic        READ;
     logic [15:0] Q;
 
-    logic [37:0] outputs;
+    logic [40:0] outputs;
     int          unknowns;
     int          worst;
 
     phekey_seq dut (.*);
 
-    assign outputs = {READY, SDO, SDO_VALID, DONE, EN_ARRAY, ROW, ROWPWR, READ};
+    assign outputs = {READY, SDO, SDO_VALID, DONE, EN_ARRAY, EN_READ, ROW, ROWPWR, ROWREF, ROWPWRREF, READ};
 
     // ---------------------------------------------------------------- //
     // Clocks                                                           //
@@ -45,10 +48,10 @@ module phekey_seq_reset_tb;
         forever #10.0 CLK_READ = ~CLK_READ;
     end
 
-    function automatic int count_unknown(input logic [37:0] value);
+    function automatic int count_unknown(input logic [40:0] value);
         int count;
         count = 0;
-        for (int i = 0; i < 38; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
+        for (int i = 0; i < 41; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
         return count;
     endfunction
 

@@ -21,8 +21,11 @@ module phekey_seq_tb;
     logic        SDO_VALID;
     logic        DONE;
     logic        EN_ARRAY;
+    logic        EN_READ;
     logic [15:0] ROW;
     logic [15:0] ROWPWR;
+    logic        ROWREF;
+    logic        ROWPWRREF;
     logic        READ;
     logic [15:0] Q;
 
@@ -39,13 +42,16 @@ module phekey_seq_tb;
     phekey_seq dut (.*);
 
     array_model array (
-        .CLK_READ (CLK_READ),
-        .EN_ARRAY (EN_ARRAY),
-        .ROW      (ROW),
-        .ROWPWR   (ROWPWR),
-        .READ     (READ),
-        .checking (checking),
-        .Q        (Q)
+        .CLK_READ  (CLK_READ),
+        .EN_ARRAY  (EN_ARRAY),
+        .EN_READ   (EN_READ),
+        .ROW       (ROW),
+        .ROWPWR    (ROWPWR),
+        .ROWREF    (ROWREF),
+        .ROWPWRREF (ROWPWRREF),
+        .READ      (READ),
+        .checking  (checking),
+        .Q         (Q)
     );
 
     // ---------------------------------------------------------------- //
@@ -78,8 +84,9 @@ module phekey_seq_tb;
         end
     end
 
-    always @(ROWPWR or READ or SDO_VALID) begin
-        if (READY !== 1'b1 && (ROWPWR !== 16'd0 || READ !== 1'b0 || SDO_VALID !== 1'b0)) activity++;
+    always @(ROWPWR or READ or SDO_VALID or EN_READ) begin
+        if (READY !== 1'b1 && (ROWPWR !== 16'd0 || READ !== 1'b0 || SDO_VALID !== 1'b0 || EN_READ !== 1'b0))
+            activity++;
     end
 
     always @(posedge EN_ARRAY) enable_time = $realtime;
@@ -158,7 +165,7 @@ module phekey_seq_tb;
         end
         if (DONE !== 1'b1)
             fail($sformatf("%s: DONE not high %0d cycles after CLK_READ started", label, cycles));
-        else if (cycles > 265)
+        else if (cycles > 268)
             fail($sformatf("%s: readout took %0d cycles", label, cycles));
         @(posedge CLK_READ);
         @(negedge CLK_READ);
@@ -167,16 +174,18 @@ module phekey_seq_tb;
         expect_word(label);
         if (SDO_VALID !== 1'b0) fail($sformatf("%s: SDO_VALID high after DONE", label));
         if (EN_ARRAY !== 1'b0)  fail($sformatf("%s: EN_ARRAY high after DONE", label));
-        if (ROWPWR !== 16'd0 || ROW !== 16'd0 || READ !== 1'b0)
+        if (ROWPWR !== 16'd0 || ROW !== 16'd0 || READ !== 1'b0 || ROWREF !== 1'b0 || ROWPWRREF !== 1'b0)
             fail($sformatf("%s: row controls active after DONE", label));
+        if (EN_READ !== 1'b0) fail($sformatf("%s: EN_READ high after DONE", label));
         $display("%-28s cycles = %0d  ones = %0d", label, cycles, array.ones());
     endtask
 
     task automatic expect_idle(input string label);
         if (EN_ARRAY !== 1'b0 || SDO_VALID !== 1'b0 || SDO !== 1'b0 || READY !== 1'b0 ||
-            DONE !== 1'b0 || ROW !== 16'd0 || ROWPWR !== 16'd0 || READ !== 1'b0)
-            fail($sformatf("%s: outputs not idle (EN %b VALID %b SDO %b READY %b DONE %b ROW %h ROWPWR %h READ %b)",
-                           label, EN_ARRAY, SDO_VALID, SDO, READY, DONE, ROW, ROWPWR, READ));
+            DONE !== 1'b0 || ROW !== 16'd0 || ROWPWR !== 16'd0 || READ !== 1'b0 ||
+            EN_READ !== 1'b0 || ROWREF !== 1'b0 || ROWPWRREF !== 1'b0)
+            fail($sformatf("%s: outputs not idle (EN %b EN_READ %b VALID %b SDO %b READY %b DONE %b ROW %h ROWPWR %h READ %b)",
+                           label, EN_ARRAY, EN_READ, SDO_VALID, SDO, READY, DONE, ROW, ROWPWR, READ));
     endtask
 
     // ---------------------------------------------------------------- //
@@ -278,7 +287,8 @@ module phekey_seq_tb;
         if (DONE !== 1'b0) fail("DONE high during an aborted readout");
         wait_settle_edges(3);
         #1.0;
-        if (SDO_VALID !== 1'b0 || ROWPWR !== 16'd0 || ROW !== 16'd0 || READ !== 1'b0 || READY !== 1'b0)
+        if (SDO_VALID !== 1'b0 || ROWPWR !== 16'd0 || ROW !== 16'd0 || READ !== 1'b0 || READY !== 1'b0 ||
+            EN_READ !== 1'b0)
             fail("readout not aborted 3 periods after START");
         if (EN_ARRAY !== 1'b1) fail("EN_ARRAY low after a restart");
         checking = 1'b1;
