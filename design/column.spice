@@ -1,14 +1,14 @@
 * ------------------------------------------------------------------ *
-* column.spice  sixteen cells on one bitline with sense path          *
+* column.spice  sixteen cells and a replica on a bitline pair         *
 * ------------------------------------------------------------------ *
 
-.subckt column VDD VDDA
+.subckt column VDD VDDA VDDP IDLE
 + VDDR0 VDDR1 VDDR2 VDDR3 VDDR4 VDDR5 VDDR6 VDDR7 VDDR8 VDDR9 VDDR10 VDDR11 VDDR12 VDDR13 VDDR14 VDDR15
-+ VSS
++ VDDRF VSS
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE VREF Q
++ WLR PCH SAE SMP SMPB VREF Q
 
-* ---------------------------------------------------------- cells
+* ---------------------------------------------------------- cells on BL
 xcell0   VDD VDDA VDDR0  VSS WL0  BL puc_cell
 xcell1   VDD VDDA VDDR1  VSS WL1  BL puc_cell
 xcell2   VDD VDDA VDDR2  VSS WL2  BL puc_cell
@@ -26,14 +26,55 @@ xcell13  VDD VDDA VDDR13 VSS WL13 BL puc_cell
 xcell14  VDD VDDA VDDR14 VSS WL14 BL puc_cell
 xcell15  VDD VDDA VDDR15 VSS WL15 BL puc_cell
 
-* ---------------------------------------------------------- sense path
-xpre     VDD BL PCHB precharge
-xsense   VDD VSS SAE BL VREF Q sense_amp
+* ---------------------------------------------------------- replica on BLR
+xref     VDD VDDA VDDRF  VSS WLR  SMP SMPB VREF BLR ref_cell
+
+* The 15 pass gates that BL carries besides the selected one, each with its
+* gate and its cell side at VSS as in an unselected row
+xdummy0   BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy1   BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy2   BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy3   BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy4   BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy5   BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy6   BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy7   BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy8   BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy9   BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy10  BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy11  BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy12  BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy13  BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xdummy14  BLR  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* ---------------------------------------------------------- bitline returns
+xpreb    VSS BL  PCH precharge
+xprer    VSS BLR PCH precharge
+
+* ---------------------------------------------------------- sense amplifier
+xsense   VDDP VSS IDLE SAE BL BLR Q sense_amp
 
 * ---------------------------------------------------------- wire loads
-* Bitline metal over 16 cell pitches of about 6 um, 0.2 fF/um: 20 fF.
-* With 16 pass-gate drains, the precharge drain and the amplifier gate
-* the bitline holds about 30 fF.
-cbl      BL   VSS  20f
+* BL and BLR run side by side over 16 cell pitches of about 6 um, at
+* 0.2 fF/um to VSS and 0.05 fF/um to each other: 19 fF each and 5 fF
+* between them. Drains, amplifier gates and precharge add about 12 fF.
+cbl      BL   VSS  19f
+cblr     BLR  VSS  19f
+cpair    BL   BLR  5f
 
 .ends column

@@ -1,11 +1,11 @@
 * ------------------------------------------------------------------ *
-* precharge.spice  bitline precharge to VDD                           *
+* precharge.spice  bitline return to VSS                              *
 * ------------------------------------------------------------------ *
 
-.subckt precharge VDD BL PCHB
+.subckt precharge VSS BL PCH
 
-* 0.84 um: 38 fF from 0 V to VDD - 50 mV in 1.3 ns at ss, 0 C, 1.62 V
-xpre    BL   PCHB VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
-+       ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* least device: 40 fF from 0.5 V to within 5 mV of VSS in 2 ns at ss
+xpre    BL   PCH  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 .ends precharge

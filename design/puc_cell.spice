@@ -33,24 +33,30 @@ disland X    VDD  island_pw2dn area=1.69 pj=5.2
 * deep n-well to substrate, 3.0 x 3.0 um: supply leakage only, X is not on it
 xdnw    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=9.0 perim=12.0
 
+* ---------------------------------------------------------- start level divider
+* X to VSS already carries 2.8 fF at tt (island 1.8, inverter 0.6, lower
+* drain 0.3) against 0.3 fF to VDDA, so the VDDA side gets the larger MIM.
+* 1 x 1 um is the least MIM width the rules allow
+xcapa   X    VDDA sky130_fd_pr__cap_mim_m3_1 w=1.0 l=2.15
+xcaps   X    VSS  sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+
 * ---------------------------------------------------------- read inverter
-* Powered from VDDR only while its row is read. Threshold with X held and
-* the bitline loading it: +8 mV from VDD/2 at tt, 27 C, 1.8 V, -24 to +51 mV
-* over 0 to 85 C and 1.62 to 1.98 V. The pfet is the least lvt gate,
-* because its channel charge kicks X up as VDDR rises.
-xinvn   Y    X    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3
-+       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Powered from VDDR only while its row is read, and compared with the
+* column's replica, so its threshold drift is common to both bitlines.
+* Least gate area on X: each 0.1 fF of gate moves the start level by 8 mV
 xinvp   Y    X    VDDR VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-
-* ---------------------------------------------------------- kick divider
-* MIM from X to VSS, about 4 fF: divides the power-up kick of the pfet.
-* The kicked read threshold moves from -148 mV to about -50 mV at tt.
-xcx     X    VSS  sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xinvn   Y    X    NL   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* 4 um: holds the crowbar current with X at VDD/2 to 3.1 uA at tt. A long
+* pull-down on X would add 3 fF there, so the length sits below it
+xlimit  NL   VDD  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=4.0
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * ---------------------------------------------------------- pass gate
-* 0.42 um: discharges 40 fF by 200 mV within the high half of CLK_READ
-xpass   BL   WL   Y    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+* lvt: a 01v8 gate capped BL near 0.65 V at fs, 85 C, 1.62 V and squeezed
+* the difference of +-20 mV cells to 10 mV
+xpass   BL   WL   Y    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 .ends puc_cell
