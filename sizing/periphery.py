@@ -48,7 +48,7 @@ cwlp  wlpulse 0 60f
 
 
 def cell_read_devices(path=DESIGN / "puc_cell.spice"):
-    """The inverter and pass-gate cards of the drawn cell, continuations kept."""
+    """The inverter, its current limit and the pass gate of the drawn cell."""
     lines = path.read_text().splitlines()
     cards, keep = [], False
     for line in lines:
@@ -57,11 +57,11 @@ def cell_read_devices(path=DESIGN / "puc_cell.spice"):
             if keep:
                 cards.append(line)
             continue
-        keep = name in ("xinvn", "xinvp", "xpass")
+        keep = name in ("xinvn", "xinvp", "xlimit", "xpass")
         if keep:
             cards.append(line)
     names = {card.split()[0].lower() for card in cards if not card.startswith("+")}
-    if names != {"xinvn", "xinvp", "xpass"}:
+    if not {"xinvn", "xinvp", "xpass"} <= names:
         raise SimulationError(f"puc_cell.spice read devices found: {sorted(names)}")
     return "\n".join(cards)
 
@@ -99,7 +99,7 @@ def deck(corner, temp, vdd):
         "Rclk clk 0 100",
         "xpower vdd 0 en_read vddp idle read_power",
         "xctrl vdd vddp 0 en_read idle clk read pch sae smp smpb wlpulse read_ctrl",
-        # the selected row, the reference row and a row whose inputs sit at VSS
+        # rows whose inputs sit at VDD, at VREF (the reference) and at VSS
         "xrow  vddp 0 idle wlpulse row rowpwr wl  vddr  row_driver",
         "xref  vddp 0 idle wlpulse row rowpwr wlr vddrf row_driver",
         "xnull vddp 0 idle wlpulse row rowpwr wln vddrn row_driver",
@@ -109,7 +109,7 @@ def deck(corner, temp, vdd):
         lines.append(f"xidle{index} vddp 0 idle wlpulse 0 0 wli{index} vddri{index} row_driver")
     for index in range(CELLS):
         lines += [
-            f"xc{index} vdd vddr 0 vref wl bl{index} cell_read",
+            f"xc{index} vdd vddr 0 vdd wl bl{index} cell_read",
             f"xf{index} vdd vddrf 0 vref wlr blr{index} cell_read",
             f"xn{index} vdd vddrn 0 0 wln bln{index} cell_read",
             f"cbl{index} bl{index} 0 40f",
@@ -154,6 +154,16 @@ def value_at(time, signal, instant):
     return float(signal[index - 1] + fraction * (signal[index] - signal[index - 1]))
 
 
+def worst_difference(time, signal, reference, start, stop):
+    """Signed difference of largest size between two records in a window."""
+    time, signal, reference = measure._finite_arrays(time, signal, reference)
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise measure.MeasureError(f"no samples between {start} and {stop} s")
+    difference = (signal - reference)[inside]
+    return float(difference[measure.worst_index(difference)])
+
+
 def figures(table, vdd):
     time = next(iter(table.values()))
     half = vdd / 2
@@ -169,10 +179,8 @@ def figures(table, vdd):
     rise_low = measure.crossing_time(time, sig["wl"], 0.1 * vdd, "rise", after=ROWPWR_RISE_S)
     rise_high = measure.crossing_time(time, sig["wl"], 0.9 * vdd, "rise", after=rise_low)
     supply = value_at(time, sig["vddp"], sense)
-    row = value_at(time, sig["vddr"], sense)
     reference = value_at(time, sig["vddrf"], sense)
-    unloaded = value_at(time, sig["vddrn"], sense)
-    row_up = measure.crossing_time(time, sig["vddr"], 0.99 * supply, "rise", after=ROWPWR_RISE_S)
+    row_up = measure.crossing_time(time, sig["vddrf"], 0.99 * supply, "rise", after=ROWPWR_RISE_S)
     return {
         "vddp_wake_s": wake,
         "vddp_read_v": supply,
@@ -182,9 +190,9 @@ def figures(table, vdd):
         "wl_rise_10_90_s": rise_high - rise_low,
         "sae_after_wl_close_s": sense - closes,
         "vddr_up_after_clk_s": row_up - clock,
-        "vddr_droop_v": supply - row,
         "vddrf_droop_v": supply - reference,
-        "droop_data_difference_v": unloaded - reference,
+        "droop_high_difference_v": worst_difference(time, sig["vddr"], sig["vddrf"], opens, sense),
+        "droop_low_difference_v": worst_difference(time, sig["vddrn"], sig["vddrf"], opens, sense),
     }
 
 

@@ -22,11 +22,12 @@ def ramp(time, start, stop, low, high):
     return np.interp(time, [start, stop], [low, high])
 
 
-def waveforms(reference_droop=0.006, data_droop=0.001):
+def waveforms(reference_droop=0.006, low_droop=0.011):
     """Edges of one read: WL open 122.0 to 124.0 ns, SAE at 124.5 ns."""
     time = np.linspace(0.0, 150e-9, 150001)
     vddp = ramp(time, 20e-9, 25e-9, 0.0, VDD)
     supply = ramp(time, 120.0e-9, 120.3e-9, 0.0, 1.0)
+    pulse = ramp(time, 122.5e-9, 122.6e-9, 0.0, 1.0) - ramp(time, 123.0e-9, 123.1e-9, 0.0, 1.0)
     wl = ramp(time, 122.0e-9, 122.2e-9, 0.0, VDD) - ramp(time, 124.0e-9, 124.2e-9, 0.0, VDD)
     return {
         "time": time,
@@ -36,9 +37,9 @@ def waveforms(reference_droop=0.006, data_droop=0.001):
         "v(rowpwr)": ramp(time, 120e-9, 120.05e-9, 0.0, VDD),
         "v(wl)": wl,
         "v(sae)": ramp(time, 124.5e-9, 124.7e-9, 0.0, VDD),
-        "v(vddr)": supply * (vddp - 0.005),
+        "v(vddr)": supply * (vddp - 0.001),
         "v(vddrf)": supply * (vddp - reference_droop),
-        "v(vddrn)": supply * (vddp - data_droop),
+        "v(vddrn)": supply * (vddp - reference_droop) - pulse * (low_droop - reference_droop),
     }
 
 
@@ -49,15 +50,20 @@ def test_figures_known_answer():
     assert found["sae_after_wl_close_s"] == pytest.approx(0.5e-9, abs=1e-12)
     assert found["gd_after_clk_s"] == pytest.approx(2.075e-9, abs=1e-12)
     assert found["wl_rise_10_90_s"] == pytest.approx(0.16e-9, abs=1e-12)
-    assert found["vddr_droop_v"] == pytest.approx(0.005, abs=1e-9)
     assert found["vddrf_droop_v"] == pytest.approx(0.006, abs=1e-9)
-    assert found["droop_data_difference_v"] == pytest.approx(0.005, abs=1e-9)
+    assert found["droop_high_difference_v"] == pytest.approx(0.005, abs=1e-9)
+    # the row at VSS droops 5 mV more than the reference while WL is open
+    assert found["droop_low_difference_v"] == pytest.approx(-0.005, abs=1e-9)
     assert found["vddp_wake_s"] == pytest.approx(4.95e-9 - 0.05e-9, abs=1e-12)
 
 
-def test_droop_difference_keeps_its_sign():
-    found = periphery.figures(waveforms(reference_droop=0.001, data_droop=0.006), VDD)
-    assert found["droop_data_difference_v"] == pytest.approx(-0.005, abs=1e-9)
+def test_worst_difference_keeps_its_sign():
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert periphery.worst_difference(time, [0.0, -3.0, 2.0, 9.0], [0.0] * 4, 0.5, 2.5) == -3.0
+    assert periphery.worst_difference(time, [0.0, 2.0, -3.0, 9.0], [0.0] * 4, 0.5, 2.5) == -3.0
+    assert periphery.worst_difference(time, [0.0] * 4, [0.0, -3.0, 2.0, 9.0], 0.5, 2.5) == 3.0
+    with pytest.raises(measure.MeasureError):
+        periphery.worst_difference(time, [0.0] * 4, [0.0] * 4, 3.5, 4.0)
 
 
 def test_figures_without_sense_enable_fail():
