@@ -5,7 +5,9 @@
 .subckt array_enable VDD VSS EN VDDA
 
 * ---------------------------------------------------------- EN inverter
-xenbp   ENB  EN   VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
+* High-threshold pfet: it is off through the whole settle window, where a
+* plain one leaks 0.27 nA at tt, 27 C
+xenbp   ENB  EN   VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 +       ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xenbn   ENB  EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

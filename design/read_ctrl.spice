@@ -48,16 +48,30 @@ xep3      GDD      GDDB     VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=1.15
 xen3      GDD      GDDB     VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.15
 +         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
+* ---------------------------------------------------------- IDLEB
+* While VDDP ramps, every node of the delay chains is coupled up with it
+* and settles only after a few stage delays, which fired SAE once at
+* wake-up. IDLE stays high until VDDP is up, and IDLEB gates both outputs
+* off until then, which the clamps alone cannot do against the drivers.
+xibp      IDLEB    IDLE     VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xibn      IDLEB    IDLE     VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
 * ---------------------------------------------------------- WLPULSE = GD and not GDD
 * GDDB is the stage before GDD, so the pulse ends one stage early
 xwnp1     WPB      GD       VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
 +         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xwnp2     WPB      GDDB     VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
 +         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xwnn1     WPB      GD       WM   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
+xwnp3     WPB      IDLEB    VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
 +         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xwnn2     WM       GDDB     VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
-+         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xwnn1     WPB      GD       WM   VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15
++         ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1
+xwnn2     WM       GDDB     WN   VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15
++         ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1
+xwnn3     WN       IDLEB    VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15
++         ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1
 * CLK inputs of 17 row drivers and 150 um of wire, about 80 fF
 xwpp      WLPULSE  WPB      VDDP VDDP sky130_fd_pr__pfet_01v8     w=3.0  l=0.15
 +         ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
@@ -65,10 +79,14 @@ xwpn      WLPULSE  WPB      VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15
 +         ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
 * ---------------------------------------------------------- SAE = GDD
-xsbp      SAEB     GDD      VDDP VDDP sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
+xsbp1     SAEB     GDD      VDDP VDDP sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
 +         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xsbn      SAEB     GDD      VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15
-+         ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xsbp2     SAEB     IDLEB    VDDP VDDP sky130_fd_pr__pfet_01v8     w=2.0  l=0.15
++         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xsbn1     SAEB     GDD      SBM  VSS  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15
++         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xsbn2     SBM      IDLEB    VSS  VSS  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15
++         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 * 16 amplifier tails and resets and 100 um of wire, about 250 fF
 xsp       SAE      SAEB     VDDP VDDP sky130_fd_pr__pfet_01v8     w=8.0  l=0.15
 +         ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1

@@ -61,17 +61,18 @@ xvddpclamp VDDP ENB VSS VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xres0   VDDP VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------- IDLE = not EN_READ
-* IDLE falls only once VDDP has passed about 1.3 V. While VDDP ramps, the
-* drains of the row headers couple about half of the ramp into the row
-* supplies, and the clamps must hold them at full strength then, or every
-* X in the array is kicked. Long nfets raise the threshold on VDDP.
+* IDLE falls only once VDDP has passed about 1.4 V, and then over about
+* 8 ns. While VDDP ramps, the drains of the row headers couple about half
+* of the ramp into the row supplies, and the clamps must hold them at full
+* strength then, or every X in the array is kicked. The delay chains of
+* read_ctrl settle in the 8 ns. Long nfets raise the threshold on VDDP.
 xidlep1 IDLE EN_READ VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 +       ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xidlep2 IDLE VDDP VDD  VDD    sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 +       ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xidlen1 IDLE VDDP IDLEM VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1.0
+xidlen1 IDLE VDDP IDLEM VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4.0
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xidlen2 IDLEM EN_READ VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.0
+xidlen2 IDLEM EN_READ VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=4.0
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 .ends read_power

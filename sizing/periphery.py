@@ -117,7 +117,7 @@ def deck(corner, temp, vdd):
             f"cbln{index} bln{index} 0 40f",
         ]
     lines.append(LOADS)
-    saves = ["v(en_read)", "v(vddp)", "v(clk)", "v(rowpwr)", "v(wl)", "v(sae)",
+    saves = ["v(en_read)", "v(vddp)", "v(idle)", "v(clk)", "v(rowpwr)", "v(wl)", "v(sae)",
              "v(vddr)", "v(vddrf)", "v(vddrn)", "v(pch)", "v(smp)", "v(wlpulse)"]
     body = "\n".join([
         "op",
@@ -168,10 +168,13 @@ def figures(table, vdd):
     time = next(iter(table.values()))
     half = vdd / 2
     sig = {name: column(table, f"v({name})") for name in
-           ("en_read", "vddp", "clk", "rowpwr", "wl", "sae", "vddr", "vddrf", "vddrn")}
+           ("en_read", "vddp", "idle", "clk", "rowpwr", "wl", "sae", "vddr", "vddrf", "vddrn")}
     enable = measure.crossing_time(time, sig["en_read"], half, "rise")
     wake = measure.crossing_time(time, sig["vddp"], (1 - WAKE_BAND) * vdd, "rise", after=enable) - enable
-    glitch = max(sig["vddr"][(time > enable) & (time < READ_RISE_S)].max(), 0.0)
+    released = measure.crossing_time(time, sig["idle"], 0.1 * vdd, "fall", after=enable) - enable
+    waking = (time > enable) & (time < READ_RISE_S)
+    glitch = max(sig["vddr"][waking].max(), 0.0)
+    sense_glitch = max(sig["sae"][waking].max(), 0.0)
     opens = measure.crossing_time(time, sig["wl"], half, "rise", after=ROWPWR_RISE_S)
     closes = measure.crossing_time(time, sig["wl"], half, "fall", after=opens)
     sense = measure.crossing_time(time, sig["sae"], half, "rise", after=ROWPWR_RISE_S)
@@ -184,7 +187,9 @@ def figures(table, vdd):
     return {
         "vddp_wake_s": wake,
         "vddp_read_v": supply,
+        "idle_release_s": released,
         "vddr_wake_glitch_v": glitch,
+        "sae_wake_glitch_v": sense_glitch,
         "gd_after_clk_s": opens - clock,
         "wl_pulse_s": closes - opens,
         "wl_rise_10_90_s": rise_high - rise_low,

@@ -33,6 +33,7 @@ def waveforms(reference_droop=0.006, low_droop=0.011):
         "time": time,
         "v(en_read)": ramp(time, 20e-9, 20.1e-9, 0.0, VDD),
         "v(vddp)": vddp,
+        "v(idle)": VDD - ramp(time, 26e-9, 36e-9, 0.0, VDD),
         "v(clk)": ramp(time, 120e-9, 120.05e-9, 0.0, VDD),
         "v(rowpwr)": ramp(time, 120e-9, 120.05e-9, 0.0, VDD),
         "v(wl)": wl,
@@ -55,6 +56,9 @@ def test_figures_known_answer():
     # the row at VSS droops 5 mV more than the reference while WL is open
     assert found["droop_low_difference_v"] == pytest.approx(-0.005, abs=1e-9)
     assert found["vddp_wake_s"] == pytest.approx(4.95e-9 - 0.05e-9, abs=1e-12)
+    # IDLE falls through 10 % of VDD 9 ns into its ramp
+    assert found["idle_release_s"] == pytest.approx(35e-9 - 20.05e-9, abs=1e-12)
+    assert found["sae_wake_glitch_v"] == 0.0
 
 
 def test_worst_difference_keeps_its_sign():
