@@ -1,20 +1,12 @@
-* energy: array, precharge and amplifiers from enable to the last bit
+* energy: the whole circuit at typical from enable to the last bit
 
 * ------------------------------------------------------------------ *
-* energy.sp  energy per bit of the whole circuit at typical           *
+* energy.sp  energy per bit and gated leakage of the whole circuit    *
 * ------------------------------------------------------------------ *
 
 .option gmin=1e-20 abstol=1e-20 reltol=1e-3
 .param supply={vdd}
-
-* ---------------------------------------------------------- settle window
-* 11,600 periods of 100 kHz: 116 ms, the typical 95 % settle time of the
-* settle bench (112 and 121 ms in its two samples at tt)
-.param period=10u
-.param count=725
-.param scale=4
 .param tstart=20u
-.param tread={tstart + (count*pow(2,scale) + 6)*period}
 
 .include $ROOT/benches/whole_circuit.spice
 
@@ -23,56 +15,78 @@ set num_threads=1
 set numdgt=12
 shell rm -f records.txt
 
-let supply_level = @idd_array[dc] * 0.1
-let tread = 20e-6 + (725 * 2^4 * 1.02 + 20) * 10e-6
-let tstop = tread + 6.5e-6
-* the settle clock's oscillator skips periods on longer time steps
-let tmax = 5e-6
+* ---------------------------------------------------------- window
+* 1,500 periods of 100 kHz: 15 ms, the typical 95 % settle time for a
+* start within 30 mV of VREF (about 0.3 of the 46 ms relaxation time)
+let supply_level = @idd_digital[dc] * 0.1
 let drive = supply_level / 100
-* the read clock starts after READY and stops after the word, as in the
-* whole bench
+let period = 10e-6
+let count = 1500
+let window = count * period
+let tstart = 20e-6
+let tread = tstart + window + 8 * period
+let pad = 2e-6
+let tclock = tread + pad
+let tstop = tread + 6e-6 + pad
+
+let k = 0
+while k < 12
+  set ks = "$&k"
+  let level = (floor(count / 2^k) - 2 * floor(count / 2^(k + 1))) * drive
+  alter icnt{$ks} dc = $&level
+  let k = k + 1
+end
+
+* ---------------------------------------------------------- clocks
+* The settle clock starts after the operating point, where its ring would
+* have no delay, and stops when CLK_READ starts. d_cosim takes its edges
+* only at analog time points, so the steps stay within a quarter period.
+alter @iclks_fast[pwl] = [ 0 0 1e-6 0 1.001e-6 $&drive $&tread $&drive $&tclock 0 ]
 alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 300 ]
+
 echo "supply_v = $&supply_level" >> records.txt
-let window = 725 * 2^4 * 10e-6
 echo "window_s = $&window" >> records.txt
 
-save v(en) v(done) v(vdda_sup) v(vddc_sup)
-+ v(vddr0) v(vddr1) v(vddr2) v(vddr3) v(vddr4) v(vddr5) v(vddr6) v(vddr7)
-+ v(vddr8) v(vddr9) v(vddr10) v(vddr11) v(vddr12) v(vddr13) v(vddr14) v(vddr15)
-+ v(vddrc0) v(vddrc1) v(vddrc2) v(vddrc3) v(vddrc4) v(vddrc5) v(vddrc6) v(vddrc7)
-+ v(vddrc8) v(vddrc9) v(vddrc10) v(vddrc11) v(vddrc12) v(vddrc13) v(vddrc14) v(vddrc15)
-tran 1n $&tstop 0 $&tmax
+save v(en) v(en_read) v(done) v(vdrv_sup) v(vddc_sup) v(vddl_sup) i(vamm_drivers)
+tran 1n $&tstop 0 2.5u
 rusage time
 
-* from enable to the last bit
+* ---------------------------------------------------------- run
 let half = supply_level / 2
 let tenable = -1
 let tdone = -1
+let tawake = -1
 meas tran tenable when v(en)=half rise=1
 meas tran tdone when v(done)=half rise=1
+meas tran tawake when v(en_read)=half rise=1
 echo "enable_s = $&tenable" >> records.txt
 echo "done_s = $&tdone" >> records.txt
+echo "en_read_s = $&tawake" >> records.txt
 
+* ---------------------------------------------------------- energy
 * Norton supplies: each current is its source less its 0.1 ohm resistor's
-let source_array = @idd_array[dc]
-let source_column = @idd_column[dc]
-let power_array = v(vdda_sup) * (source_array - v(vdda_sup) / 0.1)
-let power_column = v(vddc_sup) * (source_column - v(vddc_sup) / 0.1)
-let power_rows = v(vddrc0) * (v(vddr0) - v(vddrc0))
-let r = 1
-while r < 16
-  set rs = "$&r"
-  let power_rows = power_rows + v(vddrc{$rs}) * (v(vddr{$rs}) - v(vddrc{$rs}))
-  let r = r + 1
-end
-let energy_array = -1
+let power_drivers = v(vdrv_sup) * i(vamm_drivers)
+let power_column = v(vddc_sup) * (@idd_column[dc] - v(vddc_sup) / 0.1)
+let power_loads = v(vddl_sup) * (@idd_loads[dc] - v(vddl_sup) / 0.1)
+let energy_drivers = -1
 let energy_column = -1
-let energy_rows = -1
-meas tran energy_array integ power_array from=$&tenable to=$&tdone
+let energy_loads = -1
+meas tran energy_drivers integ power_drivers from=$&tenable to=$&tdone
 meas tran energy_column integ power_column from=$&tenable to=$&tdone
-meas tran energy_rows integ power_rows from=$&tenable to=$&tdone
-echo "energy_shared_j = $&energy_array" >> records.txt
+meas tran energy_loads integ power_loads from=$&tenable to=$&tdone
+echo "energy_drivers_j = $&energy_drivers" >> records.txt
 echo "energy_column_j = $&energy_column" >> records.txt
-echo "energy_column_rows_j = $&energy_rows" >> records.txt
+echo "energy_loads_j = $&energy_loads" >> records.txt
+
+* ---------------------------------------------------------- gated leakage
+* Before START the drivers draw only the gated periphery's leakage and the
+* enable switch's, with EN_READ and EN_ARRAY low and the array at rest.
+let leak_from = 2e-6
+let leak_to = tstart - 2e-6
+let gated_leak = -1
+meas tran gated_leak avg i(vamm_drivers) from=$&leak_from to=$&leak_to
+echo "gated_leak_a = $&gated_leak" >> records.txt
+echo "leak_from_s = $&leak_from" >> records.txt
+echo "leak_to_s = $&leak_to" >> records.txt
 .endc
 .end

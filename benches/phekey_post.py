@@ -177,6 +177,10 @@ def sample_figures(text, size=256):
 
 # ---------------------------------------------------------------- whole
 
+SENTINEL = -9.0
+SENSE_LAG_MAX = 10e-9
+
+
 def whole_figures(text, rows=16, bits=256, column=0, margin=0.1):
     """Errors of the serial word against the cells of the simulated column.
 
@@ -186,12 +190,21 @@ def whole_figures(text, rows=16, bits=256, column=0, margin=0.1):
     mid-supply on the other side of that node (an unsettled cell), or when
     the bit never came out. Cells inside the margin are weak bits."""
     supply = scalar(text, "supply_v")
+    window = scalar(text, "window_s")
     ready = scalar(text, "ready_s")
     read_start = scalar(text, "tread_s")
-    if ready < 0 or ready > read_start:
-        raise RecordError(f"READY at {ready} s, not before CLK_READ starts at {read_start} s")
+    if ready <= window or ready > read_start:
+        raise RecordError(f"READY at {ready} s, not between the window's end ({window} s)"
+                          f" and the start of CLK_READ ({read_start} s)")
+    done = scalar(text, "done_s")
+    hold = scalar(text, "hold_s")
+    if done <= read_start or hold >= done:
+        raise RecordError(f"VDDA held from {hold} s, not before DONE at {done} s")
+    if scalar(text, "relax_s") < 10 * scalar(text, "tau_s"):
+        raise RecordError("the reference relaxed for less than ten relaxation times")
     half = supply / 2
-    opens = {int(row["row"]): row for row in records(text, "open", ["row", "x", "bitline"])}
+    opens = {int(row["row"]): row for row in records(text, "open", ["row", "x", "bl", "blr", "lag"])}
+    droops = {int(row["row"]): row for row in records(text, "droop", ["row", "vddp", "vddr", "vddrf"])}
     equilibria = {int(row["row"]): row["x"] for row in records(text, "eq", ["row", "x"])}
     # bits in the order they came out: the samples whose valid flag is high
     samples = sorted(records(text, "serial", ["edge", "sdo", "valid"]), key=lambda row: row["edge"])
@@ -200,15 +213,22 @@ def whole_figures(text, rows=16, bits=256, column=0, margin=0.1):
     if any(row["valid"] < -0.5 or row["sdo"] < -0.5 for row in samples):
         raise RecordError("a serial sample was not measured")
     serial = {index: row for index, row in enumerate(row for row in samples if row["valid"] > half)}
-    for name, table in (("open", opens), ("eq", equilibria)):
+    for name, table in (("open", opens), ("droop", droops), ("eq", equilibria)):
         if sorted(table) != list(range(rows)):
             raise RecordError(f"'{name}' records for rows {sorted(table)}, expected 0 to {rows - 1}")
+    for row, values in opens.items():
+        if not 0 < values["lag"] < SENSE_LAG_MAX:
+            raise RecordError(f"sense enable {row + 1} comes {values['lag']} s after word line {row}"
+                              " opens, so it is not that row's")
+    for row, values in droops.items():
+        if SENTINEL in (values["vddp"], values["vddr"], values["vddrf"]):
+            raise RecordError(f"no row supply value at the sense enable of row {row}")
     errors = weak = unsettled = missing = 0
     word = 0
     margins = []
     for row in range(rows):
         x = opens[row]["x"]
-        if x < 0:
+        if x == SENTINEL:
             raise RecordError(f"no node value when word line {row} opened")
         bit = serial.get(row * rows + column)
         if bit is None or bit["valid"] < half:
@@ -224,11 +244,14 @@ def whole_figures(text, rows=16, bits=256, column=0, margin=0.1):
         elif value != (1 if x > half else 0):
             errors += 1
         else:
-            bitline = opens[row]["bitline"]
-            if bitline < -supply:
+            if SENTINEL in (opens[row]["bl"], opens[row]["blr"]):
                 raise RecordError(f"no bitline value at the sense enable of row {row}")
-            margins.append(-bitline if value else bitline)
+            difference = opens[row]["bl"] - opens[row]["blr"]
+            margins.append(-difference if value else difference)
     valid = sum(1 for index in range(bits) if index in serial and serial[index]["valid"] > half)
+    row_droop = [droops[row]["vddp"] - droops[row]["vddr"] for row in range(rows)]
+    reference_droop = [droops[row]["vddp"] - droops[row]["vddrf"] for row in range(rows)]
+    gaps = [droops[row]["vddrf"] - droops[row]["vddr"] for row in range(rows)]
     return {
         "bit_errors": errors + unsettled + missing,
         "unsettled_bits": unsettled,
@@ -236,30 +259,44 @@ def whole_figures(text, rows=16, bits=256, column=0, margin=0.1):
         "weak_bits": weak,
         "column_word": word,
         "least_bitline_margin_mv": (min(margins) * 1e3) if margins else 0.0,
+        "vddr_droop_mv": max(row_droop) * 1e3,
+        "vddrf_droop_mv": max(reference_droop) * 1e3,
+        "droop_gap_mv": max(gaps, key=abs) * 1e3,
     }
 
 
 # ---------------------------------------------------------------- energy
 
-def energy_figures(text, columns=16, bits=256):
-    """Energy per bit: the shared supply once, the simulated column's own
-    supply and its share of the row supplies once per column. The shared
-    supply already holds the simulated column's share of the row supplies,
-    so that share is added columns - 1 more times."""
+def energy_figures(text, bits=256):
+    """Energy per bit of every IP supply from enable to the last bit, and
+    the gated periphery's leakage before START. The drivers carry VDDP,
+    VDDA and so nearly all of it. The columns' own VDD pins hold only
+    junction leakage, which can integrate to a rounding residue of either
+    sign, so only a failed measure is refused there."""
     enable = scalar(text, "enable_s")
     done = scalar(text, "done_s")
-    if enable < 0 or done <= enable:
-        raise RecordError(f"no run from enable ({enable} s) to the last bit ({done} s)")
-    shared = scalar(text, "energy_shared_j")
-    column = scalar(text, "energy_column_j")
-    rows = scalar(text, "energy_column_rows_j")
-    if min(shared, column, rows) <= 0:
-        raise RecordError("an integrated supply energy is not positive")
-    total = shared + columns * column + (columns - 1) * rows
+    awake = scalar(text, "en_read_s")
+    window = scalar(text, "window_s")
+    if enable <= 0 or done <= enable or not enable + window < awake < done:
+        raise RecordError(f"no run from enable ({enable} s) through EN_READ ({awake} s)"
+                          f" to the last bit ({done} s)")
+    drivers = scalar(text, "energy_drivers_j")
+    if drivers <= 0:
+        raise RecordError("the drivers' integrated energy is not positive")
+    columns = [scalar(text, name) for name in ("energy_column_j", "energy_loads_j")]
+    if any(value == -1 for value in columns):
+        raise RecordError("a column supply's energy was not measured")
+    if any(abs(value) > drivers for value in columns):
+        raise RecordError("a column's VDD pin draws more than the drivers")
+    leak = scalar(text, "gated_leak_a")
+    if leak <= 0:
+        raise RecordError("the gated leakage was not measured")
+    total = drivers + sum(columns)
     return {
         "pj_per_bit": total / bits * 1e12,
-        "shared_pj_per_bit": shared / bits * 1e12,
-        "column_pj_per_bit": columns * (column + rows) / bits * 1e12,
+        "drivers_pj_per_bit": drivers / bits * 1e12,
+        "columns_fj_per_bit": sum(columns) / bits * 1e15,
+        "gated_leak_na": leak * 1e9,
         "run_ms": (done - enable) * 1e3,
     }
 

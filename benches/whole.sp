@@ -6,53 +6,57 @@
 
 .option gmin=1e-20 abstol=1e-20 reltol=1e-3
 .param supply={vdd}
-
-* ---------------------------------------------------------- settle window
-* set per temperature by the control section
-.param period=10u
-.param count=625
-.param scale=4
 .param tstart=20u
-.param tread={tstart + (count*pow(2,scale) + 6)*period}
 
 .include $ROOT/benches/whole_circuit.spice
-
 
 .control
 set num_threads=1
 set numdgt=12
 shell rm -f records.txt
 
-* Windows of about four relaxation times of each corner's leakers (0.2 s
-* at 27 C, 20 ms at 85 C, 5 s at 0 C). The slow corner runs its settle
-* clock at 1 kHz so that its window stays a few thousand edges long.
-* Sources are altered, not reloaded, because Icarus runs only once in a
-* process.
-let supply_level = @idd_array[dc] * 0.1
+* ---------------------------------------------------------- window per temperature
+* The window is about two relaxation times of the corner's leakers (50 ms
+* at 27 C, 5 ms at 85 C, 1.25 s at 0 C), the reference relaxation ten.
+* The settle clock runs at 1 kHz, so that the run takes a few ten thousand
+* steps. d_cosim cannot take back a step: when the analog solver rejected
+* a 0.25 ms step across READY, Icarus had already run past it and the run
+* ended in a time reversal error, so no step is longer than 50 us. Sources
+* are altered, not reloaded, because Icarus runs only once in a process.
+let supply_level = @idd_digital[dc] * 0.1
 let drive = supply_level / 100
-let period = 10e-6
-let slow = 0
-let count = 625
-let scale = 5
+let fast = 0
+let slow = drive
+let period = 1e-3
+let count = 100
+let scale = 0
+let tau = 50e-3
 if $temp < 10
-  let period = 1e-3
-  let scale = 3
-  let slow = 1
+  let count = 2500
+  let tau = 1.25
 end
 if $temp > 50
-  let count = 125
-  let scale = 4
+  let count = 10
+  let tau = 5e-3
 end
+let window = count * 2^scale * period
 let tstart = 20e-6
-* CLK_READ starts 2 % of the window and 20 periods after its nominal end,
-* later than READY, which the records check
-let tread = tstart + (count * 2^scale * 1.02 + 20) * period
-let tstop = tread + 6.5e-6
-* The settle clock's oscillator skips periods on time steps longer than
-* half its period.
-let tmax = period / 2
-* the read clock stops after 300 cycles, once the word is out
-alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 300 ]
+* CLK_READ starts eight settle periods after the window, later than READY,
+* which the records check
+* Times substituted into the sources keep six digits, so each step is at
+* least 20 ppm of the time apart.
+let tread = tstart + window + 8 * period
+let pad = 2e-6
+if tread * 2e-5 > pad
+  let pad = tread * 2e-5
+end
+let tend = tread + 6e-6 + pad
+let thold = tend + pad
+let trelease = thold + 2 * pad
+let tfree = trelease + pad
+let tstop = tfree + 10 * tau
+let tmax = period / 20
+
 let k = 0
 while k < 12
   set ks = "$&k"
@@ -67,31 +71,41 @@ while k < 4
   alter iscl{$ks} dc = $&level
   let k = k + 1
 end
-let window = count * 2^scale * period
+
+* ---------------------------------------------------------- clocks and fixtures
+* The settle clock starts after the operating point, where its ring would
+* have no delay, and stops when CLK_READ starts. The read clock stops after
+* 300 cycles, once the word is out. VDDA is held from the first read cycle,
+* before DONE can turn the array off, and each X is held at VDD/2 after the
+* last bit and then released.
+let tclock = tread + pad
+alter @iclks_fast[pwl] = [ 0 0 1e-6 0 1.001e-6 $&fast $&tread $&fast $&tclock 0 ]
+alter @iclks_slow[pwl] = [ 0 0 1e-6 0 1.001e-6 $&slow $&tread $&slow $&tclock 0 ]
+alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 300 ]
+alter @ivdda_hold[pwl] = [ 0 0 $&tread 0 $&tclock 1 ]
+alter @ix_hold[pwl] = [ 0 0 $&tend 0 $&thold 1 $&trelease 1 $&tfree 0 ]
+
 echo "window_s = $&window" >> records.txt
 echo "tread_s = $&tread" >> records.txt
 echo "supply_v = $&supply_level" >> records.txt
+echo "hold_s = $&tread" >> records.txt
+let relax = tstop - tfree
+echo "relax_s = $&relax" >> records.txt
+echo "tau_s = $&tau" >> records.txt
 
-* The run goes on after the last bit. The equilibrium that each bit is
-* judged against is solved in the same analysis, because Icarus runs only
-* once in a process: VDDA is held at VDD, the settle clock drops to
-* 1 kHz and the cells relax for one more window length, after which they
-* have relaxed for twice the window.
-let tend = tread + 6.5e-6
-let tforce = tend + 1e-9
-let trelax = tend + window
-let fast = 1 - slow
-alter @iclks_ctl[pwl] = [ 0 $&fast $&tend $&fast $&tforce 0 ]
-alter @iforce[pwl] = [ 0 0 $&tend 0 $&tforce 1 ]
-save v(ready) v(sdo) v(valid) v(done) v(sae) v(clk) v(xcol.bl) v(vref)
+save v(ready) v(sdo) v(valid) v(done) v(sae) v(clk) v(vddp) v(xcol.bl) v(xcol.blr)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
++ v(vddr0) v(vddr1) v(vddr2) v(vddr3) v(vddr4) v(vddr5) v(vddr6) v(vddr7)
++ v(vddr8) v(vddr9) v(vddr10) v(vddr11) v(vddr12) v(vddr13) v(vddr14) v(vddr15) v(vddrf)
 + v(xcol.xcell0.x) v(xcol.xcell1.x) v(xcol.xcell2.x) v(xcol.xcell3.x)
 + v(xcol.xcell4.x) v(xcol.xcell5.x) v(xcol.xcell6.x) v(xcol.xcell7.x)
 + v(xcol.xcell8.x) v(xcol.xcell9.x) v(xcol.xcell10.x) v(xcol.xcell11.x)
 + v(xcol.xcell12.x) v(xcol.xcell13.x) v(xcol.xcell14.x) v(xcol.xcell15.x)
-tran 1n $&trelax 0 $&tmax
+tran 1n $&tstop 0 $&tmax
 rusage time
+
+* ---------------------------------------------------------- reference
 let r = 0
 while r < 16
   set rs = "$&r"
@@ -100,26 +114,44 @@ while r < 16
   let r = r + 1
 end
 
-* ready before the read clock
+* ---------------------------------------------------------- handshake
 let half = supply_level / 2
 let tready = -1
+let tdone = -1
 meas tran tready when v(ready)=half rise=1
+meas tran tdone when v(done)=half rise=1
 echo "ready_s = $&tready" >> records.txt
+echo "done_s = $&tdone" >> records.txt
 
-* each cell's node when its word line opens, and the bitline at SAE
+
+* ---------------------------------------------------------- reads
+* Each cell's node when its word line opens, and both bitlines and the
+* row supplies at the r-th sense enable with its lag after WL r opens, so
+* that a stray enable shows as a lag out of place.
 let r = 0
 while r < 16
   set rs = "$&r"
   let rise = r + 1
   set rises = "$&rise"
-  let xwl = -1
+  let xwl = -9
+  let twl = -1
+  let tsae = -1
   let blsae = -9
-  let vrefsae = -9
+  let blrsae = -9
+  let vddpsae = -9
+  let vddrsae = -9
+  let vddrfsae = -9
   meas tran xwl find v(xcol.xcell{$rs}.x) when v(wl{$rs})=half rise=1
+  meas tran twl when v(wl{$rs})=half rise=1
+  meas tran tsae when v(sae)=half rise=$rises
   meas tran blsae find v(xcol.bl) when v(sae)=half rise=$rises
-  meas tran vrefsae find v(vref) when v(sae)=half rise=$rises
-  let dbl = blsae - vrefsae
-  echo "open $rs $&xwl $&dbl" >> records.txt
+  meas tran blrsae find v(xcol.blr) when v(sae)=half rise=$rises
+  meas tran vddpsae find v(vddp) when v(sae)=half rise=$rises
+  meas tran vddrsae find v(vddr{$rs}) when v(sae)=half rise=$rises
+  meas tran vddrfsae find v(vddrf) when v(sae)=half rise=$rises
+  let lag = tsae - twl
+  echo "open $rs $&xwl $&blsae $&blrsae $&lag" >> records.txt
+  echo "droop $rs $&vddpsae $&vddrsae $&vddrfsae" >> records.txt
   let r = r + 1
 end
 
@@ -127,7 +159,7 @@ end
 * middle of each bit) with its valid flag. Edges are counted, because
 * echoed times keep six digits, too few for ns at 0.1 s.
 let k = 1
-while k <= 270
+while k <= 280
   set ks = "$&k"
   let bit = -1
   let flag = -1

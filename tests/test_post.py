@@ -177,7 +177,17 @@ def test_whole_known_answer():
     assert figures["bit_errors"] == 0
     assert figures["weak_bits"] == 1
     assert figures["column_word"] == 0b0101
-    assert figures["least_bitline_margin_mv"] == pytest.approx(380.0)
+    # row 1: BL 0.45 V over BLR 0.20 V for a 0
+    assert figures["least_bitline_margin_mv"] == pytest.approx(250.0)
+    assert figures["vddr_droop_mv"] == pytest.approx(6.0)
+    assert figures["vddrf_droop_mv"] == pytest.approx(3.0)
+    # row 2: VDDR 4 mV below VDDRF
+    assert figures["droop_gap_mv"] == pytest.approx(4.0)
+
+
+def test_whole_droop_gap_keeps_its_sign():
+    text = case("post_whole_four.txt").replace("droop 2 1.79 1.784 1.788", "droop 2 1.79 1.788 1.784")
+    assert whole(text)["droop_gap_mv"] == pytest.approx(-4.0)
 
 
 def test_whole_wrong_bit_is_an_error():
@@ -204,6 +214,13 @@ def test_whole_unsettled_cell_is_an_error():
     assert figures["bit_errors"] == 1
 
 
+def test_whole_cut_window_reports_unsettled_bits():
+    # records of the whole bench at tt with its settle window cut to 0.2 ms
+    figures = post.whole_figures(case("whole_cut_window.txt"))
+    assert figures["unsettled_bits"] >= 1
+    assert figures["bit_errors"] >= figures["unsettled_bits"]
+
+
 def test_whole_missing_bit_is_an_error():
     # the word stops after 12 bits, so row 3's bit never comes out
     text = case("post_whole_four.txt")
@@ -227,14 +244,52 @@ def test_whole_unmeasured_sample_fails():
 
 
 def test_whole_ready_after_read_clock_fails():
-    text = case("post_whole_four.txt").replace("ready_s = 0.10007", "ready_s = 0.10009")
+    text = case("post_whole_four.txt").replace("ready_s = 0.10003", "ready_s = 0.10009")
     with pytest.raises(post.RecordError, match="READY"):
         whole(text)
 
 
+def test_whole_ready_inside_window_fails():
+    # a failed measure of READY leaves 0, which lies inside the window
+    text = case("post_whole_four.txt").replace("ready_s = 0.10003", "ready_s = 0")
+    with pytest.raises(post.RecordError, match="READY"):
+        whole(text)
+
+
+def test_whole_vdda_held_after_done_fails():
+    text = case("post_whole_four.txt").replace("hold_s = 0.10008", "hold_s = 0.1001")
+    with pytest.raises(post.RecordError, match="DONE"):
+        whole(text)
+
+
+def test_whole_stray_sense_enable_fails():
+    # a stray enable before the first read shifts every row's enable back
+    text = case("post_whole_four.txt").replace("open 2 0.94 0.30 0.31 2.6e-09", "open 2 0.94 0.30 0.31 -3.174e-07")
+    with pytest.raises(post.RecordError, match="sense enable 3"):
+        whole(text)
+
+
+def test_whole_short_relaxation_fails():
+    text = case("post_whole_four.txt").replace("relax_s = 0.5", "relax_s = 0.2")
+    with pytest.raises(post.RecordError, match="ten relaxation"):
+        whole(text)
+
+
 def test_whole_failed_node_measure_fails():
-    text = case("post_whole_four.txt").replace("open 1 0.25 0.40", "open 1 -1 0.40")
-    with pytest.raises(post.RecordError):
+    text = case("post_whole_four.txt").replace("open 1 0.25 0.45 0.20 2.6e-09", "open 1 -9 0.45 0.20 2.6e-09")
+    with pytest.raises(post.RecordError, match="node"):
+        whole(text)
+
+
+def test_whole_failed_bitline_measure_fails():
+    text = case("post_whole_four.txt").replace("open 1 0.25 0.45 0.20 2.6e-09", "open 1 0.25 -9 0.20 2.6e-09")
+    with pytest.raises(post.RecordError, match="bitline"):
+        whole(text)
+
+
+def test_whole_failed_droop_measure_fails():
+    text = case("post_whole_four.txt").replace("droop 3 1.79 1.788 1.788", "droop 3 -9 1.788 1.788")
+    with pytest.raises(post.RecordError, match="row supply"):
         whole(text)
 
 
@@ -248,24 +303,48 @@ def test_whole_missing_row_fails():
 
 def test_energy_known_answer():
     figures = post.energy_figures(case("post_energy_known.txt"))
-    # (25.6 + 16 x 1.6 + 15 x 1.0) pJ over 256 bits
-    assert figures["pj_per_bit"] == pytest.approx((25.6 + 25.6 + 15.0) / 256)
-    assert figures["run_ms"] == pytest.approx(55.055)
+    # (256 + 1.6 - 0.02) pJ over 256 bits
+    assert figures["pj_per_bit"] == pytest.approx(257.58 / 256)
+    assert figures["drivers_pj_per_bit"] == pytest.approx(1.0)
+    assert figures["columns_fj_per_bit"] == pytest.approx(1580.0 / 256)
+    assert figures["gated_leak_na"] == pytest.approx(0.015)
+    assert figures["run_ms"] == pytest.approx(15.0835)
+
+
+def test_energy_column_above_drivers_fails():
+    text = case("post_energy_known.txt").replace("energy_column_j = 1.6e-12", "energy_column_j = 3e-10")
+    with pytest.raises(post.RecordError, match="drivers"):
+        post.energy_figures(text)
+
+
+def test_energy_failed_leakage_measure_fails():
+    text = case("post_energy_known.txt").replace("gated_leak_a = 1.5e-11", "gated_leak_a = -1")
+    with pytest.raises(post.RecordError, match="leakage"):
+        post.energy_figures(text)
 
 
 def test_energy_done_before_enable_fails():
-    text = case("post_energy_known.txt").replace("done_s = 0.0551", "done_s = 1e-05")
+    text = case("post_energy_known.txt").replace("done_s = 0.0151285", "done_s = 1e-05")
     with pytest.raises(post.RecordError, match="enable"):
+        post.energy_figures(text)
+
+
+def test_energy_read_power_inside_window_fails():
+    text = case("post_energy_known.txt").replace("en_read_s = 0.015123", "en_read_s = 0.01")
+    with pytest.raises(post.RecordError, match="EN_READ"):
         post.energy_figures(text)
 
 
 def test_energy_failed_integral_fails():
     text = case("post_energy_known.txt").replace("energy_column_j = 1.6e-12", "energy_column_j = -1")
-    with pytest.raises(post.RecordError):
+    with pytest.raises(post.RecordError, match="not measured"):
+        post.energy_figures(text)
+    text = case("post_energy_known.txt").replace("energy_drivers_j = 2.56e-10", "energy_drivers_j = -1")
+    with pytest.raises(post.RecordError, match="drivers"):
         post.energy_figures(text)
 
 
 def test_energy_missing_supply_fails():
-    text = case("post_energy_known.txt").replace("energy_column_rows_j = 1e-12", "")
-    with pytest.raises(post.RecordError, match="energy_column_rows_j"):
+    text = case("post_energy_known.txt").replace("energy_loads_j = -2e-14", "")
+    with pytest.raises(post.RecordError, match="energy_loads_j"):
         post.energy_figures(text)
