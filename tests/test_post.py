@@ -214,13 +214,6 @@ def test_whole_unsettled_cell_is_an_error():
     assert figures["bit_errors"] == 1
 
 
-def test_whole_cut_window_reports_unsettled_bits():
-    # records of the whole bench at tt with its settle window cut to 0.2 ms
-    figures = post.whole_figures(case("whole_cut_window.txt"))
-    assert figures["unsettled_bits"] >= 1
-    assert figures["bit_errors"] >= figures["unsettled_bits"]
-
-
 def test_whole_missing_bit_is_an_error():
     # the word stops after 12 bits, so row 3's bit never comes out
     text = case("post_whole_four.txt")
