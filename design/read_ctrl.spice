@@ -20,7 +20,9 @@ xgn       G        GB       VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 +         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * ---------------------------------------------------------- GD, G delayed
-* 2 stages of L = 1 um: long channels set the delay, with no capacitor
+* Two stages of L = 1 um: the word line opens 1.9 ns after CLK at tt
+* (1.5 to 2.9 ns over the corners). Long channels set the delay, so no
+* capacitor is needed.
 xdp0      D1       G        VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=1.0
 +         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xdn0      D1       G        VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.0
@@ -31,6 +33,8 @@ xdn1      GD       D1       VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.0
 +         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * ---------------------------------------------------------- GDD, GD delayed
+* Four stages of L = 1.15 um: a word-line pulse of 2.1 ns at tt, 1.8 ns
+* at ff and 2.9 ns at ss
 xep0      E1       GD       VDDP VDDP sky130_fd_pr__pfet_01v8     w=0.84 l=1.15
 +         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xen0      E1       GD       VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1.15
@@ -87,7 +91,8 @@ xsbn1     SAEB     GDD      SBM  VSS  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15
 +         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xsbn2     SBM      IDLEB    VSS  VSS  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15
 +         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* 16 amplifier tails and resets and 100 um of wire, about 250 fF
+* 16 amplifier enable inverters and 100 um of wire, about 80 fF: SAE
+* rises 0.4 to 0.8 ns after the word line closes
 xsp       SAE      SAEB     VDDP VDDP sky130_fd_pr__pfet_01v8     w=8.0  l=0.15
 +         ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 xsn       SAE      SAEB     VSS  VSS  sky130_fd_pr__nfet_01v8     w=4.0  l=0.15
