@@ -134,22 +134,19 @@ while r < 16
   let rise = r + 1
   set rises = "$&rise"
   let xwl = -9
-  let twl = -1
-  let tsae = -1
+  let lag = -1
   let blsae = -9
   let blrsae = -9
   let vddpsae = -9
   let vddrsae = -9
   let vddrfsae = -9
   meas tran xwl find v(xcol.xcell{$rs}.x) when v(wl{$rs})=half rise=1
-  meas tran twl when v(wl{$rs})=half rise=1
-  meas tran tsae when v(sae)=half rise=$rises
+  meas tran lag trig v(wl{$rs}) val=$&half rise=1 targ v(sae) val=$&half rise=$rises
   meas tran blsae find v(xcol.bl) when v(sae)=half rise=$rises
   meas tran blrsae find v(xcol.blr) when v(sae)=half rise=$rises
   meas tran vddpsae find v(vddp) when v(sae)=half rise=$rises
   meas tran vddrsae find v(vddr{$rs}) when v(sae)=half rise=$rises
   meas tran vddrfsae find v(vddrf) when v(sae)=half rise=$rises
-  let lag = tsae - twl
   echo "open $rs $&xwl $&blsae $&blrsae $&lag" >> records.txt
   echo "droop $rs $&vddpsae $&vddrsae $&vddrfsae" >> records.txt
   let r = r + 1
