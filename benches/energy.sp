@@ -16,12 +16,12 @@ set numdgt=12
 shell rm -f records.txt
 
 * ---------------------------------------------------------- window
-* 1,500 periods of 100 kHz: 15 ms, the typical 95 % settle time for a
-* start within 30 mV of VREF (about 0.3 of the 46 ms relaxation time)
+* 320 periods of 100 kHz: 3.2 ms, the typical 95 % settle time of the
+* settle bench at tt (2.52 and 3.16 ms in its two samples)
 let supply_level = @idd_digital[dc] * 0.1
 let drive = supply_level / 100
 let period = 10e-6
-let count = 1500
+let count = 320
 let window = count * period
 let tstart = 20e-6
 let tread = tstart + window + 8 * period

@@ -142,12 +142,15 @@ def settle_figures(text, size=256):
 # ---------------------------------------------------------------- sample
 
 def sample_figures(text, size=256, rows=16):
-    """Sign errors, flips and ones of the delivered bits at every point.
+    """Sign errors, flips and ones of the bits at every point.
 
-    Point 0 is the 27 C, 1.8 V reference that flips are counted against,
-    and the point flagged as the corner's own gives the ones share. A sign
-    error is a settled node on the other side of VDD/2 from the sign of
-    its I0; the delivered bits that differ from that sign are printed."""
+    The bits are the delivered ones where the records hold 'bit' lines
+    (the array read through its read path), and otherwise each settled
+    node against VREF. Point 0 is the 27 C, 1.8 V reference that flips are
+    counted against, and the point flagged as the corner's own gives the
+    ones share. A sign error is a settled node on the other side of VDD/2
+    from the sign of its I0; the bits that differ from that sign are
+    printed."""
     points = int(scalar(text, "points"))
     supplies = {}
     own = []
@@ -163,6 +166,7 @@ def sample_figures(text, size=256, rows=16):
     nodes = records(text, "settled", ["point", "group", "cell", "x"])
     delivered = records(text, "bit", ["point", "group", "cell", "q"])
     supplies_read = records(text, "row", ["point", "row", "vddr"])
+    through_read_path = bool(delivered)
     bits = {}
     signs = {}
     sign_errors = 0
@@ -170,7 +174,7 @@ def sample_figures(text, size=256, rows=16):
     for point in range(points):
         supply = supplies[point]
         powered = [row for row in supplies_read if row["point"] == point]
-        if len(powered) != rows:
+        if through_read_path and len(powered) != rows:
             raise RecordError(f"{len(powered)} row supplies printed at point {point}, expected {rows}")
         for row in powered:
             if row["vddr"] < 0.9 * supply:
@@ -178,20 +182,24 @@ def sample_figures(text, size=256, rows=16):
                                   f" {int(row['row'])}, point {point}: the row was not powered")
         held = keyed([row for row in holds if row["point"] == point], size, "hold")
         settled = keyed([row for row in nodes if row["point"] == point], size, "settled")
-        read = keyed([row for row in delivered if row["point"] == point], size, "bit")
+        if through_read_path:
+            read = keyed([row for row in delivered if row["point"] == point], size, "bit")
         bits[point] = {}
         signs[point] = {}
         for key in held:
             drop = held[key]["drop"]
             if drop == 0:
                 raise RecordError(f"no current through the hold of {key}")
-            q = read[key]["q"]
-            if q < 0:
-                raise RecordError(f"no delivered bit for {key} at point {point}")
             x = settled[key]["x"]
             signs[point][key] = 1 if drop > 0 else 0
             sign_errors += signs[point][key] != (1 if x > supply / 2 else 0)
-            bits[point][key] = 1 if q > supply / 2 else 0
+            if through_read_path:
+                q = read[key]["q"]
+                if q < 0:
+                    raise RecordError(f"no delivered bit for {key} at point {point}")
+                bits[point][key] = 1 if q > supply / 2 else 0
+            else:
+                bits[point][key] = 1 if x > supply / 2 else 0
             if point == 0:
                 offsets.append(x - supply / 2)
     reference = bits[0]
@@ -208,6 +216,7 @@ def sample_figures(text, size=256, rows=16):
         "bits_against_sign": sum(bits[mine][key] != signs[mine][key] for key in bits[mine]),
         "x_spread_mv": spread * 1e3,
         "ones_share_ref": sum(reference.values()) / size,
+        "delivered": 1 if through_read_path else 0,
     }
 
 

@@ -113,7 +113,8 @@ def test_settle_missing_threshold_fails():
 
 
 def test_settle_cut_transient_fails():
-    # records of the settle deck at tt with its transient cut to 1 ms
+    # records of the settle deck at tt, sample 1, with its transient cut to
+    # 1 ms: 38 of 256 cells have not crossed VREF to their final side
     with pytest.raises(post.RecordError, match="unsettled"):
         post.settle_figures(case("settle_cut_1ms.txt"))
 
@@ -426,3 +427,26 @@ def test_command_reads_the_run_log(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "phekey_post.py"), "startup"],
                             capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0 and "fell back" in result.stderr
+
+
+# ---------------------------------------------------------------- sample from settled nodes
+
+def test_sample_from_settled_nodes():
+    text = "\n".join(line for line in case("post_sample_four.txt").splitlines()
+                     if not line.startswith(("bit ", "row ")))
+    figures = sample(text)
+    # nodes: point 0 1.60 0.20 0.95 0.80, point 1 1.50 0.20 0.85 0.70 about 0.9 and 0.81
+    assert figures["delivered"] == 0
+    assert figures["sign_errors"] == 0
+    assert figures["flips_pct"] == 0.0
+    assert figures["ones_share"] == pytest.approx(0.5)
+    assert figures["bits_against_sign"] == 0
+
+
+def test_sample_from_nodes_counts_a_flip():
+    text = "\n".join(line for line in case("post_sample_four.txt").splitlines()
+                     if not line.startswith(("bit ", "row ")))
+    text = text.replace("settled 1 1 0 0.85", "settled 1 1 0 0.79")
+    figures = sample(text)
+    assert figures["flips_pct"] == pytest.approx(25.0)
+    assert figures["sign_errors"] == 1
