@@ -11,9 +11,9 @@ COSIM    := build/cosim/phekey_seq_cosim.vvp
 SEQ_TB   := build/tb/phekey_seq_tb.vvp
 RESET_TB := build/tb/phekey_seq_reset_tb.vvp
 
-.PHONY: all cosim rtl sizing whole seq-bench seq-reset test signoff clean
+.PHONY: all cosim rtl fixtures sizing whole sample-read sample-large seq-bench seq-reset test signoff clean
 
-all: cosim rtl $(SEQ_TB) $(RESET_TB)
+all: cosim rtl $(SEQ_TB) $(RESET_TB) layout fixtures
 
 # ---------------------------------------------------------------- logic
 cosim: $(COSIM)
@@ -45,6 +45,20 @@ seq-reset: $(RESET_TB)
 # ---------------------------------------------------------------- analog
 sizing:
 	$(PYTHON) sizing/sweep.py
+
+# the benches' repeated-instance fixtures, which are committed
+fixtures:
+	$(PYTHON) benches/generate.py --check
+
+# Outside CI: the sample read through the whole array and its read path
+# (about 7 CPU minutes a temperature and supply point), and a larger
+# fixed-seed sample of the sample bench at tt and ss.
+sample-read: layout
+	$(SIGNOFF) sim $(CONFIG) sample_read --corner tt
+
+sample-large: layout
+	$(SIGNOFF) sim $(CONFIG) sample --corner tt --samples 10
+	$(SIGNOFF) sim $(CONFIG) sample --corner ss --samples 10
 
 # the whole circuit at typical, printing the column's word and its figures
 whole: cosim

@@ -37,3 +37,15 @@ def test_every_array_node_held_once():
             node = f"xarr.xcol{column}.xcell{row}.x"
             assert text.count(f" {node} i =") == 2
     assert text.count("\nbh") == 256 and text.count("\nbs") == 256
+
+
+def test_readout_deck_is_current():
+    import make_readout
+    assert (ROOT / "benches" / "readout.sp").read_text() == make_readout.deck()
+
+
+def test_whole_circuit_fixture_is_current():
+    import make_whole_circuit as whole
+    lines = whole.header() + whole.supplies() + whole.stimulus() + whole.settle_clock()
+    lines += whole.sequencer() + whole.reference() + whole.drivers() + whole.columns() + whole.fixtures()
+    assert (ROOT / "benches" / "whole_circuit.spice").read_text() == "\n".join(lines) + "\n"

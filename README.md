@@ -1,23 +1,25 @@
 # phekey
 
-phekey is a 256-bit physically unclonable constant for an optical-link transceiver, built in SKY130 with the 1.8 V devices and sky130_fd_sc_hd. At power-up it gives every die an identity word. Each bit is a single-equilibrium leakage cell: two nominally equal nfet_01v8_lvt leakers, each held off with its gate on its source, sit in series between the rails, and their difference I0 drives the middle node X until it rests near the rail that the sign of I0 names. The upper leaker sits in its own p-well island with its body on X, so that neither leaker sees body effect. The array of 16 x 16 cells settles once after enable and is read row by row through cell inverters, pass gates, bitlines and StrongARM sense amplifiers into a serial word.
+phekey is a 256-bit physically unclonable constant for an optical-link transceiver, built in SKY130 with the 1.8 V devices and sky130_fd_sc_hd. At power-up it gives every die an identity word. Each bit is a single-equilibrium leakage cell: two nominally equal nfet_01v8_lvt leakers, each held off with its gate on its source, sit in series between the rails, and their difference I0 drives the middle node X until it rests near the rail that the sign of I0 names. The upper leaker sits in its own p-well island with its body on X, so that neither leaker sees body effect. Two MIM capacitors, X to VDDA and X to VSS, place X near mid-supply when the array is enabled. The array of 16 x 16 cells settles once after enable with its read periphery unpowered. It is then read row by row: each column compares its cells' inverters with a replica cell whose middle node is sampled from VREF, both bitlines charged from VSS through NMOS pass gates, in a PMOS-input StrongARM sense amplifier, and the bits leave as a serial word.
 
 ```
  RST_N START CLK_SETTLE SETTLE_COUNT/SCALE  CLK_READ
    |     |       |            |                |
  +-v-----v-------v------------v----------------v-+
  | phekey_seq (SystemVerilog, sky130_fd_sc_hd)   |---> SDO, SDO_VALID, READY, DONE
- +--+---------+--------------+-----------+-------+
-    |EN_ARRAY |ROW, ROWPWR   |READ       ^ Q[15:0]
- +--v-------+ +v-----------+ +v---------+|
- |array_    | |row_driver  | |read_ctrl ||        VREF (mid-supply, from outside)
- |enable    | | x16        | |PCHB, SAE ||          |
- +--+-------+ +-+------+---+ +-+--------+|          |
-    |VDDA       |WL[r] |VDDR[r]|PCHB,SAE |          |
- +--v-----------v------v-------v---------+----------v--+
- | column x16: 16 puc_cell on one BL, precharge,       |
- |             sense_amp (BL against VREF) -> Q[c]     |
- +-----------------------------------------------------+
+ +--+------+------------+---------------+--------+
+    |EN_   |EN_READ     |ROW, ROWPWR,   |READ   ^ Q[15:0]
+    |ARRAY |            |ROWREF         |       |
+ +--v----+ +v---------+ +v-------------+v------+|      VREF (mid-supply, from outside)
+ |array_ | |read_power| |row_driver x16,       ||        |
+ |enable | |  VDDP    | |reference row driver, ||        |
+ +--+----+ +-+--------+ |read_ctrl (on VDDP)   ||        |
+    |VDDA    |VDDP      +-+------+------+------+|        |
+ +--v--------v------------v------v------v-------+--------v--+
+ | column x16: 16 puc_cell on BL, ref_cell on BLR (XR        |
+ |  sampled from VREF), precharge to VSS on each bitline,    |
+ |  PMOS-input sense_amp -> Q[c]                             |
+ +-----------------------------------------------------------+
 ```
 
 ## 1. Results
@@ -52,11 +54,11 @@ bash .ci/install && make whole
 make test
 ```
 
-`bash .ci/run` runs all of CI: the build, `signoff run signoff/phekey.toml` whole, the bench CPU times, the pending list and the tests.
+`bash .ci/run` runs all of CI: the build (the sequencer, its benches, the layout GDS and its LVS netlists, the generated bench fixtures), `signoff run` whole on each configuration in signoff/ (phekey.toml, column.toml and puc_cell.toml), the CPU and wall time of every bench, the pending list and the tests.
 
 ## 3. Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy and pytest, the SKY130 kit in $PDK_ROOT, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with XSPICE d_cosim and KLU, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, pytest and gdstk 1.0.2, Magic, netgen and KLayout (which signoff calls for the drawn blocks), the SKY130 kit in $PDK_ROOT, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## 4. Pins
 
@@ -66,7 +68,7 @@ The macro's pins are given in the next table. Logic levels are 1.8 V CMOS.
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) and ground |
 | VREF | analog in | mid-supply reference for the sense amplifiers |
-| RST_N | in | Asynchronous reset, active low, released synchronously in each clock domain. Every output goes idle at once (READY, DONE, EN_ARRAY, SDO_VALID, SDO, ROW, ROWPWR and READ low). |
+| RST_N | in | Asynchronous reset, active low, released synchronously in each clock domain. Every output goes idle at once (READY, DONE, EN_ARRAY, EN_READ, SDO_VALID, SDO, ROW, ROWPWR, ROWREF, ROWPWRREF and READ low). |
 | START | in | Rising edge begins a run. START clocks its own capture flop, so one 20 ns host cycle is enough. START is accepted 2 to 3 CLK_SETTLE periods later. A START during a run restarts it. STARTs less than 4 CLK_SETTLE periods apart may merge into one run. |
 | CLK_SETTLE | in | 100 kHz settle clock, which must run while a run is under way |
 | SETTLE_COUNT[11:0], SETTLE_SCALE[3:0] | in | Settle window of SETTLE_COUNT x 2^SETTLE_SCALE periods of CLK_SETTLE, counted from acceptance and sampled at the rising edge of START. A window of 0 or 1 gives READY one period after acceptance. |
@@ -75,17 +77,18 @@ The macro's pins are given in the next table. Logic levels are 1.8 V CMOS.
 | SDO, SDO_VALID | out | Serial bit and its valid flag, both changing on the rising edge of CLK_READ. Row 0 leaves first, and within a row column 0 leaves first. |
 | DONE | out | High after the 256th bit until the next START. It falls at the START edge without CLK_READ. |
 
-A readout takes 261 CLK_READ cycles from the first edge after READY to DONE. A new START makes READY fall, which resets the read domain without CLK_READ, so each rise of READY starts exactly one readout, even when CLK_READ was stopped between runs. Bit 1 means that the upper leaker leaks more, so that X rests high.
+A readout takes 264 CLK_READ cycles from the first edge after READY to DONE, four of them the wake-up of the read periphery after EN_READ rises. A new START makes READY fall, which resets the read domain without CLK_READ, so each rise of READY starts exactly one readout, even when CLK_READ was stopped between runs. Bit 1 means that the upper leaker leaks more, so that X rests high.
 
 ## 5. Files
 
 | folder | contents |
 |---|---|
 | design/ | one hand-written SPICE subcircuit a block, and the levels column.spice and array.spice |
+| layout/ | the gdstk script that draws the column and its cells, and the script of its picture |
 | rtl/ | the sequencer phekey_seq and its d_cosim wrapper |
-| benches/ | ngspice decks, one a row group, and phekey_post.py, which turns their records into figures |
+| benches/ | ngspice decks, one a row group, their generated fixtures with generate.py and make_whole_circuit.py, phekey_post.py, which turns their records into figures, and run_times.py, which logs the benches' CPU time |
 | sizing/ | the sizing sweeps (`make sizing`), which write tables to build/sizing/ |
 | tb/ | the sequencer's Icarus benches |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest cases of the measurement code, with their inputs in tests/cases/ |
-| doc/ | sizing tables, design notes, design review |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | pytest cases of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | sizing tables, read path, layout, design notes, design review |
