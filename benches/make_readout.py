@@ -106,6 +106,8 @@ def deck():
     add("* Written by benches/make_readout.py, which holds the pattern and timing.")
     add("")
     add(".option gmin=1e-19 abstol=1e-19")
+    add("* KLU: the default sparse solver spent most of the run factoring")
+    add(".option klu")
     add(".param supply={vdd}")
     add("")
     add(".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -206,7 +208,7 @@ def deck():
     for name in ("xinvp", "xinvn", "xlimit", "xpass", "xsmpn", "xsmpp"):
         out.extend(copy_device(reference[name], f"{name}ref", nets, LOAD_COPIES))
     add("* the replicas' middle nodes, 15 times the capacitance of XR")
-    add(f"cxrload    xrload 0 {LOAD_COPIES * 11.4:g}f")
+    add(f"cxrload    xrload 0 {LOAD_COPIES * 13.1:g}f")
     for node in ("blload", "blrload"):
         out.extend(copy_device(precharge["xpre"], f"xpre{node}", {"BL": node, "PCH": "pch", "VSS": "0"},
                                LOAD_COPIES))
@@ -301,7 +303,7 @@ def deck():
     add("meas tran ceiling_v min v(ceilnode) from=$&fire_first to=$&fire_last")
     add("let n = 0")
     add(f"while n lt {2 * ROWS}")
-    add("  let row = n - 16*floor(n/16)")
+    add("  let row = floor(n/2)")
     add(f"  let edge = cycle[n]*{PERIOD_NS:g}e-9")
     add(f"  let sample = edge + {PERIOD_NS - 0.5:g}e-9")
     add(f"  let before = edge - 0.5e-9")
@@ -368,6 +370,7 @@ def deck():
     add("let droop_vddrf_mv = droop_ref*1000")
     add("let droop_gap_mv = droop_gap*1000")
     add("print bit_errors margin_100_mv margin_20_mv weak_errors blr_max_v blr_headroom_mv droop_vddr_mv droop_vddrf_mv droop_gap_mv failures")
+    add("rusage time")
     add(".endc")
     add("")
     add(".end")

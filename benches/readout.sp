@@ -7,6 +7,8 @@
 * Written by benches/make_readout.py, which holds the pattern and timing.
 
 .option gmin=1e-19 abstol=1e-19
+* KLU: the default sparse solver spent most of the run factoring
+.option klu
 .param supply={vdd}
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -313,7 +315,7 @@ xqload     q 0 0 vddd vddd qload sky130_fd_sc_hd__buf_1
 * Copies of the drawn devices, 15 wide, that load the shared nets. The
 * cell inverters of each row have their input at VDD/2, where they draw
 * their largest current, and drive 15 bitlines lumped in one node.
-xinvp0     yload0 xbias vddr0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp0     yload0 xbias vddr0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn0     yload0 xbias nload0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -321,7 +323,7 @@ xlimit0    nload0 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass0     blload wl0 yload0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp1     yload1 xbias vddr1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp1     yload1 xbias vddr1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn1     yload1 xbias nload1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -329,7 +331,7 @@ xlimit1    nload1 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass1     blload wl1 yload1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp2     yload2 xbias vddr2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp2     yload2 xbias vddr2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn2     yload2 xbias nload2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -337,7 +339,7 @@ xlimit2    nload2 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass2     blload wl2 yload2 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp3     yload3 xbias vddr3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp3     yload3 xbias vddr3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn3     yload3 xbias nload3 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -345,7 +347,7 @@ xlimit3    nload3 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass3     blload wl3 yload3 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp4     yload4 xbias vddr4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp4     yload4 xbias vddr4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn4     yload4 xbias nload4 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -353,7 +355,7 @@ xlimit4    nload4 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass4     blload wl4 yload4 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp5     yload5 xbias vddr5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp5     yload5 xbias vddr5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn5     yload5 xbias nload5 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -361,7 +363,7 @@ xlimit5    nload5 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass5     blload wl5 yload5 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp6     yload6 xbias vddr6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp6     yload6 xbias vddr6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn6     yload6 xbias nload6 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -369,7 +371,7 @@ xlimit6    nload6 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass6     blload wl6 yload6 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp7     yload7 xbias vddr7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp7     yload7 xbias vddr7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn7     yload7 xbias nload7 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -377,7 +379,7 @@ xlimit7    nload7 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass7     blload wl7 yload7 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp8     yload8 xbias vddr8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp8     yload8 xbias vddr8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn8     yload8 xbias nload8 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -385,7 +387,7 @@ xlimit8    nload8 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass8     blload wl8 yload8 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp9     yload9 xbias vddr9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp9     yload9 xbias vddr9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn9     yload9 xbias nload9 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -393,7 +395,7 @@ xlimit9    nload9 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass9     blload wl9 yload9 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp10    yload10 xbias vddr10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp10    yload10 xbias vddr10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn10    yload10 xbias nload10 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -401,7 +403,7 @@ xlimit10   nload10 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass10    blload wl10 yload10 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp11    yload11 xbias vddr11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp11    yload11 xbias vddr11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn11    yload11 xbias nload11 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -409,7 +411,7 @@ xlimit11   nload11 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass11    blload wl11 yload11 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp12    yload12 xbias vddr12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp12    yload12 xbias vddr12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn12    yload12 xbias nload12 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -417,7 +419,7 @@ xlimit12   nload12 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass12    blload wl12 yload12 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp13    yload13 xbias vddr13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp13    yload13 xbias vddr13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn13    yload13 xbias nload13 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -425,7 +427,7 @@ xlimit13   nload13 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass13    blload wl13 yload13 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp14    yload14 xbias vddr14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp14    yload14 xbias vddr14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn14    yload14 xbias nload14 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -433,7 +435,7 @@ xlimit14   nload14 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass14    blload wl14 yload14 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp15    yload15 xbias vddr15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp15    yload15 xbias vddr15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn15    yload15 xbias nload15 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -441,7 +443,7 @@ xlimit15   nload15 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass15    blload wl15 yload15 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvpref   yrload xrload vddrf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvpref   yrload xrload vddrf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvnref   yrload xrload nrload 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -454,7 +456,7 @@ xsmpnref   xrload smp vref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 xsmppref   xrload smpb vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * the replicas' middle nodes, 15 times the capacitance of XR
-cxrload    xrload 0 171f
+cxrload    xrload 0 196.5f
 xpreblload blload pch 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 cblload    blload 0 525f
@@ -687,7 +689,7 @@ let fire_last = 1364e-9
 meas tran ceiling_v min v(ceilnode) from=$&fire_first to=$&fire_last
 let n = 0
 while n lt 32
-  let row = n - 16*floor(n/16)
+  let row = floor(n/2)
   let edge = cycle[n]*20e-9
   let sample = edge + 19.5e-9
   let before = edge - 0.5e-9
@@ -754,6 +756,7 @@ let droop_vddr_mv = droop_row*1000
 let droop_vddrf_mv = droop_ref*1000
 let droop_gap_mv = droop_gap*1000
 print bit_errors margin_100_mv margin_20_mv weak_errors blr_max_v blr_headroom_mv droop_vddr_mv droop_vddrf_mv droop_gap_mv failures
+rusage time
 .endc
 
 .end

@@ -12,14 +12,14 @@
 * sampling error) and the lower eta at ss, 0 C; 0.24 pA each at tt, 27 C
 xupper  VDDA X    X    X    sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* drain 0.12 um longer than the upper one: takes the island current out of X
+* drain 0.17 um longer than the upper one: takes the island current out of X
 xlower  X    VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-+       ad=0.1722 as=0.1218 pd=1.66 ps=1.42 nf=1
++       ad=0.1932 as=0.1218 pd=1.76 ps=1.42 nf=1
 
 * ---------------------------------------------------------- island junctions
-* p-well island (X) in deep n-well (VDD), 1.3 x 1.3 um inside the n-well ring:
-* 85 fA into X at 85 C, matched there by the longer lower drain
-disland X    VDD  island_pw2dn area=1.69 pj=5.2
+* p-well island (X) in deep n-well (VDD), as drawn: 121 fA into X at 85 C,
+* matched there by the longer lower drain
+disland X    VDD  island_pw2dn area=2.8067 pj=6.96
 
 * The kit's pw2dn card (sky130_fd_pr__model__parasitic__diode_pw2dn) with its
 * series resistance left out. Its 0.5 nohm puts a 2e9 S branch on X, and the
@@ -30,21 +30,24 @@ disland X    VDD  island_pw2dn area=1.69 pj=5.2
 + cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
 + cta=1.6157e-3 ctp=8e-4 tpb=2.5003e-3 tphp=1.675e-3
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=1.06e-3
-* deep n-well to substrate, 3.0 x 3.0 um: supply leakage only, X is not on it
-xdnw    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=9.0 perim=12.0
+* this cell's share of the column's deep n-well: supply leakage only, X is not on it
+xdnw    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=30.744 perim=9.261
 
 * ---------------------------------------------------------- start level divider
-* X to VSS already carries 2.8 fF at tt (island 1.8, inverter 0.5, lower
-* drain 0.3) against 0.3 fF to VDDA, so the VDDA side gets the larger MIM.
-* 1 x 1 um is the least MIM width the rules allow
-xcapa   X    VDDA sky130_fd_pr__cap_mim_m3_1 w=1.0 l=2.15
+* X to the fixed rails already carries about 3.6 fF at tt (island 2.6,
+* inverter 0.6, lower drain 0.4) against 0.3 fF to VDDA, so the VDDA side
+* gets the larger MIM. 1 x 1 um is the least MIM width the rules allow.
+* 2.5 um centres the start level between fs and sf
+xcapa   X    VDDA sky130_fd_pr__cap_mim_m3_1 w=1.0 l=2.5
 xcaps   X    VSS  sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 
 * ---------------------------------------------------------- read inverter
 * Powered from VDDR only while its row is read, and compared with the
 * column's replica, so its threshold drift is common to both bitlines.
-* Least gate area on X: each 0.1 fF of gate moves the start level by 8 mV
-xinvp   Y    X    VDDR VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+* Least gate area on X: each 0.1 fF of gate moves the start level by 8 mV.
+* L = 0.42 um: at 0.35 um the replica took BLR to within 9 mV of the pass
+* gate's ceiling less 0.1 V at fs, 85 C, 1.62 V, and a read failed there
+xinvp   Y    X    VDDR VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn   Y    X    NL   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

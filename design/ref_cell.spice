@@ -12,10 +12,10 @@
 xupper  VDDA XR   XR   XR   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xlower  XR   VSS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-+       ad=0.1722 as=0.1218 pd=1.66 ps=1.42 nf=1
++       ad=0.1932 as=0.1218 pd=1.76 ps=1.42 nf=1
 
 * ---------------------------------------------------------- island junctions
-disland XR   VDD  island_pw2dn area=1.69 pj=5.2
+disland XR   VDD  island_pw2dn area=2.8067 pj=6.96
 
 .model island_pw2dn d level=3 tlevc=1 tref=30
 + js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3.0 gap1=4.73e-4 gap2=1110
@@ -23,14 +23,14 @@ disland XR   VDD  island_pw2dn area=1.69 pj=5.2
 + cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
 + cta=1.6157e-3 ctp=8e-4 tpb=2.5003e-3 tphp=1.675e-3
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=1.06e-3
-xdnw    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=9.0 perim=12.0
+xdnw    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=30.744 perim=9.261
 
 * ---------------------------------------------------------- start level divider
-xcapa   XR   VDDA sky130_fd_pr__cap_mim_m3_1 w=1.0 l=2.15
+xcapa   XR   VDDA sky130_fd_pr__cap_mim_m3_1 w=1.0 l=2.5
 xcaps   XR   VSS  sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 
 * ---------------------------------------------------------- read inverter
-xinvp   Y    XR   VDDR VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xinvp   Y    XR   VDDR VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn   Y    XR   NL   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

@@ -139,6 +139,48 @@ let c_x_ff = 1e-9*0.5e-6/(xhigh - xlow)*1e15
     return "\n".join(lines + [control_block(body)])
 
 
+def island_card(text):
+    """The island diode's instance line and model card, out of the cell's netlist."""
+    instance, card, inside = None, [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == "disland":
+            instance = line
+        if fields and fields[0].lower() == ".model" and len(fields) > 1 and fields[1] == "island_pw2dn":
+            inside = True
+            card.append(line)
+            continue
+        if inside and line.startswith("+"):
+            card.append(line)
+            continue
+        inside = False
+    if instance is None or not card:
+        raise measure.MeasureError("no island diode or no island_pw2dn card in the cell")
+    area = [f for f in instance.split() if f.lower().startswith("area=")]
+    perimeter = [f for f in instance.split() if f.lower().startswith("pj=")]
+    if len(area) != 1 or len(perimeter) != 1:
+        raise measure.MeasureError(f"island diode without one area and one pj: {instance!r}")
+    return f"{area[0]} {perimeter[0]}", card
+
+
+def balance_deck(corner, temp_c=85):
+    """Net current into X held at VDD/2, against the island diode's own."""
+    _, supply = corner_point(corner)
+    geometry, card = island_card((DESIGN / "puc_cell.spice").read_text())
+    lines = header(corner, temp_c, ["puc_cell"])
+    lines += card
+    lines += [f"vdd vdd 0 {supply}", f"vhold hold 0 {supply / 2}", "vsense hold xcell.x 0",
+              "xcell vdd vdd 0 0 0 0 puc_cell",
+              "visland hold anode 0", f"dalone anode vdd island_pw2dn {geometry}"]
+    names = ["net_fa", "island_fa"]
+    body = f"""op
+{figures_block(names)}
+let net_fa = -i(vsense)*1e15
+let island_fa = -i(visland)*1e15
+{write_figures(names)}"""
+    return "\n".join(lines + [control_block(body)])
+
+
 def crowbar_deck(corner):
     """Supply current of one cell inverter with X held at VDD/2."""
     temp_c, supply = corner_point(corner)
@@ -408,6 +450,8 @@ def jobs_for(figure, corner):
         return [Job(f"start_{corner}", start_deck(corner), out)]
     if figure == "crowbar":
         return [Job(f"crowbar_{corner}", crowbar_deck(corner), out)]
+    if figure == "balance":
+        return [Job(f"balance_{corner}", balance_deck(corner), out)]
     if figure == "inject":
         return [Job(f"inject_{corner}_{t}c_{int(v * 100)}", inject_deck(corner, t, v), out)
                 for t in TEMPERATURES for v in SUPPLIES]
@@ -432,6 +476,10 @@ def summarize(figure, corner, results):
     elif figure == "crowbar":
         f = figures(results[f"crowbar_{corner}"], ["crowbar_ua"])
         rows.append([figure, corner, "crowbar_ua", f["crowbar_ua"]])
+    elif figure == "balance":
+        f = figures(results[f"balance_{corner}"], ["net_fa", "island_fa"])
+        rows.append([figure, corner, "net_into_x_fa_85c", f["net_fa"]])
+        rows.append([figure, corner, "island_fa_85c", f["island_fa"]])
     elif figure == "inject":
         values = []
         for t in TEMPERATURES:
@@ -479,7 +527,7 @@ def summarize(figure, corner, results):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Read path block figures, written to build/readpath/")
     parser.add_argument("--figure", action="append", required=True,
-                        choices=["start", "crowbar", "inject", "read", "precharge", "resolve", "offset"])
+                        choices=["start", "crowbar", "balance", "inject", "read", "precharge", "resolve", "offset"])
     parser.add_argument("--corner", action="append", choices=list(CORNER_POINTS) + list(CROSSING_POINTS))
     parser.add_argument("--output", type=Path, default=OUTPUT_DIR)
     arguments = parser.parse_args(argv)

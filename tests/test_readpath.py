@@ -97,3 +97,28 @@ def test_offset_statistics_known_answer():
 def test_too_few_offsets_fail():
     with pytest.raises(measure.MeasureError):
         readpath.offset_statistics([1.0, 2.0])
+
+
+# ------------------------------------------------------------------ #
+# island card                                                        #
+# ------------------------------------------------------------------ #
+
+def test_island_card_known_answer():
+    text = (CASES / "readpath_island_cell.txt").read_text()
+    geometry, card = readpath.island_card(text)
+    assert geometry == "area=2.8067 pj=6.96"
+    assert len(card) == 3
+    assert card[0].startswith(".model island_pw2dn")
+    assert not any("is=1e-14" in line or "n=2" == line.strip("+ ") for line in card)
+
+
+def test_island_card_missing_fails():
+    text = (CASES / "readpath_island_cell.txt").read_text()
+    without_diode = "\n".join(line for line in text.splitlines() if not line.startswith("disland"))
+    with pytest.raises(measure.MeasureError, match="no island"):
+        readpath.island_card(without_diode)
+    without_card = text.replace("island_pw2dn d", "island_other d")
+    with pytest.raises(measure.MeasureError, match="no island"):
+        readpath.island_card(without_card)
+    with pytest.raises(measure.MeasureError, match="one area"):
+        readpath.island_card(text.replace(" pj=6.96", ""))
