@@ -22,9 +22,9 @@ The main device sizes are given in the next table. The reason for each size is g
 
 | block | device | W / L (um) |
 |---|---|---|
-| puc_cell | MIM from X to VDDA, cap_mim_m3_1 | 1.0 / 2.15 |
+| puc_cell | MIM from X to VDDA, cap_mim_m3_1 | 1.0 / 2.5 |
 | puc_cell | MIM from X to VSS, cap_mim_m3_1 | 1.0 / 1.0 |
-| puc_cell | inverter pull-up, pfet_01v8_lvt | 0.42 / 0.35 |
+| puc_cell | inverter pull-up, pfet_01v8_lvt | 0.42 / 0.42 |
 | puc_cell | inverter pull-down, nfet_01v8 | 0.42 / 0.15 |
 | puc_cell | pull-down current limit, nfet_01v8, gate on VDD | 0.42 / 4.0 |
 | puc_cell | pass gate, nfet_01v8_lvt | 0.42 / 0.15 |
@@ -43,7 +43,7 @@ The cell inverter's pull-down runs through a long nfet whose gate sits on VDD. I
 
 BL and BLR run side by side over 16 cell pitches of about 6 um. Each carries an estimated 19 fF of wire to VSS, and 5 fF couple one to the other. With 16 pass-gate drains, the precharge drain and the amplifier's input gate each bitline holds about 45 fF. BLR carries 15 dummy pass gates, gate and cell side on VSS, so that both bitlines see the same drains and the same leakage.
 
-The readout testbench loads every shared net with the other 15 columns, built by benches/make_readout.py from the device lines of the drawn blocks, each 15 wide. Each row's VDDR carries 15 copies of the cell inverter with the input at VDD/2, where it draws its largest current, and each WL carries 15 pass gates into one lumped bitline of 15 x 35 fF with 15 precharges. VDDRF, WLR, SMP, SMPB and VREF carry 15 copies of the replica's inverter, pass gate and sampling gate, with 15 x 11.4 fF on the lumped XR node. SAE carries 15 copies of the amplifier's enable inverter. Each row, control and supply wire is estimated at 26 fF across 16 column pitches of about 8 um. VREF comes from a mid-supply source through 1 kohm with 1 pF to VSS.
+The readout testbench loads every shared net with the other 15 columns, built by benches/make_readout.py from the device lines of the drawn blocks, each 15 wide. Each row's VDDR carries 15 copies of the cell inverter with the input at VDD/2, where it draws its largest current, and each WL carries 15 pass gates into one lumped bitline of 15 x 35 fF with 15 precharges. VDDRF, WLR, SMP, SMPB and VREF carry 15 copies of the replica's inverter, pass gate and sampling gate, with 15 x 13.1 fF on the lumped XR node. SAE carries 15 copies of the amplifier's enable inverter. Each row, control and supply wire is estimated at 26 fF across 16 column pitches of about 8 um. VREF comes from a mid-supply source through 1 kohm with 1 pF to VSS.
 
 ## 4. Block figures
 
@@ -53,15 +53,22 @@ The start level is X 50 ns after VDDA has ramped from VSS to VDD in 1 us, with X
 
 | figure | tt 27 C 1.8 V | ss 0 C 1.62 V | ff 85 C 1.98 V | sf 85 C 1.62 V | fs 85 C 1.62 V | bound |
 |---|---|---|---|---|---|---|
-| start level of X against VDD/2 (mV) | +3.7 | −23.9 | +39.1 | +40.4 | −39.7 | ±30 |
-| C_X (fF) | 11.4 | 11.9 | 10.9 | 10.8 | 12.1 | 8 |
-| inverter current, X at VDD/2 (uA) | 3.12 | 0.84 | 5.90 | 2.99 | 0.92 | 4 at tt |
+| start level of X against VDD/2 (mV) | +0.5 | −33.4 | +45.1 | +47.1 | −52.3 | ±30 |
+| C_X (fF) | 13.1 | 13.7 | 12.5 | 12.3 | 14.1 | 8 |
+| inverter current, X at VDD/2 (uA) | 3.10 | 0.83 | 5.88 | 2.94 | 0.92 | 4 at tt |
 
-X to VSS already carries 2.8 fF at tt before any MIM: 1.8 fF of island junction, about 0.5 fF of inverter gate and 0.3 fF of lower drain, against 0.3 fF from X to VDDA. The rules allow no MIM narrower than 1 um, about 2.6 fF, so a pair of MIMs that balances the divider holds at least 10.8 fF. The island junction's capacitance moves from 1.2 fF at sf to 2.3 fF at fs, which sets the spread of the start level over the corners. A single MIM from X to VDDA (1 x 1 um, C_X of 5.2 to 6.4 fF) gave a start level from −71 mV at fs to +79 mV at sf, and the pair of the table halves that spread.
+The island junction carries the drawn island's area and perimeter (2.8067 um2 and 6.96 um), and the deep n-well junction to the substrate carries each cell's share of the column's deep n-well (30.744 um2 and 9.261 um). X to the fixed rails then carries about 3.6 fF at tt before any MIM, about 2.6 fF of it island junction, against 0.3 fF from X to VDDA. The rules allow no MIM narrower than 1 um, so a pair of MIMs that balances the divider holds at least 12 fF. The island junction's capacitance changes by about a factor of two between sf and fs, which sets the spread of the start level over the corners, about 100 mV. The VDDA MIM of 1 x 2.5 um places the start level midway between fs and sf. With the island of the first estimate (1.69 um2, 5.2 um) and a VDDA MIM of 1 x 2.15 um the spread was 80 mV, and a single MIM from X to VDDA (1 x 1 um) gave 150 mV.
+
+The island's reverse current flows into X and is taken out again by a lower leaker whose drain is 0.17 um longer than the upper one's. The first cut balanced 85 fA with 0.12 um, and the length is scaled to the drawn island's 121 fA. The balance run (`--figure balance --corner tt`) holds X of one cell at VDD/2 at 85 C with VDDA at VDD and the inverter unpowered, and takes the net current that the cell's own devices put into X. The results are given in the next table.
+
+| figure at tt, 85 C, 1.8 V | value |
+|---|---|
+| island junction current into X (fA) | 121 |
+| net current into X from the cell's devices (fA) | −0.91 |
 
 ### 4.2 Sampling gate
 
-The injection is XR less VREF 3 ns after SMP falls, with VREF fed through 1 kohm and 1 pF and SMP and SMPB switching in 150 ps from 100 ohm. It was run at 0, 27 and 85 C and 1.62, 1.8 and 1.98 V at each process corner (run `--figure inject`). The next table gives the injection at each corner's own temperature and supply and its span over the nine points.
+The injection is XR less VREF 3 ns after SMP falls, with VREF fed through 1 kohm and 1 pF and SMP and SMPB switching in 150 ps from 100 ohm. It was run at 0, 27 and 85 C and 1.62, 1.8 and 1.98 V at each process corner (run `--figure inject`). The next table gives the injection at each corner's own temperature and supply and its span over the nine points, made with the first sizing of revision 2 (section 4.3).
 
 | figure | tt | ss | ff | sf | fs | bound |
 |---|---|---|---|---|---|---|
@@ -72,7 +79,7 @@ The nfet's and pfet's channel charges cancel only where their thresholds are ali
 
 ### 4.3 Bitline difference
 
-Four columns are read at once, with cell 0 of each held at VREF − 100, − 20, + 20 and + 100 mV until 5 ns after SMP falls and then released. The replicas sample VREF through the sampling gates, the supplies rise 10 ns later and the word lines open 1.5 ns after that for 2 ns, all from ideal sources with 100 ps edges. BL − BLR is taken where SAE crosses half supply, and the kick is the move of X and of XR from before the supplies rise to the word lines' opening, for the cell at VREF + 20 mV. The figures are given in the next table (run `--figure read`).
+Four columns are read at once, with cell 0 of each held at VREF − 100, − 20, + 20 and + 100 mV until 5 ns after SMP falls and then released. The replicas sample VREF through the sampling gates, the supplies rise 10 ns later and the word lines open 1.5 ns after that for 2 ns, all from ideal sources with 100 ps edges. BL − BLR is taken where SAE crosses half supply, and the kick is the move of X and of XR from before the supplies rise to the word lines' opening, for the cell at VREF + 20 mV. The figures are given in the next table (run `--figure read`). They were made with the first sizing of revision 2, a pull-up of 0.42 / 0.35 um and an island of 1.69 um2, and were not repeated after the changes of section 4.1 and section 5.
 
 | figure | tt | ss | ff | sf | fs | bound |
 |---|---|---|---|---|---|---|
@@ -128,24 +135,35 @@ The pass gate's ceiling is taken from a copy of the pass gate with its gate and 
 
 | figure | tt | ss | ff | sf | fs | bound |
 |---|---|---|---|---|---|---|
-| bit_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 1 | 0 |
-| margin_100_mv | 69.5 to 125.5 | 58.3 to 100.6 | 61.9 to 122.5 | 67.2 to 124.3 | 0.3 to 26.0 | at least 50 |
-| margin_20_mv | −37.9 to −3.3 | −35.0 to −18.1 | −51.1 to −15.7 | −23.7 to −13.1 | −2.8 to 3.3 | at least 15 |
-| weak_errors | 0 to 1 | 1, 1 | 1 to 2 | 0 to 1 | 0 to 2 | |
-| blr_max_v | 0.646 to 0.691 | 0.445 to 0.450 | 0.892 to 0.932 | 0.440 to 0.475 | 0.791 to 0.804 | |
-| blr_headroom_mv | 339 to 367 | 309 to 321 | 383 to 408 | 532 to 551 | 8.8 to 12.2 | at least 0 |
-| droop_vddr_mv | 24.0 to 25.2 | 15.2 to 16.0 | 37.2 to 37.4 | 19.5 | 25.9 to 26.2 | |
-| droop_vddrf_mv | 22.1 to 22.2 | 13.7 to 13.9 | 33.6 to 33.8 | 17.6 to 18.0 | 23.1 | |
-| droop_gap_mv | 2.6 to 3.1 | 1.7 to 2.3 | 3.7 to 4.1 | 1.8 to 1.9 | 3.0 to 3.2 | 4 |
-| failures | 0 | 0 | 0 | 0 | 0 | 0 |
+| bit_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| margin_100_mv | 60.0, 120.7 | 46.4, 88.2 | 56.4, 113.6 | 45.5, 82.2 | 48.9, 34.4 | at least 50 |
+| margin_20_mv | −37.3, +2.3 | −18.5, −22.4 | −46.3, −14.5 | −18.6, −11.3 | −17.5, −5.4 | at least 15 |
+| weak_errors | 1, 0 | 1, 1 | 2, 0 | 1, 0 | 2, 0 | |
+| blr_max_v | 0.506, 0.550 | 0.331, 0.341 | 0.738, 0.768 | 0.299, 0.337 | 0.733, 0.753 | |
+| blr_headroom_mv | 507, 480 | 422, 430 | 562, 548 | 693, 671 | 66.2, 62.5 | at least 0 |
+| droop_vddr_mv | 21.2, 21.2 | 13.6, 12.8 | 32.4, 32.2 | 16.5, 16.6 | 22.4, 22.0 | |
+| droop_vddrf_mv | 18.5, 19.2 | 11.6, 12.2 | 29.1, 29.2 | 15.3, 15.8 | 19.7, 20.0 | |
+| droop_gap_mv | 2.7, 2.2 | 1.9, 1.3 | 3.3, 3.5 | 1.5, 1.2 | 2.8, 2.7 | 4 |
+| failures | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
 
-Where a cell gives a range, it runs from the lesser to the greater of the two samples. The readout is error-free at tt, ss, ff and sf. At fs, 85 C, 1.62 V one read of a cell 100 mV from VDD/2 fails in one sample, and the least margin of those cells is 0.3 to 26 mV. There the replica's pull-up is strong and the pass gate's ceiling low, so the pull-up takes BLR to within 12 mV of the ceiling less 0.1 V by the time SAE fires, and both bitlines crowd against the pass gate's ceiling. With mismatch, the cells at VDD/2 ± 20 mV fall short of 15 mV at every corner and some read wrongly, because the mismatch between a cell's pull-up and its column's replica, referred to X, is of the same size as 20 mV. Without mismatch they meet it at tt and ff (section 4.3).
+Each cell gives sample 1, then sample 2. The readout is error-free at every corner in both samples. The cells 100 mV from VDD/2 keep at least 34 mV, short of 50 mV at ss, sf and fs. At fs the replica still takes BLR to within 66 mV of the pass gate's ceiling less 0.1 V, and the two bitlines are compressed there. With mismatch the cells at VDD/2 ± 20 mV fall short of 15 mV at every corner and some read wrongly, because the mismatch between a cell's pull-up and its column's replica, referred to X, is of the same size as 20 mV.
 
-One run of the testbench at tt without mismatch, started directly with ngspice on one thread, took 154 s of CPU time. It gave no errors, 181 mV for margin_100_mv, 37.5 mV for margin_20_mv, no weak errors, 362 mV of BLR headroom and droops of 23.0 and 21.5 mV, 2.2 mV apart.
+The testbench uses ngspice's KLU solver and prints its analysis time at the end. Sample 1 at tt took 96.4 s with KLU, and the same deck with the default solver, run directly with ngspice on one thread, took 122.4 s and gave the same figures. On the first sizing at fs both samples also gave the same figures with either solver.
+
+### 5.1 Pull-up length
+
+The pull-up's length sets BLR at fs against the signal at ss and sf. The runs of the readout testbench at each length are listed in the next table, as the least margin_100_mv of the two samples with the bit errors of both.
+
+| pull-up W / L (um) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 0.42 / 0.35 | 69.5, 0 errors | 58.3, 0 errors | 61.9, 0 errors | 67.2, 0 errors | 0.3, 1 error |
+| 0.42 / 0.42 | 60.0, 0 errors | 46.4, 0 errors | 56.4, 0 errors | 45.5, 0 errors | 34.4, 0 errors |
+
+At 0.35 um the fs corner's BLR headroom was 8.8 to 12.2 mV, and at 0.42 um it is 62.5 to 66.2 mV. The 0.35 um row was made with the island of the first estimate, and the 0.42 um row with the drawn island and the VDDA MIM of 1 x 2.5 um.
 
 ## 6. Crossing runs
 
-The crossing runs were made once each, outside CI, with the block decks of section 4 (`--corner ss_cold`, `ff_hot_low`, `ss_high_rc`, `ff_low_rc`). The passives runs load the FET parameters of one corner with the resistor and capacitor parameters of the other extreme, through a library section that the sizing script writes. The figures are given in the next table.
+The crossing runs were made once each, outside CI, with the first sizing of revision 2 (section 4.3), with the block decks of section 4 (`--corner ss_cold`, `ff_hot_low`, `ss_high_rc`, `ff_low_rc`). The passives runs load the FET parameters of one corner with the resistor and capacitor parameters of the other extreme, through a library section that the sizing script writes. The figures are given in the next table.
 
 | figure | ss, 0 C, 1.62 V | ff, 85 C, 1.62 V | ss, high R and C, 0 C, 1.62 V | ff, low R and C, 85 C, 1.98 V |
 |---|---|---|---|---|
@@ -163,15 +181,15 @@ Every crossing run decides the four cells correctly. The slow and cold point is 
 
 ## 7. Open items
 
-The items below are not met by this first cut of revision 2. Each gives the figure that misses and its cause.
+The items below are not met by the read path. Each gives the figure that misses and its cause.
 
 | item | figure | cause |
 |---|---|---|
-| C_X at most 8 fF | 10.8 to 12.1 fF | two MIMs of the least width 1 um against 2.8 fF of junctions and gates on X's VSS side (section 4.1) |
-| start level within 30 mV of VDD/2 | −40 mV at fs, +39 and +40 mV at ff and sf | the island junction's capacitance changes by a factor of two between sf and fs |
-| injection on XR at most 2 mV, moving at most 1 mV | −9.9 to +13 mV, moving 6 to 8 mV | the sampling gate's nfet and pfet charges follow their own process corners and temperatures |
+| C_X at most 8 fF | 12.3 to 14.1 fF | two MIMs of the least width 1 um against 3.6 fF of junctions and gates on X's fixed side (section 4.1) |
+| start level within 30 mV of VDD/2 | −52 mV at fs, +45 and +47 mV at ff and sf | the island junction's capacitance changes by about a factor of two between sf and fs |
+| injection on XR at most 2 mV, moving at most 1 mV | −9.9 to +13 mV, moving 6 to 8 mV (first sizing) | the sampling gate's nfet and pfet charges follow their own process corners and temperatures |
 | amplifier offset at most 10 mV, one sigma | 14.1 to 21.1 mV | the lvt pair's overdrive of about 1 V with inputs near VSS, while the 01v8 pair that met 7.9 mV turned off at ff and fs |
-| readout at fs, 85 C, 1.62 V | 1 error, margin_100_mv 0.3 to 26 | the replica's bitline reaches the pass gate's ceiling before SAE |
-| cells at VREF ± 20 mV at least 15 mV | 12.7 mV at sf and 13.8 at ss without mismatch, negative with it | the sampling gate's injection, and the pull-up mismatch between a cell and its replica |
+| cells at VDD/2 ± 100 mV at least 50 mV | 46.4 at ss, 45.5 at sf, 34.4 at fs | the pull-up mismatch between a cell and its replica, and at fs the pass gate's ceiling |
+| cells at VDD/2 ± 20 mV at least 15 mV | −46 to +2.3 mV with mismatch | the pull-up mismatch between a cell and its replica, and the sampling gate's injection |
 
-The fs readout and the ss margins pull the pull-up's length in opposite directions. One run of `--figure read` at fs and ss on a copy of both cells with the pull-up at 0.42 / 0.5 um took BLR at fs to 0.51 V and BL − BLR for X = VREF − 100 mV to +147 mV there, but cut the ss differences for VREF ± 100 mV to +82 and −89 mV without mismatch, against +118 and −138 mV at 0.35 um. At 0.42 um the same run gave BLR at fs of 0.64 V with +111 mV for VREF − 100 mV, and +97 and −116 mV at ss.
+The fs readout and the ss and sf margins pull the pull-up's length in opposite directions (section 5.1). A longer pull-up takes fs further from the ceiling and costs ss and sf signal, so the remaining margin has to come from less mismatch between a cell's pull-up and its replica, which a larger pull-up gives at the cost of gate capacitance on X.
