@@ -50,7 +50,7 @@ The whole bench first sampled the serial word on a grid of times that it built i
 
 ### 1.12 At ss the whole bench never sees READY
 
-At ss, where the settle clock's oscillator runs at 1 kHz (control input at 0 V) and the maximum step is 0.5 ms, READY had not come 5.12 s after START in both samples, although the window is 5.0 s. The same ratio of step to period works at 100 kHz. The cause is not found yet, so the function row at ss stays unmeasured and listed.
+At ss, where the settle clock's oscillator runs at 1 kHz (control input at 0 V) and the maximum step is 0.5 ms, READY had not come 5.12 s after START in both samples, although the window is 5.0 s. The cause was the bench's START source, `pulse(... 19.9n 1)`, whose last argument is a period of 1 s: START fired again every second and restarted the window, so only a window longer than 1 s, which only ss had, never ended. The sequencer alone in d_cosim at 1 kHz with that source gave READY for windows ending at 0.997 s and never for windows ending at 1.005 s or later. START is now a single PWL pulse, and a 2.5 s window gives READY at 2.505 s.
 
 ### 1.13 The sample bench ran past the 30-minute limit
 
@@ -59,6 +59,63 @@ The first sample bench reloaded the circuit for each of its temperature and supp
 ### 1.14 The cell benches spent their time in the sparse solver
 
 A settle run at ss did not finish in 12 CPU minutes, where the first cut's took about two. The relaxation of the 256-cell sample with its 512 hold sources is a system of 8741 equations, and a 6 s piece of it spent 18.8 of its 26.8 s of analysis in matrix factoring with ngspice's default sparse solver. With `.option klu` the same piece took 7.2 s (0.9 s factoring), and the settle bench at tt gave the same figures to four digits (t95 2.522 and 2.740 ms against 2.521 and 2.740 ms, band median 136.0 and 136.7 ms against 136.0 and 136.7 ms). The settle, start-up and sample decks now use KLU. The .noise runs of the model must not, because KLU breaks .noise in this ngspice.
+
+### 1.15 No MIM pair fits within 8 fF on X
+
+The least MIM the rules allow is 1 x 1 um, about 2.6 fF, and X already carries 2.8 fF towards VSS (island 1.8 fF, inverter gates about 0.5 fF, lower drain 0.3 fF) against 0.3 fF towards VDDA. A pair that puts X at VREF at enable therefore holds at least 10.8 fF. With the drawn island (2.81 um2, 6.96 um) the cell carries 12.3 to 14.1 fF over the corners (`python3 sizing/readpath.py --figure start`). The pair is kept, because a single MIM to VDDA gave 5.2 to 6.4 fF but a start level from -71 to +79 mV. C_X stays listed as unmet.
+
+### 1.16 The start level follows the island junction
+
+The island's junction capacitance roughly doubles from sf to fs, so the start level of X at enable moves by about 100 mV over the process corners: +0.5 mV at tt, -33 at ss, +45 at ff, +47 at sf and -52 at fs with the VDDA MIM at 1.0 x 2.5 um, which sits midway between fs and sf. The budget of 30 mV is not met and stays listed.
+
+### 1.17 Crowbar current without gate area on X
+
+A long pull-down on X, which would cut the cell inverter's current at VREF, adds about 3 fF to X. The pull-down now runs through an nfet 0.42/4.0 um with its gate on VDD, which holds the current at 3.1 uA at tt (limit 4 uA) and adds nothing to X.
+
+### 1.18 Pass gate ceiling and replica pull-up at fs
+
+A nfet_01v8 pass gate held BL near 0.65 V at fs, 85 C, 1.62 V and squeezed the difference of cells at VREF +- 20 mV to about 10 mV, so the pass gate is lvt. With a pull-up of L = 0.35 um the replica still took BLR to within 9 to 12 mV of the ceiling less 0.1 V at fs, with one read error in one sample and a +-100 mV margin of 0.3 to 26 mV. At L = 0.42 um the readout bench reads without error at every corner in both samples, with a least +-100 mV margin of 60, 46, 56, 46 and 34 mV at tt, ss, ff, sf and fs and 62 to 66 mV of headroom at fs (`signoff sim signoff/phekey.toml readout --corner C`). The length trades fs against ss and sf, so length alone cannot reach 50 mV at every corner.
+
+### 1.19 Sampling gate and amplifier pair
+
+A sampling gate with equal halves left -10 mV on XR, because the pfet's body effect leaves it less channel charge, so the pfet is lvt. Half-length dummies cut the injection's move over temperature from 8 to 2 mV but added 2.5 fF to XR, so X took 10 mV more kick than XR, and they were removed. An nfet_01v8 input pair in the amplifier gave 7.9 mV of offset but turned off at the bitline levels of ff and fs and inverted its decisions at ss with inputs at 0.5 V, and latch pfets of nfet_01v8's family hung near 0.6 V at ss, 0 C, 1.62 V. Both are lvt now, at an offset of 14 to 21 mV one sigma against the budget of 10 mV.
+
+### 1.20 The row supply glitched at wake-up
+
+The row header's drain junction and overlap coupled about half of the VDDP ramp into VDDR (0.55 to 0.62 V), which would have kicked every X of the array. IDLE is now a NAND of EN_READ and VDDP on VDD, so the clamps hold at full strength while VDDP ramps, and the VDDR clamp is 1 um wide. The glitch is 45 to 53 mV (`python3 sizing/periphery.py`). In the same work VDDP, which floated on fA currents and made the operating point fall back to a transient at ss, got a clamp to VSS while EN_READ is low, and SAE, which fired once at wake-up while the long delay chains settled, is now gated by IDLE in logic.
+
+### 1.21 Data-dependent droop while the word line is open
+
+Cells at VSS charge their bitlines fastest, which the sizing against inverters at VREF left out. A 112 um hvt header gave -28 mV against the reference row with every input at VSS, and the 224 um header gives -9 to -13 mV over the corners against the budget of 4 mV. About 700 um a row driver would be needed, roughly 0.4 pJ/bit more, so the droop stays listed. The readout bench's own droop gap, with its pattern, is 1.2 to 3.5 mV.
+
+### 1.22 The whole bench lost the settle clock's edges
+
+d_cosim takes the settle clock's edges only at analog time points. With analog steps of 2.5 ms READY never came, and at 0.25 ms a step rejected across READY left Icarus ahead of the analog solver and ended the run in a time reversal error. The whole bench runs its settle clock, a ring of kit NAND gates, at 1 kHz with steps of at most 50 us.
+
+### 1.23 The sample bench cannot read the array within CI's time
+
+The sample bench of revision 2 was first built on the whole array, its 256 cells read row by row through row drivers, pass gates, bitlines and sense amplifiers at each of the seven temperature and supply points (benches/sample_read.sp). Its settling phase ran at steps of about 64 ps with the periphery in the circuit, about 30 ms a step, and a 730 ns read of the 16 rows took about 7 CPU minutes, so one run would take about 50 CPU minutes and the ten runs of CI over 8 hours. The sample bench in CI therefore settles a 256-cell sample of loose cells, as the settle bench does, and takes sign, flips and ones from each settled node against VREF, which the replica read makes the read threshold up to its own offsets. The read through the array is kept as `make sample-read`, and its cost and the drift of the read offsets stay listed.
+
+### 1.24 The readout bench's loads and measures
+
+With 240 load cells drawn as instances, the readout bench ran at about 6 ns of simulated time a minute. Its generator (benches/make_readout.py) now copies the drawn device lines of each block fifteen wide. Three measures of the first deck were wrong: a `meas` result named like a node (`ceiling`, `q0`) failed, `ln` broke a parameter name because it is a function in ngspice expressions, and a node name built inside a while loop measured the wrong row, so those measures are written out for each read.
+
+### 1.25 Layout rule slips while drawing the column
+
+Each slip below was found by Magic's or KLayout's DRC or by netgen and mended in layout/column.py.
+
+- An island 1.1 um tall left the n-well above and below it under the 1.27 um spacing (nwell.2a); islands are 1.27 um tall.
+- A butted tap sat 0.29 um from the leaker gate (poly.6, 0.30 um); sources beside a butted tap are 0.30 um.
+- On 0.15 um gates the gate-pad li came 0.163 um from the contact li (li.3); pads sit 0.27 um above the diffusion.
+- The VDDA plate, run up to its rail, came 1.125 um from the next row's capm (capm.11, 1.34 um); the plate stops short and a met2 jog reaches the rail.
+- The lvt pass gate's lvtn was 0.11 um from the inverter gate on the shared diffusion (lvtn.3b, 0.415 um); the contact between them is 0.6 um.
+- Gate pads of shorter diffusions fell outside the row's npc band and LVS saw open gates; diffusions of a row are top-aligned under one band.
+- Adjacent nsdm and psdm were 0.35 um apart (0.38 um); each row has one implant band.
+- Two overlapping mcons on one li formed a contact longer than 0.17 um (ct.1_b); the second was dropped.
+- The WL rail under the X island coupled 0.33 fF to X; WL and Y run below the pfet, 0.03 fF.
+- XR had 1.75 fF of extra wiring with its track 0.14 um from VREF; the sampling gate sits beside its riser, 1.38 fF.
+- Unequal INP and INN tracks in the amplifier gave 2 % of BL to BLR mismatch; the input pair lies under BL and BLR, 0.6 %.
+- Amplifier n-wells of abutting columns were 1.02 um apart (1.27 um); the amplifier is as wide as the column.
 
 ## 2. Rows not met
 
