@@ -165,3 +165,128 @@ the first cut and is given in the next table.
      - serious
      - START clocks its own capture flop, which the settle domain clears.
      - Sequencer bench: failures = 0 with 20 ns START pulses.
+
+3. Review of the first cut and of revision 2
+--------------------------------------------
+
+The first cut's netlists, benches and logs were read, its CI run was
+repeated on a clean clone, and revision 2 of the plan was read once more
+with the specification alone. The findings and what revision 2 built for
+each are given in the next table. Figures are from schematic simulation
+unless a row says otherwise, and each names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - 12
+     - The inverter's own threshold moves 70 mV over temperature and
+       supply (114 mV with the kick), so 2.3 to 7.4 % of bits flipped.
+     - fatal
+     - Replica read: every column compares its cells with a ref_cell whose
+       middle node is sampled from VREF, so the inverter's drift and the
+       kick are common to both bitlines.
+     - Sample bench (flips and ones at every corner, from the settled
+       nodes against VREF; design notes 1.23) and readout bench. The read
+       through the whole array is ``make sample-read``, not run to its end.
+   * - 13
+     - The read periphery leaked 38 nA through the settle window, 32 pJ
+       per bit.
+     - fatal
+     - read_power: a 192 um hvt header with clamps from VDD on every VDDP
+       net that reaches the array or the sequencer, PCH high while idle.
+     - Energy bench at tt: gated leakage 0.015 nA in both samples
+       (``signoff sim signoff/phekey.toml energy --corner tt``).
+   * - 14
+     - From VSS, t95 is 2.5 to 2.6 s at ss, 0 C.
+     - serious
+     - Two MIMs place X near VREF at enable. Attempts 2 and 3 are in the
+       design notes, section 2.1; the row stays unmet.
+     - Settle bench at ss: 229 and 204 ms (attempt 2), 47 and 64 ms with
+       4 um leakers (attempt 3).
+   * - 15
+     - The whole bench's reference collapsed when DONE dropped VDDA, so a
+       cut window passed.
+     - serious
+     - VDDA is held from the first read cycle, each X is held at VDD/2,
+       released and relaxed for ten relaxation times.
+     - Whole bench records (hold before DONE and relaxation length
+       checked in benches/phekey_post.py). The cut-window case is kept for
+       the settle bench (tests/cases/settle_cut_1ms.txt, 38 of 256 cells
+       unsettled); a whole-bench case is not made yet (listed).
+   * - 16
+     - The sign row could not fail, and flips were read at the inverter.
+     - serious
+     - Sign from the settled node after the product's own start (X held
+       at VSS while VDDA is down, then enabled), with I0 from a 1 nS hold
+       at VDD/2.
+     - Sample bench, sign at every corner; tests/test_post.py holds a case
+       whose node settles on the wrong side.
+   * - 17
+     - Row loads were copies of an older inverter.
+     - serious
+     - Every load in the readout and whole benches is a copy of the drawn
+       devices, written by their generators; the row header is sized
+       against them.
+     - Readout bench at every corner: droop of VDDR 13 to 32 mV and of
+       VDDRF 12 to 29 mV, gap 1.2 to 3.5 mV. With every input at VSS the
+       gap is -9 to -13 mV (design notes 1.21, listed).
+   * - 18
+     - READY never seen at ss, 120 sign errors at fs, readout errors at
+       ff.
+     - serious
+     - Traced: START repeated every second (design notes 1.12); an
+       operating point that fell back to a transient, now refused by
+       benches/phekey_post.py from the run's log; the readout errors
+       belonged to the first cut's read path, replaced.
+     - Whole bench at ss, sample bench at fs, readout bench at ff.
+   * - 19
+     - The amplifier's operating point sat on its metastable point.
+     - minor
+     - Idle currents and states are taken from transients only.
+     - Energy and whole benches.
+   * - 20
+     - VREF loads without cancellers, stale read-path note, tolerance
+       quoted wrongly.
+     - minor
+     - The VREF loads are the replicas' real sampling gates; the read-path
+       note is rewritten for revision 2; every cell deck sets gmin and
+       abstol at 1e-19 (readout) or 1e-20 (the others).
+     - doc/readpath.md; the decks.
+   * - 21
+     - Bitlines precharged to VDD through an NMOS pass gate decide every
+       0 on the amplifier's offset at 1.62 V.
+     - fatal
+     - Both bitlines start at VSS, the pull-ups charge them for a
+       self-timed pulse of 1.8 to 2.9 ns, and a PMOS-input StrongARM
+       compares them.
+     - Readout bench: 0 errors at every corner in both samples.
+   * - 22
+     - The kick of X spans 27 to 31 mV and a replica tied to VREF is not
+       kicked.
+     - serious
+     - XR is sampled and released before the supplies rise, so it takes
+       the same kick.
+     - Readout bench (X set and released before its row supply rises).
+   * - 23
+     - A median of crossing times cannot be compared with a model.
+     - serious
+     - The settle bench prints the median time into the 10 % band about
+       each cell's own equilibrium (median_ms).
+     - Settle bench at tt: 137 and 140 ms.
+   * - 24
+     - The energy table did not close.
+     - serious
+     - Gated leakage under 0.1 nA, supplies up for one cycle, inverter
+       current 3.1 uA at VREF.
+     - Energy bench at tt, window 3.2 ms (CI run in the README).
+   * - 25
+     - Shot noise of X is invisible to noiseless transients.
+     - minor
+     - Carried by the model and the error budget, which are later work.
+     - Not built yet (listed).
