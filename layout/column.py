@@ -27,8 +27,9 @@ PASS_W, PASS_L = 0.42, 0.15
 MIM_VDDA = (1.0, 2.15)              # X to VDDA, width and length
 MIM_VSS = (1.0, 1.0)                # X to VSS
 PRE_W, PRE_L = 0.42, 0.15
-PAIR_W, PAIR_L = 1.0, 0.5           # each of two fingers a side
-LATCH_P_L, LATCH_N_L = 0.3, 0.3     # latch fingers 0.5 um wide, two a side
+PAIR_W, PAIR_L = 2.0, 0.5           # each of two fingers a side, lvt
+LATCH_P_W, LATCH_P_L = 1.0, 0.7     # latch fingers, two a side, lvt pfets
+LATCH_N_W, LATCH_N_L = 0.75, 0.5
 
 # ---------------------------------------------------------------- cell frame
 ISLAND_MARGIN = 0.34                # leaker diffusion to the n-well ring
@@ -336,15 +337,15 @@ def draw_puc_cell(library):
 
 
 # ---------------------------------------------------------------- ref_cell
-# Sampling gate and its half-length dummies above a puc_cell instance
+# Sampling gate above a puc_cell instance
 # XR keeps one free track from VREF and from VDDA, so it carries little
 # more wire than X does
 TG_Y = 5.66
 TG_BELOW = ["VREF", "", "XR"]
 TG_ABOVE = ["SMP", "SMPB"]
-TG_P = [(0.5, ["VREF", ("SMPB", 0.7), "XR"]), (0.42, ["XR", ("SMP", 0.35), "XR"])]
-TG_N = [(0.42, ["XR", ("SMPB", 0.15), "XR", ("SMP", 0.3), "VREF"])]
-TG_P_X = 4.2
+TG_P = [(0.42, ["VREF", ("SMPB", 0.35), "XR"])]
+TG_N = [(0.42, ["XR", ("SMP", 0.15), "VREF"])]
+TG_P_X = 6.58                       # riser clear of the VSS strap, where it was
 TG_RAILS = {"VREF": TG_Y - 0.3, "SMP": TG_Y + 0.5 + PAD_GAP + PAD_TIER + 0.55,
             "SMPB": TG_Y + 0.5 + PAD_GAP + PAD_TIER + 0.55 + TRACK_PITCH}
 REF_H = TG_RAILS["SMPB"] + 0.35
@@ -437,6 +438,7 @@ SA_PORTS = ("VDD", "VSS", "IDLE", "SAE", "INP", "INN", "Q")
 # end. The inner contact of each pair is twice as long, so both sides carry
 # the same junction area. The pair lies under BL and BLR.
 DUMMY = ("", 0)
+LVT = "lvt"
 SA_ROWS = [
     ("n", ["VSS", "SAEB", "SETB", "CLRB", "Q", "QB"],
           ["SAE", "OUTP", "OUTN", "SETB", "QB", "Q", "CLRB", "IDLE"], [
@@ -446,7 +448,7 @@ SA_ROWS = [
         (0.42, ["VSS", ("IDLE", 0.15), "Q"]),
     ]),
     ("n", ["OUTP", "VSS", "OUTN", "DP", "DN"], ["OUTN", "OUTP", "SAEB"], [
-        (0.5, [DUMMY, "OUTP", ("OUTN", LATCH_N_L), "VSS", ("OUTP", LATCH_N_L), "OUTN*",
+        (LATCH_N_W, [DUMMY, "OUTP", ("OUTN", LATCH_N_L), "VSS", ("OUTP", LATCH_N_L), "OUTN*",
                ("OUTP", LATCH_N_L), "VSS", ("OUTN", LATCH_N_L), "OUTP", DUMMY]),
         (0.42, ["OUTP", ("SAEB", 0.15), "VSS", ("SAEB", 0.15), "OUTN"]),
         (0.42, ["DP", ("SAEB", 0.15), "VSS", ("SAEB", 0.15), "DN"]),
@@ -454,12 +456,12 @@ SA_ROWS = [
     ("p", ["DP", "TAIL", "DN", "VDD"], ["INP", "INN", "SAEB"], [
         (2.0, ["VDD", ("SAEB", 0.15), "TAIL", ("SAEB", 0.15), "VDD"]),
         (PAIR_W, [DUMMY, "DP", ("INP", PAIR_L), "TAIL", ("INN", PAIR_L), "DN*",
-                  ("INN", PAIR_L), "TAIL", ("INP", PAIR_L), "DP", DUMMY]),
+                  ("INN", PAIR_L), "TAIL", ("INP", PAIR_L), "DP", DUMMY], LVT),
     ], 4.0),
     ("p", ["DP", "OUTP", "OUTN", "DN"], ["OUTN", "OUTP"], [
-        (0.5, [DUMMY, "DP", ("OUTN", LATCH_P_L), "OUTP"]),
-        (0.5, ["OUTN", ("OUTP", LATCH_P_L), "DN*", ("OUTP", LATCH_P_L), "OUTN"]),
-        (0.5, ["OUTP", ("OUTN", LATCH_P_L), "DP", DUMMY]),
+        (LATCH_P_W, [DUMMY, "DP", ("OUTN", LATCH_P_L), "OUTP"], LVT),
+        (LATCH_P_W, ["OUTN", ("OUTP", LATCH_P_L), "DN*", ("OUTP", LATCH_P_L), "OUTN"], LVT),
+        (LATCH_P_W, ["OUTP", ("OUTN", LATCH_P_L), "DP", DUMMY], LVT),
     ]),
     ("p", ["VDD", "SAEB", "SETB", "CLRB", "Q", "QB"],
           ["SAE", "OUTP", "OUTN", "SETB", "QB", "CLRB", "Q"], [
@@ -508,11 +510,14 @@ def fingers(cell, x, y, w, kind, items):
 
 def route_row(cell, x, y, kind, below, above, diffusions, tracks, spacing=0.8, height=None):
     """Diffusions of one row from x, contacts down and gates up to their tracks."""
-    height = height or max(w for w, _ in diffusions)
+    height = height or max(w for w, _, *_ in diffusions)
     start = x
     contacts, pads = [], []
-    for w, items in diffusions:
+    for w, items, *flags in diffusions:
+        left = x
         c, p, x = fingers(cell, x, y + height - w, w, kind, items)
+        if LVT in flags:
+            box(cell, "lvtn", left - 0.18, y + height - w - 0.18, x + 0.18, y + height + 0.18)
         contacts += c
         pads += p
         x += spacing
