@@ -19,12 +19,12 @@ TEXT = {"met1": (68, 5), "met2": (69, 5)}
 
 # ---------------------------------------------------------------- device sizes
 LEAK_W, LEAK_L = 0.42, 0.5          # both leakers
-LOWER_DRAIN = 0.41                  # 0.12 um longer than a minimum drain
+LOWER_DRAIN = 0.46                  # 0.17 um longer than a minimum drain
 INVN_W, INVN_L = 0.42, 0.15
-INVP_W, INVP_L = 0.42, 0.35
+INVP_W, INVP_L = 0.42, 0.42
 LIMIT_W, LIMIT_L = 0.42, 4.0        # inverter current limit, gate on VDD
 PASS_W, PASS_L = 0.42, 0.15
-MIM_VDDA = (1.0, 2.15)              # X to VDDA, width and length
+MIM_VDDA = (1.0, 2.5)               # X to VDDA, width and length
 MIM_VSS = (1.0, 1.0)                # X to VSS
 PRE_W, PRE_L = 0.42, 0.15
 PAIR_W, PAIR_L = 2.0, 0.5           # each of two fingers a side, lvt
@@ -33,6 +33,7 @@ LATCH_N_W, LATCH_N_L = 0.75, 0.5
 
 # ---------------------------------------------------------------- cell frame
 ISLAND_MARGIN = 0.34                # leaker diffusion to the n-well ring
+TAP_MARGIN = 0.29                   # butted tap to the ring, 0.13 by the rules
 ISLAND_H = 1.27                     # n-well spacing across the island (nwell.2a)
 DNW_INSIDE = 1.03                   # island to deep n-well edge (nwell.6)
 NWELL_OUT = 0.4                     # n-well beyond deep n-well (nwell.5a)
@@ -163,7 +164,7 @@ def mim(cell, x, y, size):
 
 
 # ---------------------------------------------------------------- puc_cell
-ISLAND_W = ISLAND_MARGIN + TAP + SD_TAP + LEAK_L + LOWER_DRAIN + ISLAND_MARGIN
+ISLAND_W = TAP_MARGIN + TAP + SD_TAP + LEAK_L + LOWER_DRAIN + ISLAND_MARGIN
 ISLAND_Y = (CELL_H - ISLAND_H) / 2
 UPPER_X = NWELL_OUT + DNW_INSIDE
 LOWER_X = UPPER_X + ISLAND_W + 0.84
@@ -198,7 +199,7 @@ STRAPS = {"VDD": 0.3, "VDDA": 1.1, "VSS": 0.6 + MIM_VDDA[0] + 0.28 + 1.2 + 0.38 
 
 def leaker(cell, island_x, drain):
     """One leaker in its island; returns source, drain and gate li boxes."""
-    x = island_x + ISLAND_MARGIN + TAP
+    x = island_x + TAP_MARGIN + TAP
     y = ISLAND_Y + (ISLAND_H - LEAK_W) / 2
     (source, drain_li), gates = mos(cell, x, y, LEAK_W, [(LEAK_L, drain)], lvt=True, tap=True)
     left, right = gates[0]
@@ -312,13 +313,14 @@ def draw_puc_cell(library):
     vss_y = bar[1] - MIM_VSS[1]
     mim(cell, vdda_x + 0.14, vdda_y, MIM_VDDA)
     mim(cell, vss_x + 0.14, vss_y, MIM_VSS)
-    # The VDDA plate stops 1.34 um short of the next cell's capm (capm.11),
-    # so a met2 jog takes it up to the rail.
-    plate_top = CELL_H + vdda_y - 1.34
-    box(cell, "met3", vdda_x, vdda_y - 0.14, vdda_x + MIM_VDDA[0] + 0.28, plate_top)
-    via2(cell, vdda_x + 0.5, plate_top - 0.165)
+    # The VDDA plate runs the full row height, so the plates of a column join
+    # into one strip. A plate that stopped short would need 1.34 um to the next
+    # row's capm (capm.11), which leaves no room for its via2.
+    plate_via = vdda_y + MIM_VDDA[1] + 0.25
+    box(cell, "met3", vdda_x, 0, vdda_x + MIM_VDDA[0] + 0.28, CELL_H)
+    via2(cell, vdda_x + 0.5, plate_via)
     via1(cell, vdda_x + 0.5, sum(VDDA_TRACK) / 2)
-    box(cell, "met2", vdda_x + 0.4, plate_top - 0.3, vdda_x + 0.6, sum(VDDA_TRACK) / 2)
+    box(cell, "met2", vdda_x + 0.315, plate_via - 0.14, vdda_x + 0.685, sum(VDDA_TRACK) / 2 + 0.13)
     box(cell, "met3", vss_x, vss_y - 0.14, vss_x + MIM_VSS[0] + 0.28, VSS_TRACK[1])
     stack(cell, vss_x + 0.5, sum(VSS_TRACK) / 2, "met3")
     box(cell, "met3", x_pad, X_TRACK[0] - 0.2, x_pad + 0.38, X_TRACK[1] + 0.2)
