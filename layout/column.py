@@ -347,7 +347,7 @@ TG_BELOW = ["VREF", "", "XR"]
 TG_ABOVE = ["SMP", "SMPB"]
 TG_P = [(0.42, ["VREF", ("SMPB", 0.35), "XR"])]
 TG_N = [(0.42, ["XR", ("SMP", 0.15), "VREF"])]
-TG_P_X = 6.58                       # riser clear of the VSS strap, where it was
+TG_P_X = 6.58                       # riser clear of the VSS strap
 TG_RAILS = {"VREF": TG_Y - 0.3, "SMP": TG_Y + 0.5 + PAD_GAP + PAD_TIER + 0.55,
             "SMPB": TG_Y + 0.5 + PAD_GAP + PAD_TIER + 0.55 + TRACK_PITCH}
 REF_H = TG_RAILS["SMPB"] + 0.35
@@ -429,10 +429,12 @@ def draw_precharge(library):
 # Each row is one or more diffusions. Contacts are routed down and gates up,
 # each net to its own met1 track, and tracks of a net meet on its met2 column.
 SA_W = CELL_W                       # n-wells of abutting columns merge
+# VDD stands beside INP, and IDLE beside the latch, so that no switching
+# column couples to one input or one latch side alone
 SA_COLUMNS = {
-    "VDD": 0.4, "IDLE": 1.0, "SAE": 1.6, "SAEB": 2.2, "SETB": 2.8, "CLRB": 3.4,
-    "Q": 4.0, "QB": 4.6, "VSS": STRAPS["VSS"], "TAIL": 6.2, "DP": 6.8, "DN": 7.4,
-    "OUTP": 8.0, "OUTN": 8.6, "INP": BL_X, "INN": BLR_X,
+    "OUTN": 0.4, "OUTP": 1.0, "IDLE": 1.6, "SAE": 2.2, "SAEB": 2.8, "SETB": 3.4,
+    "CLRB": 4.0, "Q": 4.6, "VSS": STRAPS["VSS"], "TAIL": 6.2, "DP": 6.8, "DN": 7.4,
+    "QB": 8.0, "VDD": 8.6, "INP": BL_X, "INN": BLR_X,
 }
 SA_PORTS = ("VDD", "VSS", "IDLE", "SAE", "INP", "INN", "Q")
 
