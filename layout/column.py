@@ -19,19 +19,21 @@ TEXT = {"met1": (68, 5), "met2": (69, 5)}
 
 # ---------------------------------------------------------------- device sizes
 LEAK_W, LEAK_L = 0.42, 0.5          # both leakers
-LOWER_DRAIN = 0.41                  # 0.12 um longer than a minimum drain
+LOWER_DRAIN = 0.46                  # 0.17 um longer than a minimum drain
 INVN_W, INVN_L = 0.42, 0.15
-INVP_W, INVP_L = 0.42, 0.35
+INVP_W, INVP_L = 0.42, 0.42
 LIMIT_W, LIMIT_L = 0.42, 4.0        # inverter current limit, gate on VDD
 PASS_W, PASS_L = 0.42, 0.15
-MIM_VDDA = (1.0, 2.15)              # X to VDDA, width and length
+MIM_VDDA = (1.0, 2.5)               # X to VDDA, width and length
 MIM_VSS = (1.0, 1.0)                # X to VSS
 PRE_W, PRE_L = 0.42, 0.15
-PAIR_W, PAIR_L = 1.0, 0.5           # each of two fingers a side
-LATCH_P_L, LATCH_N_L = 0.3, 0.3     # latch fingers 0.5 um wide, two a side
+PAIR_W, PAIR_L = 2.0, 0.5           # each of two fingers a side, lvt
+LATCH_P_W, LATCH_P_L = 1.0, 0.7     # latch fingers, two a side, lvt pfets
+LATCH_N_W, LATCH_N_L = 0.75, 0.5
 
 # ---------------------------------------------------------------- cell frame
 ISLAND_MARGIN = 0.34                # leaker diffusion to the n-well ring
+TAP_MARGIN = 0.29                   # butted tap to the ring, 0.13 by the rules
 ISLAND_H = 1.27                     # n-well spacing across the island (nwell.2a)
 DNW_INSIDE = 1.03                   # island to deep n-well edge (nwell.6)
 NWELL_OUT = 0.4                     # n-well beyond deep n-well (nwell.5a)
@@ -162,7 +164,7 @@ def mim(cell, x, y, size):
 
 
 # ---------------------------------------------------------------- puc_cell
-ISLAND_W = ISLAND_MARGIN + TAP + SD_TAP + LEAK_L + LOWER_DRAIN + ISLAND_MARGIN
+ISLAND_W = TAP_MARGIN + TAP + SD_TAP + LEAK_L + LOWER_DRAIN + ISLAND_MARGIN
 ISLAND_Y = (CELL_H - ISLAND_H) / 2
 UPPER_X = NWELL_OUT + DNW_INSIDE
 LOWER_X = UPPER_X + ISLAND_W + 0.84
@@ -197,7 +199,7 @@ STRAPS = {"VDD": 0.3, "VDDA": 1.1, "VSS": 0.6 + MIM_VDDA[0] + 0.28 + 1.2 + 0.38 
 
 def leaker(cell, island_x, drain):
     """One leaker in its island; returns source, drain and gate li boxes."""
-    x = island_x + ISLAND_MARGIN + TAP
+    x = island_x + TAP_MARGIN + TAP
     y = ISLAND_Y + (ISLAND_H - LEAK_W) / 2
     (source, drain_li), gates = mos(cell, x, y, LEAK_W, [(LEAK_L, drain)], lvt=True, tap=True)
     left, right = gates[0]
@@ -311,13 +313,14 @@ def draw_puc_cell(library):
     vss_y = bar[1] - MIM_VSS[1]
     mim(cell, vdda_x + 0.14, vdda_y, MIM_VDDA)
     mim(cell, vss_x + 0.14, vss_y, MIM_VSS)
-    # The VDDA plate stops 1.34 um short of the next cell's capm (capm.11),
-    # so a met2 jog takes it up to the rail.
-    plate_top = CELL_H + vdda_y - 1.34
-    box(cell, "met3", vdda_x, vdda_y - 0.14, vdda_x + MIM_VDDA[0] + 0.28, plate_top)
-    via2(cell, vdda_x + 0.5, plate_top - 0.165)
+    # The VDDA plate runs the full row height, so the plates of a column join
+    # into one strip. A plate that stopped short would need 1.34 um to the next
+    # row's capm (capm.11), which leaves no room for its via2.
+    plate_via = vdda_y + MIM_VDDA[1] + 0.25
+    box(cell, "met3", vdda_x, 0, vdda_x + MIM_VDDA[0] + 0.28, CELL_H)
+    via2(cell, vdda_x + 0.5, plate_via)
     via1(cell, vdda_x + 0.5, sum(VDDA_TRACK) / 2)
-    box(cell, "met2", vdda_x + 0.4, plate_top - 0.3, vdda_x + 0.6, sum(VDDA_TRACK) / 2)
+    box(cell, "met2", vdda_x + 0.315, plate_via - 0.14, vdda_x + 0.685, sum(VDDA_TRACK) / 2 + 0.13)
     box(cell, "met3", vss_x, vss_y - 0.14, vss_x + MIM_VSS[0] + 0.28, VSS_TRACK[1])
     stack(cell, vss_x + 0.5, sum(VSS_TRACK) / 2, "met3")
     box(cell, "met3", x_pad, X_TRACK[0] - 0.2, x_pad + 0.38, X_TRACK[1] + 0.2)
@@ -336,15 +339,15 @@ def draw_puc_cell(library):
 
 
 # ---------------------------------------------------------------- ref_cell
-# Sampling gate and its half-length dummies above a puc_cell instance
+# Sampling gate above a puc_cell instance
 # XR keeps one free track from VREF and from VDDA, so it carries little
 # more wire than X does
 TG_Y = 5.66
 TG_BELOW = ["VREF", "", "XR"]
 TG_ABOVE = ["SMP", "SMPB"]
-TG_P = [(0.5, ["VREF", ("SMPB", 0.7), "XR"]), (0.42, ["XR", ("SMP", 0.35), "XR"])]
-TG_N = [(0.42, ["XR", ("SMPB", 0.15), "XR", ("SMP", 0.3), "VREF"])]
-TG_P_X = 4.2
+TG_P = [(0.42, ["VREF", ("SMPB", 0.35), "XR"])]
+TG_N = [(0.42, ["XR", ("SMP", 0.15), "VREF"])]
+TG_P_X = 6.58                       # riser clear of the VSS strap
 TG_RAILS = {"VREF": TG_Y - 0.3, "SMP": TG_Y + 0.5 + PAD_GAP + PAD_TIER + 0.55,
             "SMPB": TG_Y + 0.5 + PAD_GAP + PAD_TIER + 0.55 + TRACK_PITCH}
 REF_H = TG_RAILS["SMPB"] + 0.35
@@ -426,10 +429,12 @@ def draw_precharge(library):
 # Each row is one or more diffusions. Contacts are routed down and gates up,
 # each net to its own met1 track, and tracks of a net meet on its met2 column.
 SA_W = CELL_W                       # n-wells of abutting columns merge
+# VDD stands beside INP, and IDLE beside the latch, so that no switching
+# column couples to one input or one latch side alone
 SA_COLUMNS = {
-    "VDD": 0.4, "IDLE": 1.0, "SAE": 1.6, "SAEB": 2.2, "SETB": 2.8, "CLRB": 3.4,
-    "Q": 4.0, "QB": 4.6, "VSS": STRAPS["VSS"], "TAIL": 6.2, "DP": 6.8, "DN": 7.4,
-    "OUTP": 8.0, "OUTN": 8.6, "INP": BL_X, "INN": BLR_X,
+    "OUTN": 0.4, "OUTP": 1.0, "IDLE": 1.6, "SAE": 2.2, "SAEB": 2.8, "SETB": 3.4,
+    "CLRB": 4.0, "Q": 4.6, "VSS": STRAPS["VSS"], "TAIL": 6.2, "DP": 6.8, "DN": 7.4,
+    "QB": 8.0, "VDD": 8.6, "INP": BL_X, "INN": BLR_X,
 }
 SA_PORTS = ("VDD", "VSS", "IDLE", "SAE", "INP", "INN", "Q")
 
@@ -437,6 +442,7 @@ SA_PORTS = ("VDD", "VSS", "IDLE", "SAE", "INP", "INN", "Q")
 # end. The inner contact of each pair is twice as long, so both sides carry
 # the same junction area. The pair lies under BL and BLR.
 DUMMY = ("", 0)
+LVT = "lvt"
 SA_ROWS = [
     ("n", ["VSS", "SAEB", "SETB", "CLRB", "Q", "QB"],
           ["SAE", "OUTP", "OUTN", "SETB", "QB", "Q", "CLRB", "IDLE"], [
@@ -446,7 +452,7 @@ SA_ROWS = [
         (0.42, ["VSS", ("IDLE", 0.15), "Q"]),
     ]),
     ("n", ["OUTP", "VSS", "OUTN", "DP", "DN"], ["OUTN", "OUTP", "SAEB"], [
-        (0.5, [DUMMY, "OUTP", ("OUTN", LATCH_N_L), "VSS", ("OUTP", LATCH_N_L), "OUTN*",
+        (LATCH_N_W, [DUMMY, "OUTP", ("OUTN", LATCH_N_L), "VSS", ("OUTP", LATCH_N_L), "OUTN*",
                ("OUTP", LATCH_N_L), "VSS", ("OUTN", LATCH_N_L), "OUTP", DUMMY]),
         (0.42, ["OUTP", ("SAEB", 0.15), "VSS", ("SAEB", 0.15), "OUTN"]),
         (0.42, ["DP", ("SAEB", 0.15), "VSS", ("SAEB", 0.15), "DN"]),
@@ -454,12 +460,12 @@ SA_ROWS = [
     ("p", ["DP", "TAIL", "DN", "VDD"], ["INP", "INN", "SAEB"], [
         (2.0, ["VDD", ("SAEB", 0.15), "TAIL", ("SAEB", 0.15), "VDD"]),
         (PAIR_W, [DUMMY, "DP", ("INP", PAIR_L), "TAIL", ("INN", PAIR_L), "DN*",
-                  ("INN", PAIR_L), "TAIL", ("INP", PAIR_L), "DP", DUMMY]),
+                  ("INN", PAIR_L), "TAIL", ("INP", PAIR_L), "DP", DUMMY], LVT),
     ], 4.0),
     ("p", ["DP", "OUTP", "OUTN", "DN"], ["OUTN", "OUTP"], [
-        (0.5, [DUMMY, "DP", ("OUTN", LATCH_P_L), "OUTP"]),
-        (0.5, ["OUTN", ("OUTP", LATCH_P_L), "DN*", ("OUTP", LATCH_P_L), "OUTN"]),
-        (0.5, ["OUTP", ("OUTN", LATCH_P_L), "DP", DUMMY]),
+        (LATCH_P_W, [DUMMY, "DP", ("OUTN", LATCH_P_L), "OUTP"], LVT),
+        (LATCH_P_W, ["OUTN", ("OUTP", LATCH_P_L), "DN*", ("OUTP", LATCH_P_L), "OUTN"], LVT),
+        (LATCH_P_W, ["OUTP", ("OUTN", LATCH_P_L), "DP", DUMMY], LVT),
     ]),
     ("p", ["VDD", "SAEB", "SETB", "CLRB", "Q", "QB"],
           ["SAE", "OUTP", "OUTN", "SETB", "QB", "CLRB", "Q"], [
@@ -508,11 +514,14 @@ def fingers(cell, x, y, w, kind, items):
 
 def route_row(cell, x, y, kind, below, above, diffusions, tracks, spacing=0.8, height=None):
     """Diffusions of one row from x, contacts down and gates up to their tracks."""
-    height = height or max(w for w, _ in diffusions)
+    height = height or max(w for w, _, *_ in diffusions)
     start = x
     contacts, pads = [], []
-    for w, items in diffusions:
+    for w, items, *flags in diffusions:
+        left = x
         c, p, x = fingers(cell, x, y + height - w, w, kind, items)
+        if LVT in flags:
+            box(cell, "lvtn", left - 0.18, y + height - w - 0.18, x + 0.18, y + height + 0.18)
         contacts += c
         pads += p
         x += spacing
