@@ -117,6 +117,10 @@ Each slip below was found by Magic's or KLayout's DRC or by netgen and mended in
 - Unequal INP and INN tracks in the amplifier gave 2 % of BL to BLR mismatch; the input pair lies under BL and BLR, 0.6 %.
 - Amplifier n-wells of abutting columns were 1.02 um apart (1.27 um); the amplifier is as wide as the column.
 
+### 1.26 Drawing the column against the final netlists
+
+The amplifier's lvt pair (4/0.5), lvt latch pfets (2/0.7) and latch nfets (1.5/0.5) were drawn as two fingers a side after LVS found the older sizes. Once the sampling gate's dummies were dropped, its XR riser landed on the VSS strap and shorted XR to VSS; the gate was moved. The lower drain's 0.17 um would have widened the island, so the tap-to-ring margin went to 0.29 um and the island stays 2.21 x 1.27 um. The 2.5 um VDDA MIM left no room for a via2, so the VDDA plate is a full-height met3 strip joined across the rows. With the OUTN column beside INP, BL took 0.56 fF from OUTN and one sample at sf read BL 51.6 mV below BLR as 0; static VDD beside INP and IDLE beside the latch bring that coupling under 0.01 fF. Not mended: the drawn X carries 2.9 fF of wiring to fixed rails against 0.6 fF to VDDA, which the divider of the netlist leaves out, so the extracted cell starts 97 mV below VREF at ss and its t95 there is 1.70 and 1.83 s (`signoff sim signoff/puc_cell.toml settle --corner ss`). The divider must be resized with the extracted figures.
+
 ## 2. Rows not met
 
 ### 2.1 Settle time at ss, 0 C, 1.62 V
