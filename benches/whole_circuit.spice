@@ -247,7 +247,7 @@ xcol vddc_sup vdda vddp idle
 * where the inverters draw their largest current. The replicas sample
 * the real VREF, and the amplifiers stand as their enable inverters, so
 * Q[15:1] rest low.
-xinvp_0        yload0 0 vddr0 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_0        yload0 0 vddr0 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_0        yload0 0 nload0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -255,7 +255,7 @@ xlimit_0       nload0 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_0        blload wl0 yload0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_1        yload1 vhalf vddr1 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_1        yload1 vhalf vddr1 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_1        yload1 vhalf nload1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -263,7 +263,7 @@ xlimit_1       nload1 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_1        blload wl1 yload1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_2        yload2 0 vddr2 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_2        yload2 0 vddr2 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_2        yload2 0 nload2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -271,7 +271,7 @@ xlimit_2       nload2 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_2        blload wl2 yload2 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_3        yload3 vhalf vddr3 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_3        yload3 vhalf vddr3 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_3        yload3 vhalf nload3 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -279,7 +279,7 @@ xlimit_3       nload3 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_3        blload wl3 yload3 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_4        yload4 0 vddr4 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_4        yload4 0 vddr4 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_4        yload4 0 nload4 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -287,7 +287,7 @@ xlimit_4       nload4 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_4        blload wl4 yload4 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_5        yload5 vhalf vddr5 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_5        yload5 vhalf vddr5 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_5        yload5 vhalf nload5 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -295,7 +295,7 @@ xlimit_5       nload5 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_5        blload wl5 yload5 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_6        yload6 0 vddr6 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_6        yload6 0 vddr6 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_6        yload6 0 nload6 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -303,7 +303,7 @@ xlimit_6       nload6 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_6        blload wl6 yload6 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_7        yload7 vhalf vddr7 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_7        yload7 vhalf vddr7 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_7        yload7 vhalf nload7 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -311,7 +311,7 @@ xlimit_7       nload7 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_7        blload wl7 yload7 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_8        yload8 0 vddr8 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_8        yload8 0 vddr8 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_8        yload8 0 nload8 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -319,7 +319,7 @@ xlimit_8       nload8 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_8        blload wl8 yload8 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_9        yload9 vhalf vddr9 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_9        yload9 vhalf vddr9 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_9        yload9 vhalf nload9 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -327,7 +327,7 @@ xlimit_9       nload9 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_9        blload wl9 yload9 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_10       yload10 0 vddr10 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_10       yload10 0 vddr10 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_10       yload10 0 nload10 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -335,7 +335,7 @@ xlimit_10      nload10 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_10       blload wl10 yload10 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_11       yload11 vhalf vddr11 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_11       yload11 vhalf vddr11 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_11       yload11 vhalf nload11 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -343,7 +343,7 @@ xlimit_11      nload11 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_11       blload wl11 yload11 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_12       yload12 0 vddr12 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_12       yload12 0 vddr12 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_12       yload12 0 nload12 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -351,7 +351,7 @@ xlimit_12      nload12 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_12       blload wl12 yload12 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_13       yload13 vhalf vddr13 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_13       yload13 vhalf vddr13 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_13       yload13 vhalf nload13 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -359,7 +359,7 @@ xlimit_13      nload13 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_13       blload wl13 yload13 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_14       yload14 0 vddr14 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_14       yload14 0 vddr14 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_14       yload14 0 nload14 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -367,7 +367,7 @@ xlimit_14      nload14 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_14       blload wl14 yload14 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_15       yload15 vhalf vddr15 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_15       yload15 vhalf vddr15 vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_15       yload15 vhalf nload15 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -375,7 +375,7 @@ xlimit_15      nload15 vddl_sup 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpass_15       blload wl15 yload15 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xinvp_ref      yrload xrload vddrf vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
+xinvp_ref      yrload xrload vddrf vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn_ref      yrload xrload nrload 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

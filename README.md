@@ -24,26 +24,24 @@ phekey is a 256-bit physically unclonable constant for an optical-link transceiv
 
 ## 1. Results
 
-The figures of the first cut are given in the next table. Every figure is from the schematic (transistors with estimated wire loads, no layout yet) and from `signoff run signoff/phekey.toml` as .ci/run makes it, with two fixed-seed mismatch samples a corner. Nothing is from a model or an extracted layout yet. The full list of open items is signoff/pending, which CI prints.
+The figures of revision 2 come from one run of `bash .ci/run` on a clean clone (`signoff run` on signoff/column.toml, phekey.toml and puc_cell.toml, two fixed-seed mismatch samples a corner). The column and its leaves precharge and sense_amp are extracted layout (Magic, C only); everything else is schematic. The full list of open items is signoff/pending, which CI prints.
 
-| row | limit | tt | ss | ff | sf | fs | status |
-|---|---|---|---|---|---|---|---|
-| function_typical (bit errors) | 0 at tt | 0, 0 | | | | | met |
-| function (bit errors) | 0 | 0, 0 | not measured | 0, 0 | 0, 0 | 1, 0 | open |
-| sign (bits) | 0 | 0, 0 | 0, 1 | 0, 0 | 0, 0 | 1, 120 | open |
-| flips (%) | at most 3 | 5.1, 5.9 | 7.0, 6.3 | 6.6, 5.5 | 7.4, 2.3 | 4.7, 6.3 | unmet |
-| ones (share) | 0.40 to 0.60 | 0.539, 0.555 | 0.523, 0.527 | 0.594, 0.590 | 0.578, 0.586 | 0.484, 0.488 | met |
-| settle, t95 (ms) | at most 20 at ss | | 2630, 2500 | | | | unmet |
-| readout (bit errors) | 0 | 0, 0 | 0, 0 | 8, 6 | 0, 0 | 0, 1 | unmet |
-| energy (pJ per bit) | at most 2 at tt | 33.3, 31.8 | | | | | unmet |
-| startup (differing bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| seq_bench, seq_reset | 0 | 0, 0 | | | | | met |
-| model_hd, model_settle | | | | | | | not built |
-| flow_route, flow_setup, flow_hold | | | | | | | not built |
+| row | limit | result | source | status |
+|---|---|---|---|---|
+| readout, column.toml (bit errors) | 0 | 0 at every corner and sample | extracted column | met |
+| readout, phekey.toml (bit errors) | 0 | 0 at every corner and sample | schematic, amplifier and precharge extracted | met |
+| function_typical (bit errors) | 0 at tt | 0, 0 (2 to 4 weak bits) | schematic | met |
+| function (bit errors) | 0 | 0 at tt, ff, sf, fs; ss did not finish in 20 minutes | schematic | open |
+| sign (bits) | 0 | 0 except 2 at fs sample 1 | schematic | open |
+| flips (%) | at most 3 | 0 to 0.78, from settled nodes against VREF | schematic | met, read-path drift not included |
+| ones (share) | 0.40 to 0.60 | 0.520 | schematic | met |
+| startup (bits) | 0 | 0 at every corner | schematic | met |
+| settle, t95 at ss (ms) | at most 20 | 152 and 183 (schematic), 1700 and 1830 (extracted cell) | both | unmet |
+| energy (pJ per bit) | at most 2 at tt | 0.68 (sample 2); sample 1 gave no value | schematic | open |
+| seq_bench, seq_reset | 0 | 0, 0 | RTL | met |
+| model_hd, model_settle, flow rows | | | | not built |
 
-Each cell gives the two samples of its corner. The stretch rows (settle within 2 ms, flips under 1 %) are missed. The whole bench at tt printed 2 and 1 weak bits, cells within 100 mV of VDD/2 when their word line opened.
-
-The word of the simulated column comes out as 26992 and 3604 (row 0 in the least significant bit) in the two samples at tt.
+The CI run took 2317 s for phekey.toml, 231 s for column.toml and 218 s for puc_cell.toml on 8 cores, and its benches used about 3.4 CPU hours (the whole bench 4569 s, the sample bench 2880 s, the readout bench 2054 s). The whole bench's load columns in that run still carried the cell pull-up of L = 0.35 um; its fixture was regenerated for L = 0.42 um after the run.
 
 ## 2. Getting started
 
