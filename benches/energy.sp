@@ -64,16 +64,27 @@ echo "done_s = $&tdone" >> records.txt
 echo "en_read_s = $&tawake" >> records.txt
 
 * ---------------------------------------------------------- energy
-* Norton supplies: each current is its source less its 0.1 ohm resistor's
+* Norton supplies: each current is its source less its 0.1 ohm resistor's.
+* The energies are the running integrals read at enable and at the last
+* bit. A 'meas integ' over the same interval read -10.6 pJ where the
+* trapezoidal sum of the same points is +181 pJ, because the window's
+* long steps lie next to sub-ns steps of the read.
 let power_drivers = v(vdrv_sup) * i(vamm_drivers)
 let power_column = v(vddc_sup) * (@idd_column[dc] - v(vddc_sup) / 0.1)
 let power_loads = v(vddl_sup) * (@idd_loads[dc] - v(vddl_sup) / 0.1)
+let sum_drivers = integ(power_drivers)
+let sum_column = integ(power_column)
+let sum_loads = integ(power_loads)
 let energy_drivers = -1
 let energy_column = -1
 let energy_loads = -1
-meas tran energy_drivers integ power_drivers from=$&tenable to=$&tdone
-meas tran energy_column integ power_column from=$&tenable to=$&tdone
-meas tran energy_loads integ power_loads from=$&tenable to=$&tdone
+foreach supply drivers column loads
+  let from_start = -1
+  let to_done = -1
+  meas tran from_start find sum_$supply at=$&tenable
+  meas tran to_done find sum_$supply at=$&tdone
+  let energy_$supply = to_done - from_start
+end
 echo "energy_drivers_j = $&energy_drivers" >> records.txt
 echo "energy_column_j = $&energy_column" >> records.txt
 echo "energy_loads_j = $&energy_loads" >> records.txt

@@ -72,11 +72,14 @@ while k < 7
 * 1 nS is about 1e5 times the cell's own output conductance, so X stays
 * within 1 mV of VDD/2. From 1 us the enable is low and every X is held
 * at VSS, as its leakers leave it while VDDA is down; the hold is
-* released at 9 us, enable returns at 10 us and the cells relax for about
-* ten relaxation times.
-  let trelax = 2
+* released at 9 us, enable returns at 10 us and the cells relax for at
+* least ten relaxation times of the slowest process at that temperature.
+* Near its equilibrium a nominal cell relaxes with 2.8 s at ss and 1.9 s
+* at fs at 0 C, 0.47 s at fs at 27 C and 11 ms at fs at 85 C; a shorter
+* relaxation left balanced cells a few mV short of their side.
+  let trelax = 5
   if tnow < 10
-    let trelax = 15
+    let trelax = 40
   end
   if tnow > 50
     let trelax = 0.3

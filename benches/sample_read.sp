@@ -94,9 +94,9 @@ while k < 7
 * supplies and word lines low, bitlines at VSS), which leaves the cells as
 * the unpowered periphery would and spares the solver nodes that only
 * leakage defines.
-  let trelax = 2
+  let trelax = 5
   if tnow < 10
-    let trelax = 30
+    let trelax = 40
   end
   if tnow > 50
     let trelax = 0.3

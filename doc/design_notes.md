@@ -121,6 +121,14 @@ Each slip below was found by Magic's or KLayout's DRC or by netgen and mended in
 
 The amplifier's lvt pair (4/0.5), lvt latch pfets (2/0.7) and latch nfets (1.5/0.5) were drawn as two fingers a side after LVS found the older sizes. Once the sampling gate's dummies were dropped, its XR riser landed on the VSS strap and shorted XR to VSS; the gate was moved. The lower drain's 0.17 um would have widened the island, so the tap-to-ring margin went to 0.29 um and the island stays 2.21 x 1.27 um. The 2.5 um VDDA MIM left no room for a via2, so the VDDA plate is a full-height met3 strip joined across the rows. With the OUTN column beside INP, BL took 0.56 fF from OUTN and one sample at sf read BL 51.6 mV below BLR as 0; static VDD beside INP and IDLE beside the latch bring that coupling under 0.01 fF. Not mended: the drawn X carries 2.9 fF of wiring to fixed rails against 0.6 fF to VDDA, which the divider of the netlist leaves out, so the extracted cell starts 97 mV below VREF at ss and its t95 there is 1.70 and 1.83 s (`signoff sim signoff/puc_cell.toml settle --corner ss`). The divider must be resized with the extracted figures.
 
+### 1.27 Two sign errors at fs from a short relaxation
+
+At fs, sample 1 of `signoff sim signoff/phekey.toml sample --corner fs` counted two sign errors, both from cell (11, 2) at 0 C, 1.62 V and 1.8 V. Its hold gave I0 of +3 and +7 aA, while its settled node lay 0.2 and 0.6 mV below VDD/2. A nominal cell released 50 mV from its equilibrium showed the cause. Near equilibrium it relaxes with 2.8 s at ss and 1.9 s at fs at 0 C, 0.47 s at fs at 27 C and 11 ms at fs at 85 C, so the bench's 15 s at 0 C and 2 s at 27 C were only five to eight relaxation times at fs, and a balanced cell had not yet crossed. The relaxation is now 40 s at 0 C and 5 s at 27 C, and the same sample with 40 s put the cell's node 2.1 mV above VDD/2 at 0 C, 1.62 V, on the side of its I0.
+
+### 1.28 The energy measure read a negative energy
+
+The energy bench's sample 1 at tt printed -10.6 pJ for the drivers, where sample 2 gave +168 pJ. The transient's own points, written out and summed by the trapezoidal rule, give +181 pJ for sample 1, and ngspice's integ() function gives the same. ngspice's `meas integ` misread the run, whose window holds steps of 2.5 us beside the read's steps of 20 ps. The bench now reads the running integral from integ() at enable and at the last bit.
+
 ## 2. Rows not met
 
 ### 2.1 Settle time at ss, 0 C, 1.62 V
