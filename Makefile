@@ -72,6 +72,7 @@ LAYOUT_NETLISTS := precharge sense_amp column puc_core ref_core
 JUNCTIONS       := island_pw2dn|parasitic__diode_ps2dn
 DROP_JUNCTIONS  := awk '/^\+/ { if (skip) next } { skip = 0 } /$(JUNCTIONS)/ { skip = 1; next } { print }'
 KEEP_JUNCTIONS  := awk '/^\+/ { if (keep) print; next } { keep = 0 } /$(JUNCTIONS)/ { keep = 1; print }'
+DROP_WIRES      := awk '/^\+/ { if (skip) next } { skip = 0 } /^[cC]/ { skip = 1; next } { print }'
 NODE_puc        := X
 NODE_ref        := XR
 
@@ -91,12 +92,13 @@ build/layout/%.spice: design/%.spice
 # wire estimates, whose place the extracted wiring takes
 build/layout/column.spice: $(addprefix design/,puc_cell.spice ref_cell.spice precharge.spice sense_amp.spice column.spice)
 	mkdir -p $(dir $@)
-	$(DROP_JUNCTIONS) $^ | awk '/^\+/ { if (skip) next } { skip = 0 } /^[cC]/ { skip = 1; next } { print }' > $@
+	$(DROP_JUNCTIONS) $^ | $(DROP_WIRES) > $@
 
-# drawn core: the cell less its junctions, with the island node as a port
+# drawn core: the cell less its junctions and wire estimates, with the
+# island node as a port
 build/layout/%_core.spice: design/%_cell.spice
 	mkdir -p $(dir $@)
-	$(DROP_JUNCTIONS) $< | sed -e 's/^\.subckt $*_cell \(.*\)$$/.subckt $*_core \1 $(NODE_$*)/' \
+	$(DROP_JUNCTIONS) $< | $(DROP_WIRES) | sed -e 's/^\.subckt $*_cell \(.*\)$$/.subckt $*_core \1 $(NODE_$*)/' \
 	    -e 's/^\.ends $*_cell/.ends $*_core/' > $@
 
 # the cell again: its core and, beside it, the junctions of design/

@@ -257,7 +257,7 @@ def columns():
             "SMP": "smp", "SMPB": "smpb", "VREF": "vref", "VDD": "vddl_sup", "VSS": "0"}
     for name in ("xinvp", "xinvn", "xlimit", "xpass", "xsmpn", "xsmpp"):
         lines += copy_device(replica[name], f"{name}_ref", nets, copies)
-    lines.append(f"cxrload        xrload 0 {copies * 9}f")
+    lines.append(f"cxrload        xrload 0 {copies * 19.1:g}f")
     for node in ("blload", "blrload"):
         lines += copy_device(precharge["xpre"], f"xpre_{node}", {"BL": node, "PCH": "pch", "VSS": "0"}, copies)
         lines.append(f"c{node:<13} {node} 0 {copies * 31}f")

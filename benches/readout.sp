@@ -456,7 +456,7 @@ xsmpnref   xrload smp vref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 xsmppref   xrload smpb vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * the replicas' middle nodes, 15 times the capacitance of XR
-cxrload    xrload 0 196.5f
+cxrload    xrload 0 286.5f
 xpreblload blload pch 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 cblload    blload 0 525f

@@ -387,7 +387,7 @@ xsmpn_ref      xrload smp vref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xsmpp_ref      xrload smpb vref vddl_sup sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cxrload        xrload 0 135f
+cxrload        xrload 0 286.5f
 xpre_blload    blload pch 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 cblload        blload 0 465f

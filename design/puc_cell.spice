@@ -34,12 +34,22 @@ disland X    VDD  island_pw2dn area=2.8067 pj=6.96
 xdnw    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=30.744 perim=9.261
 
 * ---------------------------------------------------------- start level divider
-* X to the fixed rails already carries about 3.6 fF at tt (island 2.6,
-* inverter 0.6, lower drain 0.4) against 0.3 fF to VDDA, so the VDDA side
-* gets the larger MIM. 1 x 1 um is the least MIM width the rules allow.
-* 2.5 um centres the start level between fs and sf
-xcapa   X    VDDA sky130_fd_pr__cap_mim_m3_1 w=1.0 l=2.5
+* X to the fixed rails carries about 3.6 fF of devices at tt (island 2.6,
+* inverter 0.6, lower drain 0.4) and 3.0 fF of wiring, against 1.0 fF to
+* VDDA, so the VDDA side gets the larger MIM. 1 x 1 um is the least MIM
+* the rules allow. 1.1 x 3.22 um puts the drawn cell's start level at VREF
+* at tt. A longer plate would come within 0.84 um of the next row's capm
+xcapa   X    VDDA sky130_fd_pr__cap_mim_m3_1 w=1.1 l=3.22
 xcaps   X    VSS  sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+
+* ---------------------------------------------------------- wire loads
+* X as drawn in puc_core (Magic, C only). Y, NL and BL take under 0.03 fF
+* each. LVS and the extracted cell leave these lines out
+cwxa    X    VDDA 0.68f
+cwxs    X    VSS  1.70f
+cwxd    X    VDD  0.89f
+cwxr    X    VDDR 0.35f
+cwxw    X    WL   0.04f
 
 * ---------------------------------------------------------- read inverter
 * Powered from VDDR only while its row is read, and compared with the

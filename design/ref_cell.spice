@@ -26,8 +26,15 @@ disland XR   VDD  island_pw2dn area=2.8067 pj=6.96
 xdnw    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=30.744 perim=9.261
 
 * ---------------------------------------------------------- start level divider
-xcapa   XR   VDDA sky130_fd_pr__cap_mim_m3_1 w=1.0 l=2.5
+xcapa   XR   VDDA sky130_fd_pr__cap_mim_m3_1 w=1.1 l=3.22
 xcaps   XR   VSS  sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+
+* ---------------------------------------------------------- wire loads
+cwxa    XR   VDDA 0.68f
+cwxs    XR   VSS  1.70f
+cwxd    XR   VDD  0.89f
+cwxr    XR   VDDR 0.35f
+cwxw    XR   WL   0.04f
 
 * ---------------------------------------------------------- read inverter
 xinvp   Y    XR   VDDR VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42

@@ -52,13 +52,14 @@ share one diffusion, and the 4 um current limit lies below it with its butted
 tap at the far end. The contact between inverter and pass gate is 0.6 um long,
 so the pass gate's lvtn stays 0.415 um from the inverter (lvtn.3b).
 
-Both MIMs have X on the top plate, 1.0 x 2.5 um to VDDA and 1.0 x 1.0 um to
+Both MIMs have X on the top plate, 1.1 x 3.22 um to VDDA and 1.0 x 1.0 um to
 VSS. Their met3 plates (VDDA, VSS) stand 1.2 um from the met3 pad that takes X
 down, one on each side, and a met4 bar joins the two top plates. The VDDA
 plate runs over the full row height and meets the plates of the rows above
 and below. A plate that stopped short would have to keep 1.34 um from the next
 row's capm (capm.11), which leaves too little room for its via2 beside a
-2.5 um capm.
+capm of this length. The VDDA capm is 3.22 um long, which leaves 0.98 um to
+the next row's (capm.2a, 0.84 um), and takes the rest of its area in width.
 
 The met1 rails of a row are given in the next table, in um from the row's
 lower edge. WL and Y run below the pfet, away from the island on X.
@@ -100,7 +101,9 @@ such as v(xg0.x0.x) still reach it.
 
 The column is matched and extracted as a whole, and its netlist
 (build/layout/column.spice) leaves out the junctions and the wire estimates of
-design/column.spice, whose place the extracted wiring takes. Its readout
+design/column.spice, design/puc_cell.spice and design/ref_cell.spice, whose
+place the extracted wiring takes. build/layout/puc_core.spice and
+ref_core.spice leave out the cell's wire estimates as well. Its readout
 testbench sets X and reads it within one 20 ns cycle, where the junction
 currents are negligible, but their capacitance is missing from the extracted
 X nodes.
@@ -119,16 +122,18 @@ next table. Device capacitances are not included.
 
 | net | total (fF) | largest parts (fF) |
 |---|---|---|
-| BL | 15.9 | BLR 4.1, VSS 4.0, VDDP 1.5, VDD 1.4, VDDA 0.8, DP 0.25 |
+| BL | 15.9 | BLR 4.1, VSS 4.1, VDDP 1.5, VDD 1.4, VDDA 0.8, DP 0.25 |
 | BLR | 16.0 | VSS 6.1, BL 4.1, VDDP 1.2, VDD 1.1, VDDA 0.8, DN 0.16 |
-| X (row 3) | 3.7 | VSS 1.4, VDD 0.9, VDDA 0.7, VDDR 0.4, X of each neighbour 0.17 |
-| XR | 4.5 | VSS 1.8, VDD 1.0, VDDA 0.8, VDDRF 0.4, VREF 0.2, X of row 15 0.17 |
+| X (row 3) | 3.9 | VSS 1.4, VDD 0.9, VDDA 0.8, VDDR 0.35, X of each neighbour 0.20 |
+| XR | 4.7 | VSS 1.8, VDD 1.0, VDDA 0.9, VDDRF 0.35, VREF 0.23, X of row 15 0.20 |
 
-A lone puc_core gives 3.55 fF on X (VSS 1.65, VDD 0.89, VDDA 0.60, VDDR
-0.35). Of this, 1.16 fF sits on the X pad, its via stack, the met4 bar and
-the top plates (VSS 0.62, VDDA 0.39), from an extraction of a copy of the
-cell with that metal left out. Most of the rest is the X met1 track and the
-inverter gates.
+A lone puc_core gives 3.70 fF on X (VSS 1.70, VDD 0.89, VDDA 0.68, VDDR
+0.35, WL 0.04). design/puc_cell.spice and design/ref_cell.spice carry these
+five as wire estimates, so the schematic benches see the drawn divider. With
+the 1.0 x 2.5 um VDDA MIM of the first drawing, 1.16 fF sat on the X pad, its
+via stack, the met4 bar and the top plates (VSS 0.62, VDDA 0.39), from an
+extraction of a copy of the cell with that metal left out. Most of the rest is
+the X met1 track and the inverter gates.
 
 ## 5. Sense amplifier
 
@@ -170,7 +175,7 @@ next table.
 
 | port | layer | place |
 |---|---|---|
-| VDD, VDDA, VSS | met2 | straps at x = 0.30, 1.10 and 5.16 um |
+| VDD, VDDA, VSS | met2 | straps at x = 0.30, 1.10 and 5.26 um |
 | VDDR0 to VDDR15, WL0 to WL15 | met1 | rails of rows 0 to 15, at the left edge |
 | VDDRF, WLR | met1 | rails of the reference row, at the left edge |
 | SMP, SMPB, VREF | met1 | rails above the reference cell |

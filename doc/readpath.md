@@ -22,7 +22,7 @@ The main device sizes are given in the next table. The reason for each size is g
 
 | block | device | W / L (um) |
 |---|---|---|
-| puc_cell | MIM from X to VDDA, cap_mim_m3_1 | 1.0 / 2.5 |
+| puc_cell | MIM from X to VDDA, cap_mim_m3_1 | 1.1 / 3.22 |
 | puc_cell | MIM from X to VSS, cap_mim_m3_1 | 1.0 / 1.0 |
 | puc_cell | inverter pull-up, pfet_01v8_lvt | 0.42 / 0.42 |
 | puc_cell | inverter pull-down, nfet_01v8 | 0.42 / 0.15 |
@@ -43,7 +43,7 @@ The cell inverter's pull-down runs through a long nfet whose gate sits on VDD. I
 
 BL and BLR run side by side over 16 cell pitches of about 6 um. Each carries an estimated 19 fF of wire to VSS, and 5 fF couple one to the other. With 16 pass-gate drains, the precharge drain and the amplifier's input gate each bitline holds about 45 fF. BLR carries 15 dummy pass gates, gate and cell side on VSS, so that both bitlines see the same drains and the same leakage.
 
-The readout testbench loads every shared net with the other 15 columns, built by benches/make_readout.py from the device lines of the drawn blocks, each 15 wide. Each row's VDDR carries 15 copies of the cell inverter with the input at VDD/2, where it draws its largest current, and each WL carries 15 pass gates into one lumped bitline of 15 x 35 fF with 15 precharges. VDDRF, WLR, SMP, SMPB and VREF carry 15 copies of the replica's inverter, pass gate and sampling gate, with 15 x 13.1 fF on the lumped XR node. SAE carries 15 copies of the amplifier's enable inverter. Each row, control and supply wire is estimated at 26 fF across 16 column pitches of about 8 um. VREF comes from a mid-supply source through 1 kohm with 1 pF to VSS.
+The readout testbench loads every shared net with the other 15 columns, built by benches/make_readout.py from the device lines of the drawn blocks, each 15 wide. Each row's VDDR carries 15 copies of the cell inverter with the input at VDD/2, where it draws its largest current, and each WL carries 15 pass gates into one lumped bitline of 15 x 35 fF with 15 precharges. VDDRF, WLR, SMP, SMPB and VREF carry 15 copies of the replica's inverter, pass gate and sampling gate, with 15 x 19.1 fF on the lumped XR node. SAE carries 15 copies of the amplifier's enable inverter. Each row, control and supply wire is estimated at 26 fF across 16 column pitches of about 8 um. VREF comes from a mid-supply source through 1 kohm with 1 pF to VSS.
 
 ## 4. Block figures
 
@@ -53,11 +53,11 @@ The start level is X 50 ns after VDDA has ramped from VSS to VDD in 1 us, with X
 
 | figure | tt 27 C 1.8 V | ss 0 C 1.62 V | ff 85 C 1.98 V | sf 85 C 1.62 V | fs 85 C 1.62 V | bound |
 |---|---|---|---|---|---|---|
-| start level of X against VDD/2 (mV) | +0.5 | −33.4 | +45.1 | +47.1 | −52.3 | ±30 |
-| C_X (fF) | 13.1 | 13.7 | 12.5 | 12.3 | 14.1 | 8 |
+| start level of X against VDD/2 (mV) | +1.7 | −22.0 | +32.0 | +33.0 | −35.4 | ±30 |
+| C_X (fF) | 19.1 | 19.7 | 18.5 | 18.3 | 20.1 | 8 |
 | inverter current, X at VDD/2 (uA) | 3.10 | 0.83 | 5.88 | 2.94 | 0.92 | 4 at tt |
 
-The island junction carries the drawn island's area and perimeter (2.8067 um2 and 6.96 um), and the deep n-well junction to the substrate carries each cell's share of the column's deep n-well (30.744 um2 and 9.261 um). X to the fixed rails then carries about 3.6 fF at tt before any MIM, about 2.6 fF of it island junction, against 0.3 fF from X to VDDA. The rules allow no MIM narrower than 1 um, so a pair of MIMs that balances the divider holds at least 12 fF. The island junction's capacitance changes by about a factor of two between sf and fs, which sets the spread of the start level over the corners, about 100 mV. The VDDA MIM of 1 x 2.5 um places the start level midway between fs and sf. With the island of the first estimate (1.69 um2, 5.2 um) and a VDDA MIM of 1 x 2.15 um the spread was 80 mV, and a single MIM from X to VDDA (1 x 1 um) gave 150 mV.
+The island junction carries the drawn island's area and perimeter (2.8067 um2 and 6.96 um), and the deep n-well junction to the substrate carries each cell's share of the column's deep n-well (30.744 um2 and 9.261 um). X to the fixed rails then carries about 3.6 fF of devices at tt before any MIM, about 2.6 fF of it island junction, against 0.3 fF from X to VDDA. The drawn cell adds 3.0 fF of wiring to the fixed rails and 0.7 fF to VDDA, which the cell's netlist carries as wire estimates. The rules allow no MIM smaller than 1 x 1 um, so a pair of MIMs that balances the divider gives about 19 fF at tt. The island junction's capacitance changes by about a factor of two between sf and fs, which sets the spread of the start level over the corners, now about 70 mV. The VDDA MIM of 1.1 x 3.22 um places the start level of the extracted cell at VDD/2 at tt. Without the VSS MIM, a VDDA MIM that centres tt gives about 14 fF but a spread of about 105 mV. Before the wiring was counted, with a VDDA MIM of 1 x 2.5 um, the spread was 100 mV, and a single MIM from X to VDDA (1 x 1 um) gave 150 mV.
 
 The island's reverse current flows into X and is taken out again by a lower leaker whose drain is 0.17 um longer than the upper one's. The first cut balanced 85 fA with 0.12 um, and the length is scaled to the drawn island's 121 fA. The balance run (`--figure balance --corner tt`) holds X of one cell at VDD/2 at 85 C with VDDA at VDD and the inverter unpowered, and takes the net current that the cell's own devices put into X. The results are given in the next table.
 
@@ -185,8 +185,8 @@ The items below are not met by the read path. Each gives the figure that misses 
 
 | item | figure | cause |
 |---|---|---|
-| C_X at most 8 fF | 12.3 to 14.1 fF | two MIMs of the least width 1 um against 3.6 fF of junctions and gates on X's fixed side (section 4.1) |
-| start level within 30 mV of VDD/2 | −52 mV at fs, +45 and +47 mV at ff and sf | the island junction's capacitance changes by about a factor of two between sf and fs |
+| C_X at most 8 fF | 18.3 to 20.1 fF | two MIMs against 3.6 fF of junctions and gates and 3.0 fF of wiring on X's fixed side (section 4.1) |
+| start level within 30 mV of VDD/2 | −35 mV at fs, +32 and +33 mV at ff and sf | the island junction's capacitance changes by about a factor of two between sf and fs |
 | injection on XR at most 2 mV, moving at most 1 mV | −9.9 to +13 mV, moving 6 to 8 mV (first sizing) | the sampling gate's nfet and pfet charges follow their own process corners and temperatures |
 | amplifier offset at most 10 mV, one sigma | 14.1 to 21.1 mV | the lvt pair's overdrive of about 1 V with inputs near VSS, while the 01v8 pair that met 7.9 mV turned off at ff and fs |
 | cells at VDD/2 ± 100 mV at least 50 mV | 46.4 at ss, 45.5 at sf, 34.4 at fs | the pull-up mismatch between a cell and its replica, and at fs the pass gate's ceiling |
