@@ -74,9 +74,11 @@ while k < 7
 * at VSS, as its leakers leave it while VDDA is down; the hold is
 * released at 9 us, enable returns at 10 us and the cells relax for at
 * least ten relaxation times of the slowest process at that temperature.
-* Near its equilibrium a nominal cell relaxes with 2.8 s at ss and 1.9 s
-* at fs at 0 C, 0.47 s at fs at 27 C and 11 ms at fs at 85 C; a shorter
-* relaxation left balanced cells a few mV short of their side.
+* Near its equilibrium a nominal cell relaxes with 3.1 s at ss and 3.8 s
+* at fs at 0 C, 0.51 s at fs at 27 C and 12 ms at fs at 85 C. A shorter
+* relaxation left balanced cells a few mV short of their side. Steps of
+* more than 1/800 of the relaxation ran ten times slower at 0 C and left
+* a balanced cell up to 3 mV from its equilibrium.
   let trelax = 5
   if tnow < 10
     let trelax = 40
@@ -84,7 +86,7 @@ while k < 7
   if tnow > 50
     let trelax = 0.3
   end
-  let tmax = trelax / 100
+  let tmax = trelax / 800
   alter @ien[pwl] = [ 0 $&drive 1e-6 $&drive 1.001e-6 0 10e-6 0 10.001e-6 $&drive ]
   alter @istart[pwl] = [ 0 $&half 1e-6 $&half 1.001e-6 0 ]
   alter @ihctl[pwl] = [ 0 1e-9 1e-6 1e-9 1.001e-6 1e-6 9e-6 1e-6 9.001e-6 0 ]

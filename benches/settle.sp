@@ -41,10 +41,11 @@ set num_threads=1
 set numdgt=12
 shell rm -f records.txt
 
-* ten relaxation times at the bench's own temperature
-let trelax = 2
+* ten relaxation times at the bench's own temperature (doc/design_notes.md
+* 1.27 has the cell's relaxation time at each corner)
+let trelax = 5
 if $temp < 10
-  let trelax = 30
+  let trelax = 40
 end
 if $temp > 50
   let trelax = 0.3
@@ -60,7 +61,7 @@ let half = supply_level / 2
 alter @ien[pwl] = [ 0 $&drive 1 $&drive ]
 alter @ihctl[pwl] = [ 0 1e-6 1e-6 1e-6 1.001e-6 0 ]
 alter istart dc = $&half
-let tmax = trelax / 100
+let tmax = trelax / 800
 tran 1m $&trelax 0 $&tmax
 let eqvals = vector(256)
 let g = 0
@@ -97,7 +98,8 @@ while g < 16
     let xstart = -1
     let tlast = -1
     let tband = -1
-    meas tran xstart find v(xg{$gs}.x{$cs}.x) at=12e-6
+*   start level 30 us after enable, once VDDA has risen at ss
+    meas tran xstart find v(xg{$gs}.x{$cs}.x) at=40e-6
     meas tran tlast when v(xg{$gs}.x{$cs}.x)=$vref_level cross=last
     let xend = v(xg{$gs}.x{$cs}.x)[length(time)-1]
 

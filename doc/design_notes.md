@@ -123,7 +123,7 @@ The amplifier's lvt pair (4/0.5), lvt latch pfets (2/0.7) and latch nfets (1.5/0
 
 ### 1.27 Two sign errors at fs from a short relaxation
 
-At fs, sample 1 of `signoff sim signoff/phekey.toml sample --corner fs` counted two sign errors, both from cell (11, 2) at 0 C, 1.62 V and 1.8 V. Its hold gave I0 of +3 and +7 aA, while its settled node lay 0.2 and 0.6 mV below VDD/2. A nominal cell released 50 mV from its equilibrium showed the cause. Near equilibrium it relaxes with 2.8 s at ss and 1.9 s at fs at 0 C, 0.47 s at fs at 27 C and 11 ms at fs at 85 C, so the bench's 15 s at 0 C and 2 s at 27 C were only five to eight relaxation times at fs, and a balanced cell had not yet crossed. The relaxation is now 40 s at 0 C and 5 s at 27 C, and the same sample with 40 s put the cell's node 2.1 mV above VDD/2 at 0 C, 1.62 V, on the side of its I0.
+At fs, sample 1 of `signoff sim signoff/phekey.toml sample --corner fs` counted two sign errors, both from cell (11, 2) at 0 C, 1.62 V and 1.8 V. Its hold gave I0 of +3 and +7 aA, while its settled node lay 0.2 and 0.6 mV below VDD/2. A nominal cell released 50 mV from its equilibrium showed the cause. Near equilibrium it relaxed with 2.8 s at ss and 1.9 s at fs at 0 C, 0.47 s at fs at 27 C and 11 ms at fs at 85 C (3.1, 3.8, 0.51 s and 12 ms with the divider of note 1.26), so the bench's 15 s at 0 C and 2 s at 27 C were only four to eight relaxation times, and a balanced cell had not yet crossed. The relaxation is now 40 s at 0 C and 5 s at 27 C. The step limit matters as much. At 0 C, 1.62 V the same cell ended 2.1, 3.2 and 2.8 mV above VDD/2 with steps of at most 0.4, 0.15 and 0.02 s, and 0.44 mV with 0.05 s, which is its I0 of 3 aA over the cell's conductance, while the 0.4 s and 0.15 s runs took twelve times the CPU time of the 0.05 s one. A balanced cell's end point thus carries an error of a few mV that depends on the step. The step limit is now 1/800 of the relaxation, which gave the value that I0 predicts. Cells that rest within a few mV of VDD/2 remain at the edge of what the transient resolves.
 
 ### 1.28 The energy measure read a negative energy
 
