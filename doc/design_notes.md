@@ -164,9 +164,23 @@ Attempt 2 centred the kicked threshold, but its long nfet could not discharge th
 
 The energy bench (`signoff sim signoff/phekey.toml energy --corner tt`, two samples, settle window 116 ms, the typical 95 % time) gave 31.8 and 33.3 pJ per bit against the limit of 2 pJ: 20 pJ per bit from the shared drivers and 12 to 13 pJ per bit from the sixteen columns. An earlier run with a 55 ms window gave 5.9 and 9.1 pJ. An operating point 30 us into the run, before enable, showed where it goes: 0.83 nA from one column's own supply and 23 nA from the shared drivers, drawn for the whole settle window. This is static leakage of the read path (the row drivers' VDDR headers and word-line drivers, read_ctrl, the sense amplifiers and the precharge), which the plan's budget left out, because it counted leakage only while reading. The fix is to keep the read path unpowered until READY, or to build its idle devices from high-threshold transistors, and it is not made in this first cut.
 
+Revision 2 keeps the read periphery behind the read_power header until READY. With the energy measure of note 1.28, `signoff sim signoff/phekey.toml energy --corner tt` gave 0.707 and 0.664 pJ per bit (schematic, 3.2 ms window) and 0.015 nA of gated leakage, so the row is met.
+
 ### 2.4 Readout at the fast corners
 
 The readout bench forces a pattern and its complement on X (the rails and VDD/2 +- 150 mV) and reads the column at 50 MHz. With the inverter of section 2.2 attempt 2 it failed 8 reads at fs, 1.62 V, 85 C in both samples: cells 150 mV above mid-supply held Y at 0.48 to 0.62 V and did not discharge the bitline within the 10 ns word-line pulse. With the first cut's inverter, `signoff run signoff/phekey.toml` gave 0 errors at tt, ss and sf, 0 and 1 at fs, and 8 and 6 at ff, 1.98 V, 85 C. The failing reads have not been traced yet. The read threshold's move over corners (section 2.2) is the first suspect, and it is the next work on the cell.
+
+### 2.5 Sign of cells that rest within a millivolt of VDD/2
+
+The sign row compares each cell's settled node with the sign of its I0, measured with X held at VDD/2 through 1 nS. For a cell whose equilibrium lies within about a millivolt of VDD/2 the comparison rests on the transient's resolution, not on the circuit. Each attempt is one run of `signoff sim signoff/phekey.toml sample --corner fs` (two fixed-seed samples), or of its deck with the points named.
+
+| attempt | change | result at fs |
+|---|---|---|
+| 1 | relaxation of ten relaxation times at 0 and 27 C (40 and 5 s), steps of 1/800 of it | the two errors of sample 1 gone; sample 2 has one error, cell (3, 9) at 27 C, 1.8 V, 1 uV below VDD/2 with I0 = +15 aA; 118 and 124 s of CPU a run |
+| 2 | attempt 1 with reltol 1e-5, point 27 C, 1.8 V alone | the same cell 3 uV above VDD/2, on its side; 27 s against 21.5 s for the point |
+| 3 | attempt 1 with reltol 1e-5, all seven points | stopped after 7 minutes with one point done, because the 0 C points take several times longer; not usable in CI |
+
+A lone nominal cell with 15 aA injected into X relaxes to 0.26 mV above its own equilibrium without the injection, at reltol 1e-4, 1e-5 and 1e-6 alike, so the 256-cell transient resolves a balanced cell less well than a single cell does. Its cause is not found. The row stays unmet with its one error at fs.
 
 ## 3. Figures of the first cut
 
