@@ -6,6 +6,8 @@
 import argparse
 from pathlib import Path
 
+from kit_devices import copy_device, device_lines
+
 ROWS = 16
 COLUMNS = 16
 PERIOD_NS = 20.0
@@ -24,37 +26,6 @@ BLOCKS = ("puc_cell", "ref_cell", "precharge", "sense_amp", "column",
 
 
 LOAD_COPIES = COLUMNS - 1
-DESIGN = Path(__file__).resolve().parent.parent / "design"
-
-
-def device_lines(block):
-    """Kit device instances of a design file, by name, with their continuations."""
-    devices, current = {}, None
-    for line in (DESIGN / f"{block}.spice").read_text().splitlines():
-        if line.startswith("+") and current:
-            devices[current].append(line)
-            continue
-        current = None
-        fields = line.split()
-        if fields and fields[0].startswith("x") and any(f.startswith("sky130_fd_pr__") for f in fields):
-            current = fields[0]
-            devices[current] = [line]
-    if not devices:
-        raise ValueError(f"no kit devices found in {block}.spice")
-    return devices
-
-
-def copy_device(lines, name, nets, copies):
-    """One device line with its nets renamed and m set to the copy count."""
-    fields = lines[0].split()
-    model_index = next(i for i, f in enumerate(fields) if f.startswith("sky130_fd_pr__"))
-    pins = [nets[pin] if pin in nets else _missing(pin) for pin in fields[1:model_index]]
-    head = f"{name:<10} " + " ".join(pins) + " " + " ".join(fields[model_index:]) + f" m={copies}"
-    return [head] + [line for line in lines[1:]]
-
-
-def _missing(pin):
-    raise ValueError(f"no bench net for pin {pin}")
 
 
 def level(entry, complement):

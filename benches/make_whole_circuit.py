@@ -5,10 +5,11 @@
 
 from pathlib import Path
 
+from kit_devices import copy_device, device_lines
+
 ROWS = 16
 COLUMNS = 16
 OUTPUT = Path(__file__).resolve().parent / "whole_circuit.spice"
-DESIGN = Path(__file__).resolve().parent.parent / "design"
 
 BLOCKS = ("puc_cell", "ref_cell", "precharge", "sense_amp", "column",
           "array_enable", "read_power", "read_ctrl", "row_driver", "array")
@@ -196,34 +197,6 @@ def drivers():
     ]
 
 
-def device_lines(block):
-    """Kit device cards of a design file by instance name, with continuations."""
-    devices, current = {}, None
-    for line in (DESIGN / f"{block}.spice").read_text().splitlines():
-        if line.startswith("+") and current:
-            devices[current].append(line)
-            continue
-        current = None
-        fields = line.split()
-        if fields and fields[0].startswith("x") and any(f.startswith("sky130_fd_pr__") for f in fields):
-            current = fields[0]
-            devices[current] = [line]
-    if not devices:
-        raise ValueError(f"no kit devices in {block}.spice")
-    return devices
-
-
-def copy_device(cards, name, nets, copies):
-    """A device card with its nets renamed and m set to the copy count."""
-    fields = cards[0].split()
-    model = next(index for index, field in enumerate(fields) if field.startswith("sky130_fd_pr__"))
-    missing = [pin for pin in fields[1:model] if pin not in nets]
-    if missing:
-        raise ValueError(f"no bench net for {missing} of {name}")
-    pins = [nets[pin] for pin in fields[1:model]]
-    return [f"{name:<14} " + " ".join(pins + fields[model:]) + f" m={copies}"] + cards[1:]
-
-
 def columns():
     lines = [
         "",
@@ -252,23 +225,23 @@ def columns():
         nets = {"X": level, "VDDR": f"vddr{row}", "WL": f"wl{row}", "Y": f"yload{row}",
                 "NL": f"nload{row}", "BL": "blload", "VDD": "vddl_sup", "VSS": "0"}
         for name in ("xinvp", "xinvn", "xlimit", "xpass"):
-            lines += copy_device(cell[name], f"{name}_{row}", nets, copies)
+            lines += copy_device(cell[name], f"{name}_{row}", nets, copies, width=14)
     nets = {"XR": "xrload", "VDDR": "vddrf", "WL": "wlr", "Y": "yrload", "NL": "nrload", "BL": "blrload",
             "SMP": "smp", "SMPB": "smpb", "VREF": "vref", "VDD": "vddl_sup", "VSS": "0"}
     for name in ("xinvp", "xinvn", "xlimit", "xpass", "xsmpn", "xsmpp"):
-        lines += copy_device(replica[name], f"{name}_ref", nets, copies)
+        lines += copy_device(replica[name], f"{name}_ref", nets, copies, width=14)
     lines.append(f"cxrload        xrload 0 {copies * 19.1:g}f")
     for node in ("blload", "blrload"):
-        lines += copy_device(precharge["xpre"], f"xpre_{node}", {"BL": node, "PCH": "pch", "VSS": "0"}, copies)
+        lines += copy_device(precharge["xpre"], f"xpre_{node}", {"BL": node, "PCH": "pch", "VSS": "0"}, copies, width=14)
         lines.append(f"c{node:<13} {node} 0 {copies * 31}f")
     nets = {"SAE": "sae", "SAEB": "saebload", "VDD": "vddp", "VSS": "0"}
     for name in ("xsaebp", "xsaebn"):
-        lines += copy_device(amplifier[name], f"{name}_load", nets, copies)
+        lines += copy_device(amplifier[name], f"{name}_load", nets, copies, width=14)
     lines.append(f"csaebload      saebload 0 {copies * 12}f")
     lines += [
         "* the other 240 cells' upper leakers on VDDA, their middle nodes at VDD/2",
     ]
-    lines += copy_device(cell["xupper"], "xupper_load", {"VDDA": "vdda", "X": "vhalf"}, ROWS * copies)
+    lines += copy_device(cell["xupper"], "xupper_load", {"VDDA": "vdda", "X": "vhalf"}, ROWS * copies, width=14)
     lines.append("")
     lines += [f"rq{c:<3} q{c} 0 10k" for c in range(1, COLUMNS)]
     return lines
