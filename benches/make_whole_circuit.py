@@ -87,6 +87,14 @@ def stimulus():
         lines += [f"icnt{bit:<2} 0 cnt{bit} 0", f"rcnt{bit:<2} cnt{bit} 0 100"]
     for bit in range(4):
         lines += [f"iscl{bit} 0 scl{bit} 0", f"rscl{bit} scl{bit} 0 100"]
+    lines += [
+        "",
+        "* step guards, breakpoint trains set by the deck",
+        "istep_start 0 step_start_a pulse(0 0 1 0.5 0.5 0 1 1)",
+        "rstep_start step_start_a 0 100",
+        "istep_read  0 step_read_a  pulse(0 0 1 0.5 0.5 0 1 1)",
+        "rstep_read  step_read_a  0 100",
+    ]
     return lines
 
 

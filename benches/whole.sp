@@ -18,11 +18,8 @@ shell rm -f records.txt
 * ---------------------------------------------------------- window per temperature
 * The window is about two relaxation times of the corner's leakers (50 ms
 * at 27 C, 5 ms at 85 C, 1.25 s at 0 C), the reference relaxation ten.
-* The settle clock runs at 1 kHz, so that the run takes a few ten thousand
-* steps. d_cosim cannot take back a step: when the analog solver rejected
-* a 0.25 ms step across READY, Icarus had already run past it and the run
-* ended in a time reversal error, so no step is longer than 50 us. Sources
-* are altered, not reloaded, because Icarus runs only once in a process.
+* Sources are altered, not reloaded, because Icarus runs only once in a
+* process.
 let supply_level = @idd_digital[dc] * 0.1
 let drive = supply_level / 100
 let fast = 0
@@ -55,7 +52,33 @@ let thold = tend + pad
 let trelease = thold + 2 * pad
 let tfree = trelease + pad
 let tstop = tfree + 10 * tau
-let tmax = period / 20
+
+* ---------------------------------------------------------- step control
+* d_cosim cannot take back a step. When the sequencer changes an output
+* inside a step, the step is cut back to that time and solved again, and
+* if that shorter step is then rejected Icarus is left ahead of the
+* analog solver (a 0.25 ms step across READY ended in a time reversal
+* error). Steps are therefore held at about 40 us or less by breakpoint
+* trains from START through the first settle periods (EN_ARRAY) and from
+* two periods before the window ends to the last read cycle (READY, the
+* read, DONE). Each train is a trapezoid with a corner every 80 us, because
+* a triangle (zero pulse width) set no breakpoints at all.
+* Between the trains and in the reference relaxation the sequencer only
+* counts settle edges or rests, and the step grows to a tenth of the
+* relaxation time, at most ten settle periods, so that d_cosim's input
+* queue (128 events) is never full.
+let tmax = 10 * period
+if tau / 10 < tmax
+  let tmax = tau / 10
+end
+let corner = 80e-6
+let train = 4 * corner
+let tguard = tstart + 10 * period
+let pulses = floor(tguard / train) + 1
+alter @istep_start[pulse] = [ 0 0 0 $&corner $&corner $&corner $&train $&pulses ]
+let tguard = tstart + window - 2 * period
+let pulses = floor((tend + pad - tguard) / train) + 1
+alter @istep_read[pulse] = [ 0 0 $&tguard $&corner $&corner $&corner $&train $&pulses ]
 
 let k = 0
 while k < 12

@@ -86,6 +86,12 @@ rscl2 scl2 0 100
 iscl3 0 scl3 0
 rscl3 scl3 0 100
 
+* step guards, breakpoint trains set by the deck
+istep_start 0 step_start_a pulse(0 0 1 0.5 0.5 0 1 1)
+rstep_start step_start_a 0 100
+istep_read  0 step_read_a  pulse(0 0 1 0.5 0.5 0 1 1)
+rstep_read  step_read_a  0 100
+
 * ---------------------------------------------------------- settle clock
 * CLK_SETTLE drives only the sequencer's RTL, so it is a digital ring:
 * a NAND whose output feeds its own input toggles every half period while
