@@ -108,10 +108,14 @@ alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 300 ]
 alter @ivdda_hold[pwl] = [ 0 0 $&tread 0 $&tclock 1 ]
 alter @ix_hold[pwl] = [ 0 0 $&tend 0 $&thold 1 $&trelease 1 $&tfree 0 ]
 
+* The read times are printed, not echoed, because echoed values keep six
+* digits, which at ss (2.508 s) puts DONE on the hold time.
 echo "window_s = $&window" >> records.txt
-echo "tread_s = $&tread" >> records.txt
+let tread_s = tread
+print tread_s >> records.txt
 echo "supply_v = $&supply_level" >> records.txt
-echo "hold_s = $&tread" >> records.txt
+let hold_s = tread
+print hold_s >> records.txt
 let relax = tstop - tfree
 echo "relax_s = $&relax" >> records.txt
 echo "tau_s = $&tau" >> records.txt
@@ -143,8 +147,10 @@ let tready = -1
 let tdone = -1
 meas tran tready when v(ready)=half rise=1
 meas tran tdone when v(done)=half rise=1
-echo "ready_s = $&tready" >> records.txt
-echo "done_s = $&tdone" >> records.txt
+let ready_s = tready
+let done_s = tdone
+print ready_s >> records.txt
+print done_s >> records.txt
 
 
 * ---------------------------------------------------------- reads
