@@ -11,7 +11,7 @@ COSIM    := build/cosim/phekey_seq_cosim.vvp
 SEQ_TB   := build/tb/phekey_seq_tb.vvp
 RESET_TB := build/tb/phekey_seq_reset_tb.vvp
 
-.PHONY: all cosim rtl fixtures sizing whole sample-read sample-large seq-bench seq-reset test signoff clean
+.PHONY: all cosim rtl fixtures sizing whole sample-read sample-large crossing seq-bench seq-reset test signoff clean
 
 all: cosim rtl $(SEQ_TB) $(RESET_TB) layout fixtures
 
@@ -59,6 +59,32 @@ sample-read: layout
 sample-large: layout
 	$(SIGNOFF) sim $(CONFIG) sample --corner tt --samples 10
 	$(SIGNOFF) sim $(CONFIG) sample --corner ss --samples 10
+
+# Outside CI: each block's shortest bench once at the crossings of the
+# corners (phekey read path, section 6). signoff's corners cannot swap the
+# passives against the devices, so only the block decks run those two.
+# Run it with -k, so that a crossing that fails leaves the others running.
+CROSSINGS    := ss_cold_high ff_hot_low ss_low_rc ff_high_rc
+CROSSING_DIR := build/crossing
+
+.PHONY: crossing-blocks crossing-periphery crossing-readout crossing-settle
+
+crossing: crossing-blocks crossing-periphery crossing-readout crossing-settle
+
+crossing-blocks:
+	$(PYTHON) sizing/readpath.py --figure start --figure crowbar --figure balance --figure read \
+	    --figure precharge --figure resolve --figure inject --figure offset $(CROSSINGS:%=--corner %)
+
+crossing-periphery:
+	$(PYTHON) sizing/periphery.py $(CROSSINGS:%=--corner %)
+
+crossing-readout: layout
+	$(SIGNOFF) sim $(CONFIG) readout --corner ff --at vdd=1.62 --out $(CROSSING_DIR)/readout_ff_hot_low
+	$(SIGNOFF) sim $(CONFIG) readout --corner ss --at vdd=1.98 --out $(CROSSING_DIR)/readout_ss_cold_high
+
+crossing-settle: layout
+	$(SIGNOFF) sim $(CONFIG) settle --corner ff --at vdd=1.62 --out $(CROSSING_DIR)/settle_ff_hot_low
+	$(SIGNOFF) sim $(CONFIG) settle --corner ss --at vdd=1.98 --out $(CROSSING_DIR)/settle_ss_cold_high
 
 # the whole circuit at typical, printing the column's word and its figures
 whole: cosim

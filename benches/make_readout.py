@@ -240,7 +240,8 @@ def deck():
     add("* ---------------------------------------------------------- forced pattern")
     add("* A fixture of 1 mS holds X of each cell at its level for 18 ns and lets")
     add("* it go 2 ns before READ rises, so X then takes the row supply's kick")
-    add("* just as XR does.")
+    add("* just as XR does. It also holds X at VDD/2 for the operating point,")
+    add("* which failed at ss, 0 C, 1.98 V with the middle nodes free.")
     expected = []
     for row in range(ROWS):
         terms = []
@@ -253,8 +254,9 @@ def deck():
             expected.append((pass_index, row, bit, PATTERN[row]))
         (a0, b0, v0), (a1, b1, v1) = terms
         node = f"xcol.xcell{row}.x"
-        add(f"bhold{row:<5} 0 {node} i=1m*((time>{a0:g}n && time<{b0:g}n) ? ({v0} - v({node})) :")
-        add(f"+ ((time>{a1:g}n && time<{b1:g}n) ? ({v1} - v({node})) : 0))")
+        add(f"bhold{row:<5} 0 {node} i=1m*((time<=0 ? (supply/2 - v({node})) : 0) +")
+        add(f"+ ((time>{a0:g}n && time<{b0:g}n) ? ({v0} - v({node})) :")
+        add(f"+ ((time>{a1:g}n && time<{b1:g}n) ? ({v1} - v({node})) : 0)))")
 
     add("")
     add("* ---------------------------------------------------------- measurements")

@@ -522,39 +522,56 @@ cvref      vref 0 26f
 * ---------------------------------------------------------- forced pattern
 * A fixture of 1 mS holds X of each cell at its level for 18 ns and lets
 * it go 2 ns before READ rises, so X then takes the row supply's kick
-* just as XR does.
-bhold0     0 xcol.xcell0.x i=1m*((time>90n && time<108n) ? (supply - v(xcol.xcell0.x)) :
-+ ((time>730n && time<748n) ? (0 - v(xcol.xcell0.x)) : 0))
-bhold1     0 xcol.xcell1.x i=1m*((time>130n && time<148n) ? (supply/2-0.100 - v(xcol.xcell1.x)) :
-+ ((time>770n && time<788n) ? (supply/2+0.100 - v(xcol.xcell1.x)) : 0))
-bhold2     0 xcol.xcell2.x i=1m*((time>170n && time<188n) ? (supply/2+0.100 - v(xcol.xcell2.x)) :
-+ ((time>810n && time<828n) ? (supply/2-0.100 - v(xcol.xcell2.x)) : 0))
-bhold3     0 xcol.xcell3.x i=1m*((time>210n && time<228n) ? (supply - v(xcol.xcell3.x)) :
-+ ((time>850n && time<868n) ? (0 - v(xcol.xcell3.x)) : 0))
-bhold4     0 xcol.xcell4.x i=1m*((time>250n && time<268n) ? (supply/2-0.100 - v(xcol.xcell4.x)) :
-+ ((time>890n && time<908n) ? (supply/2+0.100 - v(xcol.xcell4.x)) : 0))
-bhold5     0 xcol.xcell5.x i=1m*((time>290n && time<308n) ? (0 - v(xcol.xcell5.x)) :
-+ ((time>930n && time<948n) ? (supply - v(xcol.xcell5.x)) : 0))
-bhold6     0 xcol.xcell6.x i=1m*((time>330n && time<348n) ? (supply/2+0.020 - v(xcol.xcell6.x)) :
-+ ((time>970n && time<988n) ? (supply/2-0.020 - v(xcol.xcell6.x)) : 0))
-bhold7     0 xcol.xcell7.x i=1m*((time>370n && time<388n) ? (supply/2+0.100 - v(xcol.xcell7.x)) :
-+ ((time>1010n && time<1028n) ? (supply/2-0.100 - v(xcol.xcell7.x)) : 0))
-bhold8     0 xcol.xcell8.x i=1m*((time>410n && time<428n) ? (0 - v(xcol.xcell8.x)) :
-+ ((time>1050n && time<1068n) ? (supply - v(xcol.xcell8.x)) : 0))
-bhold9     0 xcol.xcell9.x i=1m*((time>450n && time<468n) ? (supply/2-0.100 - v(xcol.xcell9.x)) :
-+ ((time>1090n && time<1108n) ? (supply/2+0.100 - v(xcol.xcell9.x)) : 0))
-bhold10    0 xcol.xcell10.x i=1m*((time>490n && time<508n) ? (supply/2+0.100 - v(xcol.xcell10.x)) :
-+ ((time>1130n && time<1148n) ? (supply/2-0.100 - v(xcol.xcell10.x)) : 0))
-bhold11    0 xcol.xcell11.x i=1m*((time>530n && time<548n) ? (supply - v(xcol.xcell11.x)) :
-+ ((time>1170n && time<1188n) ? (0 - v(xcol.xcell11.x)) : 0))
-bhold12    0 xcol.xcell12.x i=1m*((time>570n && time<588n) ? (supply/2-0.020 - v(xcol.xcell12.x)) :
-+ ((time>1210n && time<1228n) ? (supply/2+0.020 - v(xcol.xcell12.x)) : 0))
-bhold13    0 xcol.xcell13.x i=1m*((time>610n && time<628n) ? (supply/2-0.100 - v(xcol.xcell13.x)) :
-+ ((time>1250n && time<1268n) ? (supply/2+0.100 - v(xcol.xcell13.x)) : 0))
-bhold14    0 xcol.xcell14.x i=1m*((time>650n && time<668n) ? (supply/2+0.100 - v(xcol.xcell14.x)) :
-+ ((time>1290n && time<1308n) ? (supply/2-0.100 - v(xcol.xcell14.x)) : 0))
-bhold15    0 xcol.xcell15.x i=1m*((time>690n && time<708n) ? (0 - v(xcol.xcell15.x)) :
-+ ((time>1330n && time<1348n) ? (supply - v(xcol.xcell15.x)) : 0))
+* just as XR does. It also holds X at VDD/2 for the operating point,
+* which failed at ss, 0 C, 1.98 V with the middle nodes free.
+bhold0     0 xcol.xcell0.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell0.x)) : 0) +
++ ((time>90n && time<108n) ? (supply - v(xcol.xcell0.x)) :
++ ((time>730n && time<748n) ? (0 - v(xcol.xcell0.x)) : 0)))
+bhold1     0 xcol.xcell1.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell1.x)) : 0) +
++ ((time>130n && time<148n) ? (supply/2-0.100 - v(xcol.xcell1.x)) :
++ ((time>770n && time<788n) ? (supply/2+0.100 - v(xcol.xcell1.x)) : 0)))
+bhold2     0 xcol.xcell2.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell2.x)) : 0) +
++ ((time>170n && time<188n) ? (supply/2+0.100 - v(xcol.xcell2.x)) :
++ ((time>810n && time<828n) ? (supply/2-0.100 - v(xcol.xcell2.x)) : 0)))
+bhold3     0 xcol.xcell3.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell3.x)) : 0) +
++ ((time>210n && time<228n) ? (supply - v(xcol.xcell3.x)) :
++ ((time>850n && time<868n) ? (0 - v(xcol.xcell3.x)) : 0)))
+bhold4     0 xcol.xcell4.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell4.x)) : 0) +
++ ((time>250n && time<268n) ? (supply/2-0.100 - v(xcol.xcell4.x)) :
++ ((time>890n && time<908n) ? (supply/2+0.100 - v(xcol.xcell4.x)) : 0)))
+bhold5     0 xcol.xcell5.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell5.x)) : 0) +
++ ((time>290n && time<308n) ? (0 - v(xcol.xcell5.x)) :
++ ((time>930n && time<948n) ? (supply - v(xcol.xcell5.x)) : 0)))
+bhold6     0 xcol.xcell6.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell6.x)) : 0) +
++ ((time>330n && time<348n) ? (supply/2+0.020 - v(xcol.xcell6.x)) :
++ ((time>970n && time<988n) ? (supply/2-0.020 - v(xcol.xcell6.x)) : 0)))
+bhold7     0 xcol.xcell7.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell7.x)) : 0) +
++ ((time>370n && time<388n) ? (supply/2+0.100 - v(xcol.xcell7.x)) :
++ ((time>1010n && time<1028n) ? (supply/2-0.100 - v(xcol.xcell7.x)) : 0)))
+bhold8     0 xcol.xcell8.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell8.x)) : 0) +
++ ((time>410n && time<428n) ? (0 - v(xcol.xcell8.x)) :
++ ((time>1050n && time<1068n) ? (supply - v(xcol.xcell8.x)) : 0)))
+bhold9     0 xcol.xcell9.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell9.x)) : 0) +
++ ((time>450n && time<468n) ? (supply/2-0.100 - v(xcol.xcell9.x)) :
++ ((time>1090n && time<1108n) ? (supply/2+0.100 - v(xcol.xcell9.x)) : 0)))
+bhold10    0 xcol.xcell10.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell10.x)) : 0) +
++ ((time>490n && time<508n) ? (supply/2+0.100 - v(xcol.xcell10.x)) :
++ ((time>1130n && time<1148n) ? (supply/2-0.100 - v(xcol.xcell10.x)) : 0)))
+bhold11    0 xcol.xcell11.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell11.x)) : 0) +
++ ((time>530n && time<548n) ? (supply - v(xcol.xcell11.x)) :
++ ((time>1170n && time<1188n) ? (0 - v(xcol.xcell11.x)) : 0)))
+bhold12    0 xcol.xcell12.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell12.x)) : 0) +
++ ((time>570n && time<588n) ? (supply/2-0.020 - v(xcol.xcell12.x)) :
++ ((time>1210n && time<1228n) ? (supply/2+0.020 - v(xcol.xcell12.x)) : 0)))
+bhold13    0 xcol.xcell13.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell13.x)) : 0) +
++ ((time>610n && time<628n) ? (supply/2-0.100 - v(xcol.xcell13.x)) :
++ ((time>1250n && time<1268n) ? (supply/2+0.100 - v(xcol.xcell13.x)) : 0)))
+bhold14    0 xcol.xcell14.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell14.x)) : 0) +
++ ((time>650n && time<668n) ? (supply/2+0.100 - v(xcol.xcell14.x)) :
++ ((time>1290n && time<1308n) ? (supply/2-0.100 - v(xcol.xcell14.x)) : 0)))
+bhold15    0 xcol.xcell15.x i=1m*((time<=0 ? (supply/2 - v(xcol.xcell15.x)) : 0) +
++ ((time>690n && time<708n) ? (0 - v(xcol.xcell15.x)) :
++ ((time>1330n && time<1348n) ? (supply - v(xcol.xcell15.x)) : 0)))
 
 * ---------------------------------------------------------- measurements
 .control

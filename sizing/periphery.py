@@ -13,6 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure
+from readpath import CROSSING_POINTS, crossing_library
 from spice import Job, SimulationError, column, control_block, library_line, run_job
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +22,7 @@ OUTPUT = PROJECT_ROOT / "build" / "sizing" / "periphery.csv"
 RUN_ROOT = PROJECT_ROOT / "build" / "sizing" / "runs"
 
 CONDITIONS = (("tt", 27, 1.8), ("ss", 0, 1.62), ("ff", 85, 1.98), ("sf", 85, 1.62), ("fs", 85, 1.62))
+CROSSINGS = tuple((name, temp, vdd) for name, (_, _, temp, vdd) in CROSSING_POINTS.items())
 PERIOD_S = 20e-9
 EN_READ_S = 20e-9
 READ_RISE_S = 110e-9
@@ -81,7 +83,7 @@ def deck(corner, temp, vdd):
 
     lines = [
         f"* read periphery at {corner} {temp} C {vdd} V",
-        library_line(corner),
+        "\n".join(crossing_library(corner)) if corner in CROSSING_POINTS else library_line(corner),
         f".temp {temp}",
         ".option gmin=1e-19 abstol=1e-19 reltol=1e-4",
         f".include {DESIGN / 'read_power.spice'}",
@@ -203,9 +205,10 @@ def figures(table, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="read periphery figures at each corner")
-    parser.add_argument("--corner", choices=[c[0] for c in CONDITIONS], action="append")
+    parser.add_argument("--corner", choices=[c[0] for c in CONDITIONS + CROSSINGS], action="append",
+                        help="a signoff corner, or a crossing run outside CI")
     chosen = parser.parse_args().corner
-    conditions = [c for c in CONDITIONS if not chosen or c[0] in chosen]
+    conditions = [c for c in CONDITIONS + CROSSINGS if c[0] in chosen] if chosen else list(CONDITIONS)
     work = [Job(f"periphery_{corner}", deck(corner, temp, vdd), ["tran.txt"])
             for corner, temp, vdd in conditions]
     with ThreadPoolExecutor(max_workers=2) as pool:

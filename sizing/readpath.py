@@ -29,11 +29,13 @@ CORNER_POINTS = {
     "fs": (85, 1.62),
 }
 # Crossing points, run once outside CI: (FET corner, passives, temp, supply)
+# The first two keep the passives of signoff's ss and ff corners, and the
+# last two swap them, so that slow devices meet small resistors and MIMs.
 CROSSING_POINTS = {
-    "ss_cold": ("ss", "nom", 0, 1.62),
-    "ff_hot_low": ("ff", "nom", 85, 1.62),
-    "ss_high_rc": ("ss", "high", 0, 1.62),
-    "ff_low_rc": ("ff", "low", 85, 1.98),
+    "ss_cold_high": ("ss", "high", 0, 1.98),
+    "ff_hot_low":   ("ff", "low", 85, 1.62),
+    "ss_low_rc":    ("ss", "low", 0, 1.62),
+    "ff_high_rc":   ("ff", "high", 85, 1.98),
 }
 COMBINED = Path(spice.MODEL_LIB).parent
 TEMPERATURES = (0, 27, 85)
@@ -49,14 +51,14 @@ RESOLVE_COMMONS = (0.05, 0.3, 0.5)
 SENTINEL = -999.0
 
 
-def crossing_library(name):
+def crossing_library(name, mismatch=False):
     """A library section of one FET corner with the passives of another."""
     fets, passives, _, _ = CROSSING_POINTS[name]
     legacy = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}[passives]
     parts = [f"parameters_fet_{fets}.spice", f"parameters_res_{passives}.spice", f"parameters_cap_{passives}.spice",
              "models_global.spice", "models_fet.spice", "models_bjt.spice", "models_diodes.spice",
              "models_resistors.spice", "models_capacitors.spice"]
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+    lines = [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {COMBINED / 'continuous' / part}" for part in parts]
     lines += [f".include {COMBINED / 'corners' / (fets + '.spice')}",
@@ -75,7 +77,7 @@ def corner_point(corner):
 
 def header(corner, temp_c, blocks, section=None):
     if corner in CROSSING_POINTS:
-        model = crossing_library(corner)
+        model = crossing_library(corner, mismatch=section is not None and section.endswith("_mm"))
     else:
         model = [library_line(section or corner)]
     lines = [f"* read path figure, {corner} {temp_c} C"] + model

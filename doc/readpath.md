@@ -2,7 +2,7 @@
 
 The read path of revision 2 compares each cell with a replica of itself. Every column holds 16 puc_cell on its bitline BL and one ref_cell on its reference bitline BLR. The ref_cell is a copy of puc_cell whose middle node XR is sampled from VREF while SMP is high. SMP falls half a cycle before the read, the row supply VDDR[r] and the reference supply VDDRF rise at the next rising edge, and X and XR take the same power-up kick. Both bitlines are held at VSS by their precharges until GD, about 1.5 ns after that edge. The word lines WL[r] and WLR then open for about 2 ns, and each inverter's pull-up charges its bitline through an NMOS pass gate. A cell whose X lies above XR pulls more weakly than the replica, so BL stays below BLR. SAE fires as the word lines close, and a PMOS-input StrongARM sense amplifier sets Q = 1 when BL < BLR. A set-reset latch holds Q until the next evaluation, and the sequencer loads it at the rising edge that ends the cycle.
 
-Every figure in this note is from schematic simulation in ngspice 45 with the kit's combined SKY130 models and the wire estimates of section 3. Nothing here is from an extracted layout. Each figure names the run that made it. The block figures come from `python3 sizing/readpath.py --figure NAME`, which writes its decks, logs and a CSV table to build/readpath/.
+Every figure in this note is from schematic simulation in ngspice 45 with the kit's combined SKY130 models and the wire estimates of section 3. Nothing here is from an extracted layout, except the precharge and sense amplifier in the runs of the readout testbench (sections 5 and 6.3), which signoff simulates as extracted. Each figure names the run that made it. The block figures come from `python3 sizing/readpath.py --figure NAME`, which writes its decks, logs and a CSV table to build/readpath/.
 
 ## 1. Blocks
 
@@ -163,21 +163,107 @@ At 0.35 um the fs corner's BLR headroom was 8.8 to 12.2 mV, and at 0.42 um it is
 
 ## 6. Crossing runs
 
-The crossing runs were made once each, outside CI, with the first sizing of revision 2 (section 4.3), with the block decks of section 4 (`--corner ss_cold`, `ff_hot_low`, `ss_high_rc`, `ff_low_rc`). The passives runs load the FET parameters of one corner with the resistor and capacitor parameters of the other extreme, through a library section that the sizing script writes. The figures are given in the next table.
+The block decks of the read path and the periphery and the readout and settle testbenches were run once, outside CI, at four crossings of the corners, with the sizes of sections 2 and 4.1 (VDDA MIM 1.1 x 3.22 um, wire estimates on X). The crossings are listed in the next table. The first two keep the passives of signoff's ss and ff corners (high R and C at ss, low at ff), and the last two swap them, so that slow devices meet small resistors and MIMs and fast devices large ones. `make -k crossing` repeats every run of this section.
 
-| figure | ss, 0 C, 1.62 V | ff, 85 C, 1.62 V | ss, high R and C, 0 C, 1.62 V | ff, low R and C, 85 C, 1.98 V |
+| crossing | devices | resistors and capacitors | temperature | supply |
 |---|---|---|---|---|
-| start level of X against VDD/2 (mV) | −23.9 | +28.7 | +11.6 | −6.0 |
-| C_X (fF) | 11.9 | 11.0 | 14.1 | 9.1 |
-| inverter current, X at VDD/2 (uA) | 0.84 | 2.79 | 0.84 | 5.90 |
-| BL − BLR, X = VREF − 100 / − 20 mV (mV) | +118 / +13.8 | +140 / +44.6 | +121 / +15.8 | +192 / +58.8 |
-| BL − BLR, X = VREF + 20 / + 100 mV (mV) | −36.3 / −138 | −26.8 / −168 | −34.8 / −137 | −30.2 / −204 |
-| Q of the four cells | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 |
-| BLR at SAE, ceiling (V) | 0.338, 0.904 | 0.780, 1.118 | 0.341, 0.904 | 1.046, 1.463 |
-| kick of X and of XR (mV) | 29.4, 30.1 | 66.7, 65.1 | 25.1, 25.8 | 102, 98.5 |
-| resolve, inputs at 0.05 / 0.5 V (ns) | 1.41 / 1.34 | 0.88 / 0.85 | 1.41 / 1.34 | 0.67 / 0.64 |
+| ss_cold_high | ss | high | 0 C | 1.98 V |
+| ff_hot_low | ff | low | 85 C | 1.62 V |
+| ss_low_rc | ss | low | 0 C | 1.62 V |
+| ff_high_rc | ff | high | 85 C | 1.98 V |
 
-Every crossing run decides the four cells correctly. The slow and cold point is the ss corner's own, and its cells at VREF − 20 mV miss 15 mV by 1.2 mV as in section 4.3. With high passives the MIMs grow against the junctions and gates, and the start level moves up by 35 mV from the ss point, while low passives move it down by 45 mV from the ff point. The readout testbench was also run at ff, 85 C, 1.62 V by `signoff sim signoff/phekey.toml readout --corner ff --at vdd=1.62` with its two mismatch samples. It gave no errors in either sample, margin_100_mv of 62.4 to 101.2, margin_20_mv of −47.7 to −13.0 with up to 2 weak errors, 143 to 171 mV of BLR headroom, droops of 29.2 to 29.8 mV on VDDR and 26.3 to 26.6 mV on VDDRF, and a droop gap of 3.4 to 3.6 mV.
+signoff's corners set res and cap together with the process, so only the block decks of this note and of the periphery run the two passives crossings. The readout and settle testbenches run the first two through signoff's `--at`.
+
+### 6.1 Block decks
+
+The block figures at the crossings are given in the next table, from `python3 sizing/readpath.py --figure F --corner C` (schematic with wire estimates, no mismatch except the offset). The balance figure is taken at 85 C at every crossing.
+
+| figure | ss_cold_high | ff_hot_low | ss_low_rc | ff_high_rc | bound |
+|---|---|---|---|---|---|
+| start level of X against VDD/2 (mV) | +31.8 | −25.2 | −73.1 | +81.8 | ±30 |
+| C_X (fF) | 22.5 | 16.1 | 17.3 | 21.3 | 8 |
+| inverter current, X at VDD/2 (uA) | 3.24 | 2.78 | 0.83 | 5.88 | 4 at tt |
+| net current into X at VDD/2, 85 C (fA) | −0.91 | −0.92 | −0.92 | −0.90 | |
+| BL − BLR, X = VREF − 100 / − 20 mV (mV) | +177 / +26.2 | +184 / +39.5 | +99.5 / +14.2 | +241 / +52.9 | +50 / +15 |
+| BL − BLR, X = VREF + 20 / + 100 mV (mV) | −42.7 / −138 | −28.5 / −149 | −32.6 / −99.6 | −37.3 / −201 | −15 / −50 |
+| Q of the four cells | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 | 0 0 1 1 |
+| BLR at SAE, ceiling (V) | 0.323, 1.245 | 0.552, 1.118 | 0.182, 0.904 | 0.842, 1.463 | BLR + 0.1 below ceiling |
+| kick of X and of XR (mV) | 52.1, 52.9 | 78.1, 77.0 | 47.2, 48.8 | 77.4, 76.7 | |
+| injection at the crossing's point (mV) | −3.7 | +5.0 | −5.7 | +4.8 | 2 |
+| injection span, 0 to 85 C, 1.62 to 1.98 V (mV) | 3.8 | 5.5 | 4.8 | 4.3 | 1 |
+| precharge, 0.5 V to 5 mV (ns) | 0.51 | 0.52 | 0.65 | 0.44 | 20 |
+| resolve, inputs at 0.05 / 0.5 V (ns) | 0.86 / 0.81 | 0.88 / 0.85 | 1.41 / 1.34 | 0.67 / 0.64 | 2 |
+| offset, mean and sigma (mV) | −2.5, 22.1 | −3.4, 17.0 | not run to its end | not run to its end | sigma 10 |
+
+Every crossing decides the four cells correctly and keeps BLR well below the pass gate's ceiling. The same read deck at ss and ff with nominal passives gave +100.8, +15.0, −31.4 and −102.5 mV at ss and +239, +52.4, −36.1 and −195 mV at ff, so the cell at VREF − 20 mV at ss_low_rc misses 15 mV by 0.8 mV where the ss corner sits at the bound. The offset runs at the two passives crossings stopped at the sizing script's limit of 300 s a deck while the machine was shared. The amplifier's netlist holds no kit resistor or capacitor, so its offset there is that of the ss and ff corners in section 4.4.
+
+The start level misses its bound at the passives crossings by 43 and 52 mV. The MIMs follow the capacitor corner while the island junction and the gates on X follow the device corner, so swapping them moves the divider's ratio where matched corners leave it. The start level also follows the supply: at ss, 0 C it is −22.0 mV at 1.62 V (section 4.1) and +31.8 mV at 1.98 V.
+
+### 6.2 Periphery
+
+The periphery deck (`python3 sizing/periphery.py --corner C`) holds read_power, read_ctrl, the selected, reference and all-VSS row drivers with 16 cell inverters each, and the 14 idle row drivers. Its figures at the crossings are given in the next table (schematic).
+
+| figure | ss_cold_high | ff_hot_low | ss_low_rc | ff_high_rc | bound |
+|---|---|---|---|---|---|
+| gated leakage from VDD (nA) | 0.032 | 0.92 | 0.0023 | 1.26 | 0.1 at tt |
+| VDDP to 99 % after EN_READ (ns) | 8.1 | 9.9 | 12.3 | 7.2 | |
+| IDLE released after EN_READ (ns) | 18.0 | 22.9 | 25.2 | 17.6 | |
+| VDDR glitch during wake-up (mV) | 61.8 | 41.8 | 45.9 | 52.4 | |
+| word line opens after CLK (ns) | 1.75 | 2.25 | 2.88 | 1.55 | |
+| word line pulse (ns) | 1.93 | 2.45 | 2.91 | 1.77 | |
+| word line rise, 10 to 90 % (ps) | 194 | 210 | 269 | 171 | 1000 |
+| SAE after the word line closes (ns) | 0.37 | 0.68 | 0.76 | 0.40 | |
+| droop difference, inputs at VDD (mV) | +1.6 | +2.7 | +0.9 | +3.7 | 4 |
+| droop difference, inputs at VSS (mV) | −9.8 | −9.9 | −8.7 | −12.0 | 4 |
+
+The deck's loads are lumped capacitors, not the kit's, so the passives crossings give exactly the figures of its ss and ff runs (the same command without `--corner` gave −8.69 and −12.03 mV of droop difference and 0.0023 and 1.26 nA of leakage there). The row with every input at VSS droops 8.7 to 12.0 mV more than the reference row, within the 8.1 to 12.0 mV that the same command gives at the five corners. The gated leakage of 0.92 to 1.26 nA at ff is hot leakage, against a budget that holds at tt (0.015 nA there). The VDDR glitch reaches 61.8 mV at ss_cold_high, above the 45 to 53 mV of the corners.
+
+### 6.3 Readout and settle testbenches
+
+The readout testbench ran at ff, 85 C, 1.62 V (`signoff sim signoff/phekey.toml readout --corner ff --at vdd=1.62`) and at ss, 0 C, 1.98 V (`--corner ss --at vdd=1.98`), each with its two mismatch samples, with the corner's own passives (schematic cells and periphery, extracted precharge and sense amplifier). Its figures are given in the next table, each cell giving sample 1, then sample 2.
+
+| figure | ff, 85 C, 1.62 V | ss, 0 C, 1.98 V | bound |
+|---|---|---|---|
+| bit_errors | 0, 0 | 0, 0 | 0 |
+| margin_100_mv | 110.5, 56.3 | 93.2, 16.6 | at least 50 |
+| margin_20_mv | +14.4, −32.7 | +18.1, −50.4 | at least 15 |
+| weak_errors | 0, 2 | 0, 2 | |
+| blr_max_v | 0.618, 0.712 | 0.399, 0.474 | |
+| blr_headroom_mv | 363, 262 | 708, 625 | at least 0 |
+| droop_vddr_mv | 20.1, 20.1 | 15.4, 16.2 | |
+| droop_vddrf_mv | 19.1, 19.2 | 16.3, 16.2 | |
+| droop_gap_mv | 1.04, 0.96 | 1.49, 0.61 | 4 |
+| failures | 0, 0 | 0, 0 | 0 |
+
+At ss, 0 C, 1.98 V the operating point of sample 2 failed through gmin and source stepping with the middle nodes free, and its transient operating point had not finished after 20 minutes. Holding X of each cell at VDD/2 at the operating point made it converge by dynamic gmin stepping in seconds, so the readout testbench now holds X there until the transient starts. Its cells relax over seconds, so the hold leaves the reads alone: sample 1 gave the same margins within 1 uV with either deck, and a row droop 0.09 mV lower. Both columns above are from the mended deck. The ff point was run with both decks, and its figures agree within 0.01 mV. CI's runs at the five corners have not been repeated with the mended deck.
+
+The readout is error-free at both crossings. In sample 2 at ss, 0 C, 1.98 V the cell of row 2 at VREF − 100 mV read BL 0.371 V against BLR 0.355 V, only 16.6 mV apart, against the least of 46 mV at the signoff corners. This case was not traced further. The cell-to-replica pull-up mismatch of section 7 is the suspected cause.
+
+The settle testbench ran at the same two points (`signoff sim signoff/phekey.toml settle --corner ff --at vdd=1.62` and `--corner ss --at vdd=1.98`, schematic with wire estimates). Its figures are given in the next table, sample 1, then sample 2.
+
+| figure | ff, 85 C, 1.62 V | ss, 0 C, 1.98 V | bound |
+|---|---|---|---|
+| t95 (ms) | 0.462, 0.437 | 641, 856 | 20 |
+| median of the 10 % band (ms) | 3.59, 3.54 | 4513, 4534 | |
+| unsettled | 0, 0 | 0, 0 | |
+| ones share | 0.520, 0.520 | 0.520, 0.520 | 0.40 to 0.60 |
+| start level against VREF, mean and largest (mV) | −25.4, 29.2 and −25.4, 30.7 | +31.9, 35.2 and +31.7, 35.6 | |
+
+At ff, 1.62 V the settle row is not judged by signoff, which takes a t95 of 0.46 ms against a limit of 20 ms for a figure printed without its prefix. At ss, 0 C, 1.98 V the start level lies 32 mV above VREF, and t95 is three to four times the 204 to 229 ms of the ss corner at 1.62 V. The whole, sample, start-up and energy testbenches were not run at the crossings.
+
+### 6.4 Run times
+
+The CPU times of the runs are given in the next table, as the `time` of each command on a shared machine.
+
+| run | CPU time |
+|---|---|
+| readpath.py, start, crowbar, balance, read, precharge and resolve at the four crossings | 71 s |
+| readpath.py, inject and offset at the four crossings | 35.6 min |
+| periphery.py at the four crossings | 4.8 min |
+| readout, ff, 1.62 V, two samples (before the mend, then mended) | 7.1 min, 8.7 min |
+| readout, ss, 1.98 V, two samples (before the mend, sample 2 stopped at 20 min, then mended) | 23.8 min, 9.6 min |
+| settle, ff, 1.62 V, two samples | 1.8 min |
+| settle, ss, 1.98 V, two samples | 7.2 min |
 
 ## 7. Open items
 
@@ -186,7 +272,7 @@ The items below are not met by the read path. Each gives the figure that misses 
 | item | figure | cause |
 |---|---|---|
 | C_X at most 8 fF | 18.3 to 20.1 fF | two MIMs against 3.6 fF of junctions and gates and 3.0 fF of wiring on X's fixed side (section 4.1) |
-| start level within 30 mV of VDD/2 | −35 mV at fs, +32 and +33 mV at ff and sf | the island junction's capacitance changes by about a factor of two between sf and fs |
+| start level within 30 mV of VDD/2 | −35 mV at fs, +32 and +33 mV at ff and sf, −73 and +82 mV at the passives crossings (section 6) | the island junction's capacitance changes by about a factor of two between sf and fs, and the MIMs follow the capacitor corner while the junction follows the devices |
 | injection on XR at most 2 mV, moving at most 1 mV | −9.9 to +13 mV, moving 6 to 8 mV (first sizing) | the sampling gate's nfet and pfet charges follow their own process corners and temperatures |
 | amplifier offset at most 10 mV, one sigma | 14.1 to 21.1 mV | the lvt pair's overdrive of about 1 V with inputs near VSS, while the 01v8 pair that met 7.9 mV turned off at ff and fs |
 | cells at VDD/2 ± 100 mV at least 50 mV | 46.4 at ss, 45.5 at sf, 34.4 at fs | the pull-up mismatch between a cell and its replica, and at fs the pass gate's ceiling |
