@@ -16,8 +16,10 @@ set numdgt=12
 shell rm -f records.txt
 
 * ---------------------------------------------------------- window per temperature
-* The window is about two relaxation times of the corner's leakers (50 ms
-* at 27 C, 5 ms at 85 C, 1.25 s at 0 C), the reference relaxation ten.
+* The window holds at least three times the settle bench's t95 at the
+* corner's temperature. The reference relaxes for ten relaxation times of
+* a cell near its equilibrium at the slowest process of that temperature
+* (70 ms at 27 C, 3.2 s at 0 C, 12 ms at 85 C, doc/design_notes.md 1.27).
 * Sources are altered, not reloaded, because Icarus runs only once in a
 * process.
 let supply_level = @idd_digital[dc] * 0.1
@@ -27,14 +29,14 @@ let slow = drive
 let period = 1e-3
 let count = 100
 let scale = 0
-let tau = 50e-3
+let tau = 70e-3
 if $temp < 10
   let count = 2500
-  let tau = 1.25
+  let tau = 3.2
 end
 if $temp > 50
   let count = 10
-  let tau = 5e-3
+  let tau = 12e-3
 end
 let window = count * 2^scale * period
 let tstart = 20e-6
