@@ -56,9 +56,15 @@ fixtures:
 sample-read: layout
 	$(SIGNOFF) sim $(CONFIG) sample_read --corner tt
 
+# Both corners run even where the first misses a row, and the target
+# fails if either did.
 sample-large: layout
-	$(SIGNOFF) sim $(CONFIG) sample --corner tt --samples 10
-	$(SIGNOFF) sim $(CONFIG) sample --corner ss --samples 10
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) sample --corner tt --samples 10 || status=1; \
+	cp build/signoff/phekey.sim.sample/spec/values.csv build/sample-large-tt.csv || status=1; \
+	$(SIGNOFF) sim $(CONFIG) sample --corner ss --samples 10 || status=1; \
+	cp build/signoff/phekey.sim.sample/spec/values.csv build/sample-large-ss.csv || status=1; \
+	exit $$status
 
 # Outside CI: each block's shortest bench once at the crossings of the
 # corners (phekey read path, section 6). signoff's corners cannot swap the

@@ -42,7 +42,7 @@ With fifteen full sense amplifiers as the other columns' load, one microsecond o
 
 ### 1.10 An analog settle clock made the whole bench an hour long
 
-With CLK_SETTLE from a pulse source, each period of the settle window cost about 45 time points at 5 to 10 ms each, so the 10,000 periods of the typical window would have taken about 50 CPU minutes. CLK_SETTLE drives only the sequencer's RTL, so it now enters as a digital clock from an XSPICE oscillator (100 kHz, and 1 kHz at the slow corner), and the analog circuit takes long steps between the sequencer's events. The oscillator skips periods when a time step is longer than half its period: with steps of 1 ms, READY had not come 0.2 s after a window of 20,000 periods, and with steps of 5 us it came at 0.20005 s. The maximum step is therefore half the settle clock's period.
+With CLK_SETTLE from a pulse source, each period of the settle window cost about 45 time points at 5 to 10 ms each, so the 10,000 periods of the typical window would have taken about 50 CPU minutes. CLK_SETTLE drives only the sequencer's RTL, so it now enters as a digital clock from an XSPICE oscillator (100 kHz, and 1 kHz at the slow corner), and the analog circuit takes long steps between the sequencer's events. The oscillator skips periods when a time step is longer than half its period: with steps of 1 ms, READY had not come 0.2 s after a window of 20,000 periods, and with steps of 5 us it came at 0.20005 s. The maximum step was therefore set to half the settle clock's period. Note 1.29 gives the cause (d_cosim's input queue of 128 events) and the step control that replaced it.
 
 ### 1.11 Echoed times lost the read timing
 
@@ -90,7 +90,7 @@ Cells at VSS charge their bitlines fastest, which the sizing against inverters a
 
 ### 1.22 The whole bench lost the settle clock's edges
 
-d_cosim takes the settle clock's edges only at analog time points. With analog steps of 2.5 ms READY never came, and at 0.25 ms a step rejected across READY left Icarus ahead of the analog solver and ended the run in a time reversal error. The whole bench runs its settle clock, a ring of kit NAND gates, at 1 kHz with steps of at most 50 us.
+d_cosim takes the settle clock's edges only at analog time points. With analog steps of 2.5 ms READY never came, and at 0.25 ms a step rejected across READY left Icarus ahead of the analog solver and ended the run in a time reversal error. The whole bench runs its settle clock, an XSPICE NAND ring, at 1 kHz, and holds its steps at 50 us or less where the sequencer changes an output (note 1.29).
 
 ### 1.23 The sample bench cannot read the array within CI's time
 
@@ -119,7 +119,7 @@ Each slip below was found by Magic's or KLayout's DRC or by netgen and mended in
 
 ### 1.26 Drawing the column against the final netlists
 
-The amplifier's lvt pair (4/0.5), lvt latch pfets (2/0.7) and latch nfets (1.5/0.5) were drawn as two fingers a side after LVS found the older sizes. Once the sampling gate's dummies were dropped, its XR riser landed on the VSS strap and shorted XR to VSS; the gate was moved. The lower drain's 0.17 um would have widened the island, so the tap-to-ring margin went to 0.29 um and the island stays 2.21 x 1.27 um. The 2.5 um VDDA MIM left no room for a via2, so the VDDA plate is a full-height met3 strip joined across the rows. With the OUTN column beside INP, BL took 0.56 fF from OUTN and one sample at sf read BL 51.6 mV below BLR as 0; static VDD beside INP and IDLE beside the latch bring that coupling under 0.01 fF. Not mended: the drawn X carries 2.9 fF of wiring to fixed rails against 0.6 fF to VDDA, which the divider of the netlist leaves out, so the extracted cell starts 97 mV below VREF at ss and its t95 there is 1.70 and 1.83 s (`signoff sim signoff/puc_cell.toml settle --corner ss`). The divider must be resized with the extracted figures.
+The amplifier's lvt pair (4/0.5), lvt latch pfets (2/0.7) and latch nfets (1.5/0.5) were drawn as two fingers a side after LVS found the older sizes. Once the sampling gate's dummies were dropped, its XR riser landed on the VSS strap and shorted XR to VSS; the gate was moved. The lower drain's 0.17 um would have widened the island, so the tap-to-ring margin went to 0.29 um and the island stays 2.21 x 1.27 um. The 2.5 um VDDA MIM left no room for a via2, so the VDDA plate is a full-height met3 strip joined across the rows. With the OUTN column beside INP, BL took 0.56 fF from OUTN and one sample at sf read BL 51.6 mV below BLR as 0; static VDD beside INP and IDLE beside the latch bring that coupling under 0.01 fF. The drawn X carried 2.9 fF of wiring to fixed rails against 0.6 fF to VDDA, which the divider of the netlist left out, so the extracted cell started 97 mV below VREF at ss and its t95 there was 1.70 and 1.83 s. The VDDA MIM is now 1.1 x 3.22 um, sized with the redrawn cell's extracted wiring (3.0 fF to fixed rails, 0.68 fF to VDDA), and puc_cell and ref_cell carry that wiring as wire estimates, which the LVS netlists leave out. The extracted cell starts 0.5 and 0.4 mV above VREF at tt, and its t95 at ss is 478 and 816 ms (`signoff sim signoff/puc_cell.toml settle --corner ss`). The start level spreads over about 70 mV across the corners, and C_X is 18.3 to 20.1 fF.
 
 ### 1.27 Two sign errors at fs from a short relaxation
 
@@ -128,6 +128,30 @@ At fs, sample 1 of `signoff sim signoff/phekey.toml sample --corner fs` counted 
 ### 1.28 The energy measure read a negative energy
 
 The energy bench's sample 1 at tt printed -10.6 pJ for the drivers, where sample 2 gave +168 pJ. The transient's own points, written out and summed by the trapezoidal rule, give +181 pJ for sample 1, and ngspice's integ() function gives the same. ngspice's `meas integ` misread the run, whose window holds steps of 2.5 us beside the read's steps of 20 ps. The bench now reads the running integral from integ() at enable and at the last bit.
+
+### 1.29 The whole bench spent its time in steps where the sequencer was idle
+
+The whole bench held every step at 50 us to protect d_cosim, about 300,000 steps at ss, so both ss runs stopped at the bench's 20-minute limit. d_cosim runs Icarus only after a step has passed its error test. Icarus gets ahead of the analog solver only when it changes an output inside a step that is then cut back and rejected, and the sequencer changes outputs only at EN_ARRAY, READY and the read. Breakpoint trains now hold the step at 41 us or less from START through the first settle periods and from two periods before the window ends to the last read cycle. Elsewhere the step may grow to a tenth of the relaxation time and at most ten settle periods, so that d_cosim's input queue of 128 events never fills. At tt the figures, READY, DONE and every equilibrium are unchanged within 0.05 mV, the run takes 22,069 steps, and the ss runs finish in about ten minutes with no time reversal in their logs. The read now takes most of a run's time.
+
+### 1.30 A pulse train of zero width set no breakpoints
+
+The first breakpoint train was a triangle (zero pulse width, period equal to rise plus fall), and it set no breakpoints at all. The trains are trapezoids with equal rise, width and fall.
+
+### 1.31 DONE was recorded on the hold time at ss
+
+Echoed times keep six digits, so at ss DONE at 2.508025 s was written as 2.50802 s, equal to the hold time, and the post refused both runs. The read times are written with `print` at full precision.
+
+### 1.32 The start level follows both the device and the capacitor corner
+
+The MIMs follow the capacitor corner, while the island junction and the gates on X follow the device corner. The crossing runs (doc/readpath.md section 6) put X at enable at -73 mV with ss devices and low R and C and at +82 mV with ff devices and high R and C. It also moves with supply, from -22 mV at 1.62 V to +32 mV at 1.98 V at ss, 0 C, where t95 becomes 641 and 856 ms. A divider whose two sides follow the same corner would be needed, and it is not made. The cases are listed.
+
+### 1.33 The readout bench's operating point failed with X free
+
+At ss, 0 C, 1.98 V the operating point of the readout bench failed through every gmin and source-stepping method, and the transient operating point that followed had not finished after 20 minutes. The cells' middle nodes have no defined operating point when they float. The bench now holds each X at VDD/2 for the operating point alone (`time <= 0`). Sample 1 gives the same margins within 1 uV with either deck.
+
+### 1.34 The settle bench read the start level before VDDA had risen
+
+At ss, 0 C, 1.62 V the enable switch's high-threshold pfets charge the 256 cells' VDDA plates slowly, so VDDA is at 1.585 V 2 us after enable and reaches 1.62 V by 20 us. The settle bench read X 2 us after enable and printed the start offset about 18 mV low. It now reads X 30 us after enable. The t95 is taken from crossings and did not change.
 
 ## 2. Rows not met
 
@@ -180,7 +204,7 @@ The sign row compares each cell's settled node with the sign of its I0, measured
 | 2 | attempt 1 with reltol 1e-5, point 27 C, 1.8 V alone | the same cell 3 uV above VDD/2, on its side; 27 s against 21.5 s for the point |
 | 3 | attempt 1 with reltol 1e-5, all seven points | stopped after 7 minutes with one point done, because the 0 C points take several times longer; not usable in CI |
 
-A lone nominal cell with 15 aA injected into X relaxes to 0.26 mV above its own equilibrium without the injection, at reltol 1e-4, 1e-5 and 1e-6 alike, so the 256-cell transient resolves a balanced cell less well than a single cell does. Its cause is not found. The row stays unmet with its one error at fs.
+A lone nominal cell with 15 aA injected into X relaxes to 0.26 mV above its own equilibrium without the injection, at reltol 1e-4, 1e-5 and 1e-6 alike, so the 256-cell transient resolves a balanced cell less well than a single cell does. Its cause is not found. The row stays unmet with its one error at fs. `make sample-large` found the same kind of error in one of ten samples at tt, cell (6, 12) at 0 C, 1.62 V, with I0 of -1.8 aA and its node 0.21 mV above VDD/2.
 
 ## 3. Figures of the first cut
 
