@@ -54,6 +54,8 @@ make test
 
 `bash .ci/run` runs all of CI: the build (the sequencer, its benches, the layout GDS and its LVS netlists, the generated bench fixtures), `signoff run` whole on each configuration in signoff/ (phekey.toml, column.toml and puc_cell.toml), the CPU and wall time of every bench, the pending list and the tests.
 
+Three targets run outside CI because of their time. `make sample-large` runs ten fixed-seed samples of the sample bench at tt and at ss, `make -k crossing` runs each block's shortest bench at the crossings of device corner, passives, temperature and supply (doc/readpath.md section 6), and `make sample-read` reads the 256-cell sample through the array's read path.
+
 ## 3. Tools
 
 The project needs ngspice 45 with XSPICE d_cosim and KLU, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, pytest and gdstk 1.0.2, Magic, netgen and KLayout (which signoff calls for the drawn blocks), the SKY130 kit in $PDK_ROOT, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
@@ -84,7 +86,7 @@ A readout takes 264 CLK_READ cycles from the first edge after READY to DONE, fou
 | design/ | one hand-written SPICE subcircuit a block, and the levels column.spice and array.spice |
 | layout/ | the gdstk script that draws the column and its cells, and the script of its picture |
 | rtl/ | the sequencer phekey_seq and its d_cosim wrapper |
-| benches/ | ngspice decks, one a row group, their generated fixtures with generate.py and make_whole_circuit.py, phekey_post.py, which turns their records into figures, and run_times.py, which logs the benches' CPU time |
+| benches/ | ngspice decks, one a row group, their generated fixtures with their generators (generate.py, make_readout.py and make_whole_circuit.py, which share kit_devices.py), phekey_post.py, which turns their records into figures, and run_times.py, which logs the benches' CPU time |
 | sizing/ | the sizing sweeps (`make sizing`), which write tables to build/sizing/ |
 | tb/ | the sequencer's Icarus benches |
 | signoff/ | the configurations, the locked limits and the pending list |
