@@ -209,3 +209,32 @@ A lone nominal cell with 15 aA injected into X relaxes to 0.26 mV above its own 
 ## 3. Figures of the first cut
 
 The figures of the first cut, from `signoff run signoff/phekey.toml`, are in the results table of the README, and the rows not met stand in signoff/pending with their figures.
+
+## 4. Larger fixed-seed sample
+
+`make sample-large` ran the sample bench with ten fixed-seed samples at tt (27 C, 1.8 V) and at ss (0 C, 1.62 V), on the schematic with the divider of note 1.26, outside CI. Each sample is 256 cells taken through the seven temperature and supply points, and its bits are the settled nodes against VREF, so the drift of the read path is not in these flips. The next table gives every sample, including those that miss the sign row.
+
+| corner, sample | sign errors (bits) | flips (%) | ones share |
+|---|---|---|---|
+| tt sample 1 | 0 | 0.00 | 0.520 |
+| tt sample 2 | 0 | 0.00 | 0.520 |
+| tt sample 3 | 0 | 0.00 | 0.496 |
+| tt sample 4 | 0 | 0.00 | 0.555 |
+| tt sample 5 | 0 | 0.00 | 0.492 |
+| tt sample 6 | 0 | 0.00 | 0.500 |
+| tt sample 7 | 0 | 0.00 | 0.512 |
+| tt sample 8 | 0 | 0.00 | 0.453 |
+| tt sample 9 | 0 | 0.00 | 0.543 |
+| tt sample 10 | 1 | 0.39 | 0.516 |
+| ss sample 1 | 0 | 0.00 | 0.520 |
+| ss sample 2 | 0 | 0.00 | 0.520 |
+| ss sample 3 | 0 | 0.00 | 0.496 |
+| ss sample 4 | 0 | 0.39 | 0.555 |
+| ss sample 5 | 0 | 0.00 | 0.492 |
+| ss sample 6 | 0 | 0.39 | 0.500 |
+| ss sample 7 | 1 | 0.39 | 0.512 |
+| ss sample 8 | 1 | 0.78 | 0.449 |
+| ss sample 9 | 0 | 0.00 | 0.543 |
+| ss sample 10 | 0 | 0.39 | 0.516 |
+
+Flips stay at or below 0.78 % and the ones share at 0.449 to 0.555 in all twenty samples. The three sign errors are each a single cell that rests within a millivolt of VDD/2 (section 2.5). The same seed gives the same ones share at both corners in most samples, because the sign of I0 follows the mismatch of the pair, which the corner scales but rarely reverses.
