@@ -237,4 +237,4 @@ The figures of the first cut, from `signoff run signoff/phekey.toml`, are in the
 | ss sample 9 | 0 | 0.00 | 0.543 |
 | ss sample 10 | 0 | 0.39 | 0.516 |
 
-Flips stay at or below 0.78 % and the ones share at 0.449 to 0.555 in all twenty samples. The three sign errors are each a single cell that rests within a millivolt of VDD/2 (section 2.5). The same seed gives the same ones share at both corners in most samples, because the sign of I0 follows the mismatch of the pair, which the corner scales but rarely reverses.
+Flips stay at or below 0.78 % and the ones share at 0.449 to 0.555 in all twenty samples. The three sign errors are each a single cell that rests within a millivolt of VDD/2 (section 2.5). The same seed gives the same ones share at both corners in most samples, because the sign of I0 follows the mismatch of the pair, and both corners draw the same mismatch for a seed.
