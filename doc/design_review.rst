@@ -208,7 +208,11 @@ unless a row says otherwise, and each names its run.
      - Two MIMs place X near VREF at enable. Attempts 2 and 3 are in the
        design notes, section 2.1; the row stays unmet.
      - Settle bench at ss: 229 and 204 ms (attempt 2), 47 and 64 ms with
-       4 um leakers (attempt 3).
+       4 um leakers (attempt 3); with the divider resized for the drawn
+       wiring, 526 and 714 ms on the schematic
+       (``signoff sim signoff/phekey.toml settle --corner ss``) and 478 and
+       816 ms on the extracted cell (``signoff sim signoff/puc_cell.toml
+       settle --corner ss``).
    * - 15
      - The whole bench's reference collapsed when DONE dropped VDDA, so a
        cut window passed.
@@ -218,7 +222,8 @@ unless a row says otherwise, and each names its run.
      - Whole bench records (hold before DONE and relaxation length
        checked in benches/phekey_post.py). The cut-window case is kept for
        the settle bench (tests/cases/settle_cut_1ms.txt, 38 of 256 cells
-       unsettled); a whole-bench case is not made yet (listed).
+       unsettled) and the post's case in tests/test_post.py; a whole-bench
+       run with a cut window is not made (listed).
    * - 16
      - The sign row could not fail, and flips were read at the inverter.
      - serious
@@ -244,7 +249,11 @@ unless a row says otherwise, and each names its run.
        operating point that fell back to a transient, now refused by
        benches/phekey_post.py from the run's log; the readout errors
        belonged to the first cut's read path, replaced.
-     - Whole bench at ss, sample bench at fs, readout bench at ff.
+     - Whole bench at ss: READY at 2.505 s and 0 errors in both samples
+       (design notes 1.29 to 1.31). Sample bench at fs: the operating
+       point is refused on fallback; two sign errors from a short
+       relaxation mended (design notes 1.27), one left at the transient's
+       resolution (design notes 2.5). Readout bench at ff in CI.
    * - 19
      - The amplifier's operating point sat on its metastable point.
      - minor
@@ -278,13 +287,17 @@ unless a row says otherwise, and each names its run.
      - serious
      - The settle bench prints the median time into the 10 % band about
        each cell's own equilibrium (median_ms).
-     - Settle bench at tt: 137 and 140 ms.
+     - Settle bench at tt: 137 and 140 ms; at ss with the resized divider
+       4554 and 4561 ms (``signoff sim signoff/phekey.toml settle --corner
+       ss``).
    * - 24
      - The energy table did not close.
      - serious
      - Gated leakage under 0.1 nA, supplies up for one cycle, inverter
        current 3.1 uA at VREF.
-     - Energy bench at tt, window 3.2 ms (CI run in the README).
+     - Energy bench at tt, window 3.2 ms: 0.707 and 0.664 pJ per bit
+       (``signoff sim signoff/phekey.toml energy --corner tt``, design notes
+       1.28); the CI run is in the README.
    * - 25
      - Shot noise of X is invisible to noiseless transients.
      - minor
