@@ -204,7 +204,7 @@ The sign row compares each cell's settled node with the sign of its I0, measured
 | 2 | attempt 1 with reltol 1e-5, point 27 C, 1.8 V alone | the same cell 3 uV above VDD/2, on its side; 27 s against 21.5 s for the point |
 | 3 | attempt 1 with reltol 1e-5, all seven points | stopped after 7 minutes with one point done, because the 0 C points take several times longer; not usable in CI |
 
-A lone nominal cell with 15 aA injected into X relaxes to 0.26 mV above its own equilibrium without the injection, at reltol 1e-4, 1e-5 and 1e-6 alike, so the 256-cell transient resolves a balanced cell less well than a single cell does. Its cause is not found. The row stays unmet with its one error at fs. `make sample-large` found the same kind of error in one of ten samples at tt, cell (6, 12) at 0 C, 1.62 V, with I0 of -1.8 aA and its node 0.21 mV above VDD/2.
+A lone nominal cell at fs, 0 C, 1.62 V, taken through the bench's own start with its I0 at VDD/2 trimmed to zero by 22.4 aA injected into X, ends 1.19 mV below VDD/2 after the bench's 40 s, and -0.23 and +0.84 mV after 160 s with steps of at most 0.05 and 0.2 s. Near balance the cell relaxes more slowly than a cell 10 mV away from its equilibrium, and the step moves its end point by about a millivolt. A cell within about a millivolt of balance therefore cannot be put on its side by the transient within CI's time. An operating point solved from the relaxed state would be the next attempt. The row stays unmet with its one error at fs. `make sample-large` found the same kind of error in one of ten samples at tt, cell (6, 12) at 0 C, 1.62 V, with I0 of -1.8 aA and its node 0.21 mV above VDD/2.
 
 ## 3. Figures of the first cut
 
