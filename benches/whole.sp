@@ -17,9 +17,10 @@ shell rm -f records.txt
 
 * ---------------------------------------------------------- window per temperature
 * The window holds at least three times the settle bench's t95 at the
-* corner's temperature. The reference relaxes for ten relaxation times of
-* a cell near its equilibrium at the slowest process of that temperature
-* (70 ms at 27 C, 3.2 s at 0 C, 12 ms at 85 C, doc/design_notes.md 1.27).
+* corner's temperature. The reference relaxes for eleven relaxation times
+* of a cell near its equilibrium at the slowest process of that temperature
+* (70 ms at 27 C, 3.2 s at 0 C, 12 ms at 85 C, doc/design_notes.md 1.27),
+* so that the echoed times still show at least ten.
 * Sources are altered, not reloaded, because Icarus runs only once in a
 * process.
 let supply_level = @idd_digital[dc] * 0.1
@@ -53,7 +54,7 @@ let tend = tread + 6e-6 + pad
 let thold = tend + pad
 let trelease = thold + 2 * pad
 let tfree = trelease + pad
-let tstop = tfree + 10 * tau
+let tstop = tfree + 11 * tau
 
 * ---------------------------------------------------------- step control
 * d_cosim cannot take back a step. When the sequencer changes an output
