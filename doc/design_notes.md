@@ -153,6 +153,10 @@ At ss, 0 C, 1.98 V the operating point of the readout bench failed through every
 
 At ss, 0 C, 1.62 V the enable switch's high-threshold pfets charge the 256 cells' VDDA plates slowly, so VDDA is at 1.585 V 2 us after enable and reaches 1.62 V by 20 us. The settle bench read X 2 us after enable and printed the start offset about 18 mV low. It now reads X 30 us after enable. The t95 is taken from crossings and did not change.
 
+### 1.35 The whole bench's reference fell short of ten relaxation times
+
+With the reference relaxation set to exactly ten relaxation times, the CI run of commit 47006f5 refused both whole runs at tt, because the six-digit records gave 0.7 s of relaxation against ten times 0.07 s, which is 0.7000000000000001 in the post's arithmetic. The deck now relaxes for eleven relaxation times, and the post keeps its check as it is.
+
 ## 2. Rows not met
 
 ### 2.1 Settle time at ss, 0 C, 1.62 V
