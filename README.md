@@ -24,25 +24,25 @@ phekey is a 256-bit physically unclonable constant for an optical-link transceiv
 
 ## 1. Results
 
-The figures of revision 2 come from one run of `bash .ci/run` on a clean clone (`signoff run` on signoff/column.toml, phekey.toml and puc_cell.toml, two fixed-seed mismatch samples a corner). The column and its leaves precharge and sense_amp are extracted layout (Magic, C only); everything else is schematic. The full list of open items is signoff/pending, which CI prints.
+The figures of revision 2 come from one run of `bash .ci/run` on a clean clone of commit 58c5bd6 (`signoff run` on signoff/column.toml, phekey.toml and puc_cell.toml, two fixed-seed mismatch samples a corner). In column.toml the column is extracted layout (Magic, C only). In phekey.toml the leaves precharge and sense_amp are extracted, and everything else is schematic with wire estimates. The full list of open items is signoff/pending, which CI prints. The corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V), ff (85 C, 1.98 V), sf and fs (85 C, 1.62 V). The next table gives each row with its two samples at each corner.
 
-| row | limit | result | source | status |
-|---|---|---|---|---|
-| readout, column.toml (bit errors) | 0 | 0 at every corner and sample | extracted column | met |
-| readout, phekey.toml (bit errors) | 0 | 0 at every corner and sample | schematic, amplifier and precharge extracted | met |
-| function_typical (bit errors) | 0 at tt | 0, 0 (2 to 4 weak bits) | schematic | met |
-| function (bit errors) | 0 | 0 at tt, ff, sf, fs; ss did not finish in 20 minutes | schematic | open |
-| sign (bits) | 0 | 0 except 2 at fs sample 1 | schematic | open |
-| flips (%) | at most 3 | 0 to 0.78, from settled nodes against VREF | schematic | met, read-path drift not included |
-| ones (share) | 0.40 to 0.60 | 0.520 | schematic | met |
-| startup (bits) | 0 | 0 at every corner | schematic | met |
-| settle, t95 at ss (ms) | at most 20 | 152 and 183 (schematic), 1700 and 1830 (extracted cell) | both | unmet |
-| energy (pJ per bit) | at most 2 at tt | 0.68 (sample 2); sample 1 gave no value | schematic | open |
-| seq_bench, seq_reset | 0 | 0, 0 | RTL | met |
-| model_hd, model_settle, flow rows | | | | not built |
+| row | limit | tt | ss | ff | sf | fs | source | status |
+|---|---|---|---|---|---|---|---|---|
+| readout, column.toml (bit errors) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted column | met |
+| readout, phekey.toml (bit errors) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, amplifier and precharge extracted | met |
+| function_typical, function (bit errors) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic | met |
+| sign (bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 1 | schematic | unmet at fs |
+| flips (%) | at most 3 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0.78, 0.39 | schematic, settled nodes against VREF | met, read-path drift not included |
+| ones (share) | 0.40 to 0.60 | 0.520 | 0.520 | 0.520 | 0.520 | 0.520 | schematic | met |
+| startup (bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic | met |
+| settle, t95 (ms) | at most 20, at ss | | 526, 714 (schematic); see puc_cell | | | | schematic | unmet |
+| energy (pJ per bit) | at most 2, at tt | 0.84, 0.64 | | | | | schematic | met |
+| seq_bench, seq_reset | 0 | 0 | | | | | RTL | met |
+| model_hd, model_settle, flow rows | | | | | | | | not built |
 
-The CI run took 2317 s for phekey.toml, 231 s for column.toml and 218 s for puc_cell.toml on 8 cores, and its benches used about 3.4 CPU hours (the whole bench 4569 s, the sample bench 2880 s, the readout bench 2054 s). The whole bench's load columns in that run still carried the cell pull-up of L = 0.35 um; its fixture was regenerated for L = 0.42 um after the run.
+The whole bench read 1 to 4 weak bits a run (cells within 100 mV of VDD/2 when their word line opens) and a least bitline margin of 41.7 to 207.8 mV. The energy bench printed 0.015 nA of gated leakage. The extracted column's least margin for cells at VREF +- 100 mV is 6.3 mV at fs (listed in read_margins). On the extracted cell (signoff/puc_cell.toml) the settle bench gave no value in that CI run, because the bench's entry there did not let a cell's band crossing go unmeasured; with that mended, `signoff sim signoff/puc_cell.toml settle --corner ss` gave t95 of 474 and 795 ms with X starting 20.8 mV above VREF, against 20 ms (unmet).
 
+The CI run took 380 s for column.toml, 1586 s for phekey.toml and 48 s for puc_cell.toml, 2020 s in all on 8 cores, and its benches used 9848 CPU s (2.7 h): the whole bench 3983 s, the readout benches 1975 s extracted and 1722 s in phekey.toml, the sample bench 1259 s and the energy bench 708 s. .ci/run used 202 CPU minutes in all, over the 2.5 hours that a 2-core machine allows (listed as ci_cpu_time).
 ## 2. Getting started
 
 On a fresh machine of the project's kind, the first command installs what the project uses and runs the main job, the whole circuit at the typical corner, which prints the column's word and its figures. The second runs the tests, which is what CI calls.
