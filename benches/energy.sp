@@ -84,6 +84,12 @@ foreach supply drivers column loads
   meas tran from_start find sum_$supply at=$&tenable
   meas tran to_done find sum_$supply at=$&tdone
   let energy_$supply = to_done - from_start
+  if from_start < -0.5
+    let energy_$supply = -1
+  end
+  if to_done < -0.5
+    let energy_$supply = -1
+  end
 end
 echo "energy_drivers_j = $&energy_drivers" >> records.txt
 echo "energy_column_j = $&energy_column" >> records.txt

@@ -7,6 +7,9 @@ from pathlib import Path
 DESIGN = Path(__file__).resolve().parent.parent / "design"
 KIT_PREFIX = "sky130_fd_pr__"
 
+# C_X of the drawn cell at tt, for the lumped middle nodes of load replicas
+REPLICA_CX_FF = 19.1
+
 
 def device_lines(block):
     """Kit device cards of a design file by instance name, with continuations."""

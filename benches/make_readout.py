@@ -6,7 +6,7 @@
 import argparse
 from pathlib import Path
 
-from kit_devices import copy_device, device_lines
+from kit_devices import REPLICA_CX_FF, copy_device, device_lines
 
 ROWS = 16
 COLUMNS = 16
@@ -179,7 +179,7 @@ def deck():
     for name in ("xinvp", "xinvn", "xlimit", "xpass", "xsmpn", "xsmpp"):
         out.extend(copy_device(reference[name], f"{name}ref", nets, LOAD_COPIES))
     add("* the replicas' middle nodes, 15 times the capacitance of XR")
-    add(f"cxrload    xrload 0 {LOAD_COPIES * 19.1:g}f")
+    add(f"cxrload    xrload 0 {LOAD_COPIES * REPLICA_CX_FF:g}f")
     for node in ("blload", "blrload"):
         out.extend(copy_device(precharge["xpre"], f"xpre{node}", {"BL": node, "PCH": "pch", "VSS": "0"},
                                LOAD_COPIES))

@@ -5,7 +5,7 @@
 
 from pathlib import Path
 
-from kit_devices import copy_device, device_lines
+from kit_devices import REPLICA_CX_FF, copy_device, device_lines
 
 ROWS = 16
 COLUMNS = 16
@@ -238,7 +238,7 @@ def columns():
             "SMP": "smp", "SMPB": "smpb", "VREF": "vref", "VDD": "vddl_sup", "VSS": "0"}
     for name in ("xinvp", "xinvn", "xlimit", "xpass", "xsmpn", "xsmpp"):
         lines += copy_device(replica[name], f"{name}_ref", nets, copies, width=14)
-    lines.append(f"cxrload        xrload 0 {copies * 19.1:g}f")
+    lines.append(f"cxrload        xrload 0 {copies * REPLICA_CX_FF:g}f")
     for node in ("blload", "blrload"):
         lines += copy_device(precharge["xpre"], f"xpre_{node}", {"BL": node, "PCH": "pch", "VSS": "0"}, copies, width=14)
         lines.append(f"c{node:<13} {node} 0 {copies * 31}f")
