@@ -127,7 +127,7 @@ At fs, sample 1 of `signoff sim signoff/phekey.toml sample --corner fs` counted 
 
 ### 1.28 The energy measure read a negative energy
 
-The energy bench's sample 1 at tt printed -10.6 pJ for the drivers, where sample 2 gave +168 pJ. The transient's own points, written out and summed by the trapezoidal rule, give +181 pJ for sample 1, and ngspice's integ() function gives the same. ngspice's `meas integ` misread the run, whose window holds steps of 2.5 us beside the read's steps of 20 ps. The bench now reads the running integral from integ() at enable and at the last bit.
+The energy bench's sample 1 at tt printed -10.6 pJ for the drivers, where sample 2 gave +168 pJ. The transient's own points, written out and summed by the trapezoidal rule, give +181 pJ for sample 1, and ngspice's integ() function gives the same. ngspice's `meas integ` misread the run, whose window holds steps of 2.5 us beside the read's steps of 20 ps. The bench now reads the running integral from integ() at enable and at the last bit. A failed read of either end sets that supply's energy to -1, so that the post still refuses it.
 
 ### 1.29 The whole bench spent its time in steps where the sequencer was idle
 
@@ -156,6 +156,10 @@ At ss, 0 C, 1.62 V the enable switch's high-threshold pfets charge the 256 cells
 ### 1.35 The whole bench's reference fell short of ten relaxation times
 
 With the reference relaxation set to exactly ten relaxation times, the CI run of commit 47006f5 refused both whole runs at tt, because the six-digit records gave 0.7 s of relaxation against ten times 0.07 s, which is 0.7000000000000001 in the post's arithmetic. The deck now relaxes for eleven relaxation times, and the post keeps its check as it is.
+
+### 1.36 The extracted cell's settle run gave no value
+
+In the CI run of commit 58c5bd6 both settle runs of signoff/puc_cell.toml gave no value, because the start level is now read after VDDA has risen (note 1.34) and a cell that starts at its own equilibrium never crosses its 10 % band, while that configuration, unlike phekey.toml, did not let the band measure fail. Its entry now lists tband with tlast, and `signoff sim signoff/puc_cell.toml settle --corner ss` gave t95 of 474 and 795 ms.
 
 ## 2. Rows not met
 
