@@ -159,7 +159,7 @@ With the reference relaxation set to exactly ten relaxation times, the CI run of
 
 ### 1.36 The extracted cell's settle run gave no value
 
-In the CI run of commit 58c5bd6 both settle runs of signoff/puc_cell.toml gave no value, because the start level is now read after VDDA has risen (note 1.34) and a cell that starts at its own equilibrium never crosses its 10 % band, while that configuration, unlike phekey.toml, did not let the band measure fail. Its entry now lists tband with tlast, and `signoff sim signoff/puc_cell.toml settle --corner ss` gave t95 of 474 and 795 ms.
+In the CI run of commit 58c5bd6 both settle runs of signoff/puc_cell.toml gave no value, because at least one cell gave no crossing of its 10 % band after the start level, which is now read after VDDA has risen (note 1.34), while that configuration, unlike phekey.toml, did not let the band measure fail. Its entry now lists tband with tlast, and `signoff sim signoff/puc_cell.toml settle --corner ss` gave t95 of 474 and 795 ms.
 
 ## 2. Rows not met
 
