@@ -101,7 +101,7 @@ whole: cosim
 # island's well junctions that go beside the drawn cores (phekey column
 # layout, section 3)
 LAYOUT_NETLISTS := precharge sense_amp column puc_core ref_core
-JUNCTIONS       := island_pw2dn|parasitic__diode_ps2dn
+JUNCTIONS       := island_pw2dn|well_ps2dn
 DROP_JUNCTIONS  := awk '/^\+/ { if (skip) next } { skip = 0 } /$(JUNCTIONS)/ { skip = 1; next } { print }'
 KEEP_JUNCTIONS  := awk '/^\+/ { if (keep) print; next } { keep = 0 } /$(JUNCTIONS)/ { keep = 1; print }'
 DROP_WIRES      := awk '/^\+/ { if (skip) next } { skip = 0 } /^[cC]/ { skip = 1; next } { print }'

@@ -299,3 +299,263 @@ bh15_12 start xg15.x12.x i = v(hctl) * (v(start) - v(xg15.x12.x))
 bh15_13 start xg15.x13.x i = v(hctl) * (v(start) - v(xg15.x13.x))
 bh15_14 start xg15.x14.x i = v(hctl) * (v(start) - v(xg15.x14.x))
 bh15_15 start xg15.x15.x i = v(hctl) * (v(start) - v(xg15.x15.x))
+
+* ---------------------------------------------------------- solve injections
+* Bench-only currents into each X, zero except while the sample bench
+* solves each equilibrium through the hold.
+in0_0 0 xg0.x0.x dc 0
+in0_1 0 xg0.x1.x dc 0
+in0_2 0 xg0.x2.x dc 0
+in0_3 0 xg0.x3.x dc 0
+in0_4 0 xg0.x4.x dc 0
+in0_5 0 xg0.x5.x dc 0
+in0_6 0 xg0.x6.x dc 0
+in0_7 0 xg0.x7.x dc 0
+in0_8 0 xg0.x8.x dc 0
+in0_9 0 xg0.x9.x dc 0
+in0_10 0 xg0.x10.x dc 0
+in0_11 0 xg0.x11.x dc 0
+in0_12 0 xg0.x12.x dc 0
+in0_13 0 xg0.x13.x dc 0
+in0_14 0 xg0.x14.x dc 0
+in0_15 0 xg0.x15.x dc 0
+in1_0 0 xg1.x0.x dc 0
+in1_1 0 xg1.x1.x dc 0
+in1_2 0 xg1.x2.x dc 0
+in1_3 0 xg1.x3.x dc 0
+in1_4 0 xg1.x4.x dc 0
+in1_5 0 xg1.x5.x dc 0
+in1_6 0 xg1.x6.x dc 0
+in1_7 0 xg1.x7.x dc 0
+in1_8 0 xg1.x8.x dc 0
+in1_9 0 xg1.x9.x dc 0
+in1_10 0 xg1.x10.x dc 0
+in1_11 0 xg1.x11.x dc 0
+in1_12 0 xg1.x12.x dc 0
+in1_13 0 xg1.x13.x dc 0
+in1_14 0 xg1.x14.x dc 0
+in1_15 0 xg1.x15.x dc 0
+in2_0 0 xg2.x0.x dc 0
+in2_1 0 xg2.x1.x dc 0
+in2_2 0 xg2.x2.x dc 0
+in2_3 0 xg2.x3.x dc 0
+in2_4 0 xg2.x4.x dc 0
+in2_5 0 xg2.x5.x dc 0
+in2_6 0 xg2.x6.x dc 0
+in2_7 0 xg2.x7.x dc 0
+in2_8 0 xg2.x8.x dc 0
+in2_9 0 xg2.x9.x dc 0
+in2_10 0 xg2.x10.x dc 0
+in2_11 0 xg2.x11.x dc 0
+in2_12 0 xg2.x12.x dc 0
+in2_13 0 xg2.x13.x dc 0
+in2_14 0 xg2.x14.x dc 0
+in2_15 0 xg2.x15.x dc 0
+in3_0 0 xg3.x0.x dc 0
+in3_1 0 xg3.x1.x dc 0
+in3_2 0 xg3.x2.x dc 0
+in3_3 0 xg3.x3.x dc 0
+in3_4 0 xg3.x4.x dc 0
+in3_5 0 xg3.x5.x dc 0
+in3_6 0 xg3.x6.x dc 0
+in3_7 0 xg3.x7.x dc 0
+in3_8 0 xg3.x8.x dc 0
+in3_9 0 xg3.x9.x dc 0
+in3_10 0 xg3.x10.x dc 0
+in3_11 0 xg3.x11.x dc 0
+in3_12 0 xg3.x12.x dc 0
+in3_13 0 xg3.x13.x dc 0
+in3_14 0 xg3.x14.x dc 0
+in3_15 0 xg3.x15.x dc 0
+in4_0 0 xg4.x0.x dc 0
+in4_1 0 xg4.x1.x dc 0
+in4_2 0 xg4.x2.x dc 0
+in4_3 0 xg4.x3.x dc 0
+in4_4 0 xg4.x4.x dc 0
+in4_5 0 xg4.x5.x dc 0
+in4_6 0 xg4.x6.x dc 0
+in4_7 0 xg4.x7.x dc 0
+in4_8 0 xg4.x8.x dc 0
+in4_9 0 xg4.x9.x dc 0
+in4_10 0 xg4.x10.x dc 0
+in4_11 0 xg4.x11.x dc 0
+in4_12 0 xg4.x12.x dc 0
+in4_13 0 xg4.x13.x dc 0
+in4_14 0 xg4.x14.x dc 0
+in4_15 0 xg4.x15.x dc 0
+in5_0 0 xg5.x0.x dc 0
+in5_1 0 xg5.x1.x dc 0
+in5_2 0 xg5.x2.x dc 0
+in5_3 0 xg5.x3.x dc 0
+in5_4 0 xg5.x4.x dc 0
+in5_5 0 xg5.x5.x dc 0
+in5_6 0 xg5.x6.x dc 0
+in5_7 0 xg5.x7.x dc 0
+in5_8 0 xg5.x8.x dc 0
+in5_9 0 xg5.x9.x dc 0
+in5_10 0 xg5.x10.x dc 0
+in5_11 0 xg5.x11.x dc 0
+in5_12 0 xg5.x12.x dc 0
+in5_13 0 xg5.x13.x dc 0
+in5_14 0 xg5.x14.x dc 0
+in5_15 0 xg5.x15.x dc 0
+in6_0 0 xg6.x0.x dc 0
+in6_1 0 xg6.x1.x dc 0
+in6_2 0 xg6.x2.x dc 0
+in6_3 0 xg6.x3.x dc 0
+in6_4 0 xg6.x4.x dc 0
+in6_5 0 xg6.x5.x dc 0
+in6_6 0 xg6.x6.x dc 0
+in6_7 0 xg6.x7.x dc 0
+in6_8 0 xg6.x8.x dc 0
+in6_9 0 xg6.x9.x dc 0
+in6_10 0 xg6.x10.x dc 0
+in6_11 0 xg6.x11.x dc 0
+in6_12 0 xg6.x12.x dc 0
+in6_13 0 xg6.x13.x dc 0
+in6_14 0 xg6.x14.x dc 0
+in6_15 0 xg6.x15.x dc 0
+in7_0 0 xg7.x0.x dc 0
+in7_1 0 xg7.x1.x dc 0
+in7_2 0 xg7.x2.x dc 0
+in7_3 0 xg7.x3.x dc 0
+in7_4 0 xg7.x4.x dc 0
+in7_5 0 xg7.x5.x dc 0
+in7_6 0 xg7.x6.x dc 0
+in7_7 0 xg7.x7.x dc 0
+in7_8 0 xg7.x8.x dc 0
+in7_9 0 xg7.x9.x dc 0
+in7_10 0 xg7.x10.x dc 0
+in7_11 0 xg7.x11.x dc 0
+in7_12 0 xg7.x12.x dc 0
+in7_13 0 xg7.x13.x dc 0
+in7_14 0 xg7.x14.x dc 0
+in7_15 0 xg7.x15.x dc 0
+in8_0 0 xg8.x0.x dc 0
+in8_1 0 xg8.x1.x dc 0
+in8_2 0 xg8.x2.x dc 0
+in8_3 0 xg8.x3.x dc 0
+in8_4 0 xg8.x4.x dc 0
+in8_5 0 xg8.x5.x dc 0
+in8_6 0 xg8.x6.x dc 0
+in8_7 0 xg8.x7.x dc 0
+in8_8 0 xg8.x8.x dc 0
+in8_9 0 xg8.x9.x dc 0
+in8_10 0 xg8.x10.x dc 0
+in8_11 0 xg8.x11.x dc 0
+in8_12 0 xg8.x12.x dc 0
+in8_13 0 xg8.x13.x dc 0
+in8_14 0 xg8.x14.x dc 0
+in8_15 0 xg8.x15.x dc 0
+in9_0 0 xg9.x0.x dc 0
+in9_1 0 xg9.x1.x dc 0
+in9_2 0 xg9.x2.x dc 0
+in9_3 0 xg9.x3.x dc 0
+in9_4 0 xg9.x4.x dc 0
+in9_5 0 xg9.x5.x dc 0
+in9_6 0 xg9.x6.x dc 0
+in9_7 0 xg9.x7.x dc 0
+in9_8 0 xg9.x8.x dc 0
+in9_9 0 xg9.x9.x dc 0
+in9_10 0 xg9.x10.x dc 0
+in9_11 0 xg9.x11.x dc 0
+in9_12 0 xg9.x12.x dc 0
+in9_13 0 xg9.x13.x dc 0
+in9_14 0 xg9.x14.x dc 0
+in9_15 0 xg9.x15.x dc 0
+in10_0 0 xg10.x0.x dc 0
+in10_1 0 xg10.x1.x dc 0
+in10_2 0 xg10.x2.x dc 0
+in10_3 0 xg10.x3.x dc 0
+in10_4 0 xg10.x4.x dc 0
+in10_5 0 xg10.x5.x dc 0
+in10_6 0 xg10.x6.x dc 0
+in10_7 0 xg10.x7.x dc 0
+in10_8 0 xg10.x8.x dc 0
+in10_9 0 xg10.x9.x dc 0
+in10_10 0 xg10.x10.x dc 0
+in10_11 0 xg10.x11.x dc 0
+in10_12 0 xg10.x12.x dc 0
+in10_13 0 xg10.x13.x dc 0
+in10_14 0 xg10.x14.x dc 0
+in10_15 0 xg10.x15.x dc 0
+in11_0 0 xg11.x0.x dc 0
+in11_1 0 xg11.x1.x dc 0
+in11_2 0 xg11.x2.x dc 0
+in11_3 0 xg11.x3.x dc 0
+in11_4 0 xg11.x4.x dc 0
+in11_5 0 xg11.x5.x dc 0
+in11_6 0 xg11.x6.x dc 0
+in11_7 0 xg11.x7.x dc 0
+in11_8 0 xg11.x8.x dc 0
+in11_9 0 xg11.x9.x dc 0
+in11_10 0 xg11.x10.x dc 0
+in11_11 0 xg11.x11.x dc 0
+in11_12 0 xg11.x12.x dc 0
+in11_13 0 xg11.x13.x dc 0
+in11_14 0 xg11.x14.x dc 0
+in11_15 0 xg11.x15.x dc 0
+in12_0 0 xg12.x0.x dc 0
+in12_1 0 xg12.x1.x dc 0
+in12_2 0 xg12.x2.x dc 0
+in12_3 0 xg12.x3.x dc 0
+in12_4 0 xg12.x4.x dc 0
+in12_5 0 xg12.x5.x dc 0
+in12_6 0 xg12.x6.x dc 0
+in12_7 0 xg12.x7.x dc 0
+in12_8 0 xg12.x8.x dc 0
+in12_9 0 xg12.x9.x dc 0
+in12_10 0 xg12.x10.x dc 0
+in12_11 0 xg12.x11.x dc 0
+in12_12 0 xg12.x12.x dc 0
+in12_13 0 xg12.x13.x dc 0
+in12_14 0 xg12.x14.x dc 0
+in12_15 0 xg12.x15.x dc 0
+in13_0 0 xg13.x0.x dc 0
+in13_1 0 xg13.x1.x dc 0
+in13_2 0 xg13.x2.x dc 0
+in13_3 0 xg13.x3.x dc 0
+in13_4 0 xg13.x4.x dc 0
+in13_5 0 xg13.x5.x dc 0
+in13_6 0 xg13.x6.x dc 0
+in13_7 0 xg13.x7.x dc 0
+in13_8 0 xg13.x8.x dc 0
+in13_9 0 xg13.x9.x dc 0
+in13_10 0 xg13.x10.x dc 0
+in13_11 0 xg13.x11.x dc 0
+in13_12 0 xg13.x12.x dc 0
+in13_13 0 xg13.x13.x dc 0
+in13_14 0 xg13.x14.x dc 0
+in13_15 0 xg13.x15.x dc 0
+in14_0 0 xg14.x0.x dc 0
+in14_1 0 xg14.x1.x dc 0
+in14_2 0 xg14.x2.x dc 0
+in14_3 0 xg14.x3.x dc 0
+in14_4 0 xg14.x4.x dc 0
+in14_5 0 xg14.x5.x dc 0
+in14_6 0 xg14.x6.x dc 0
+in14_7 0 xg14.x7.x dc 0
+in14_8 0 xg14.x8.x dc 0
+in14_9 0 xg14.x9.x dc 0
+in14_10 0 xg14.x10.x dc 0
+in14_11 0 xg14.x11.x dc 0
+in14_12 0 xg14.x12.x dc 0
+in14_13 0 xg14.x13.x dc 0
+in14_14 0 xg14.x14.x dc 0
+in14_15 0 xg14.x15.x dc 0
+in15_0 0 xg15.x0.x dc 0
+in15_1 0 xg15.x1.x dc 0
+in15_2 0 xg15.x2.x dc 0
+in15_3 0 xg15.x3.x dc 0
+in15_4 0 xg15.x4.x dc 0
+in15_5 0 xg15.x5.x dc 0
+in15_6 0 xg15.x6.x dc 0
+in15_7 0 xg15.x7.x dc 0
+in15_8 0 xg15.x8.x dc 0
+in15_9 0 xg15.x9.x dc 0
+in15_10 0 xg15.x10.x dc 0
+in15_11 0 xg15.x11.x dc 0
+in15_12 0 xg15.x12.x dc 0
+in15_13 0 xg15.x13.x dc 0
+in15_14 0 xg15.x14.x dc 0
+in15_15 0 xg15.x15.x dc 0

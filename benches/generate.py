@@ -30,7 +30,8 @@ def banner(name, description):
 
 def cells256():
     """256 loose cells in 16 groups, each node X held to the node
-    'start' through v(hctl) siemens while hctl is up."""
+    'start' through v(hctl) siemens while hctl is up, and fed by a
+    current source that the sample bench sets while it solves."""
     lines = [banner("cells256.spice", "256-cell sample with its start hold"), ""]
     lines.append("* ---------------------------------------------------------- group")
     lines.append(".subckt sample16 vdd vdda vddr vss wl bl")
@@ -48,6 +49,13 @@ def cells256():
         for cell in range(CELLS):
             node = f"xg{group}.x{cell}.x"
             lines.append(f"bh{group}_{cell} start {node} i = v(hctl) * (v(start) - v({node}))")
+    lines.append("")
+    lines.append("* ---------------------------------------------------------- solve injections")
+    lines.append("* Bench-only currents into each X, zero except while the sample bench")
+    lines.append("* solves each equilibrium through the hold.")
+    for group in range(GROUPS):
+        for cell in range(CELLS):
+            lines.append(f"in{group}_{cell} 0 xg{group}.x{cell}.x dc 0")
     lines.append("")
     return "\n".join(lines)
 

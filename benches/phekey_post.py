@@ -144,13 +144,18 @@ def settle_figures(text, size=256):
 def sample_figures(text, size=256, rows=16):
     """Sign errors, flips and ones of the bits at every point.
 
-    The bits are the delivered ones where the records hold 'bit' lines
-    (the array read through its read path), and otherwise each settled
-    node against VREF. Point 0 is the 27 C, 1.8 V reference that flips are
-    counted against, and the point flagged as the corner's own gives the
-    ones share. A sign error is a settled node on the other side of VDD/2
-    from the sign of its I0; the bits that differ from that sign are
-    printed."""
+    'settled' records give each node's offset from VDD/2. The bits are
+    the delivered ones where the records hold 'bit' lines (the array read
+    through its read path), and otherwise the sign of each settled offset.
+    Point 0 is the 27 C, 1.8 V reference that flips are counted against,
+    and the point flagged as the corner's own gives the ones share. A sign
+    error is a settled node on the other side of VDD/2 from the sign of
+    its I0; the bits that differ from that sign are printed. Where the
+    records also hold the relaxed offsets and, for the cells that the deck
+    solved, the slope and last step of the solve, the largest gap between
+    relaxed and settled node, the largest last step and the number of
+    solved cells over all points are printed, and a slope that is not
+    positive fails."""
     points = int(scalar(text, "points"))
     supplies = {}
     own = []
@@ -163,7 +168,9 @@ def sample_figures(text, size=256, rows=16):
     if len(own) != 1:
         raise RecordError(f"{len(own)} points flagged as the corner's own, expected one")
     holds = records(text, "hold", ["point", "group", "cell", "drop"])
-    nodes = records(text, "settled", ["point", "group", "cell", "x"])
+    nodes = records(text, "settled", ["point", "group", "cell", "dx"])
+    relaxed_nodes = records(text, "relaxed", ["point", "group", "cell", "dx"])
+    solves = records(text, "solve", ["point", "group", "cell", "slope", "step"])
     delivered = records(text, "bit", ["point", "group", "cell", "q"])
     supplies_read = records(text, "row", ["point", "row", "vddr"])
     through_read_path = bool(delivered)
@@ -171,6 +178,9 @@ def sample_figures(text, size=256, rows=16):
     signs = {}
     sign_errors = 0
     offsets = []
+    relax_gap = 0.0
+    last_step = 0.0
+    solved_cells = 0
     for point in range(points):
         supply = supplies[point]
         powered = [row for row in supplies_read if row["point"] == point]
@@ -182,6 +192,25 @@ def sample_figures(text, size=256, rows=16):
                                   f" {int(row['row'])}, point {point}: the row was not powered")
         held = keyed([row for row in holds if row["point"] == point], size, "hold")
         settled = keyed([row for row in nodes if row["point"] == point], size, "settled")
+        if relaxed_nodes or solves:
+            relaxed = keyed([row for row in relaxed_nodes if row["point"] == point],
+                            size, "relaxed")
+            solved = {}
+            for row in solves:
+                if row["point"] == point:
+                    key = (int(row["group"]), int(row["cell"]))
+                    if key in solved or key not in settled:
+                        raise RecordError(f"'solve' record for {key} at point {point}"
+                                          " printed twice or for no settled cell")
+                    solved[key] = row
+            for key, row in solved.items():
+                if not row["slope"] > 0:
+                    raise RecordError(f"slope {row['slope']:.3g} S of {key} at point"
+                                      f" {point}: no stable equilibrium")
+                last_step = max(last_step, abs(row["step"]))
+            solved_cells += len(solved)
+            for key in settled:
+                relax_gap = max(relax_gap, abs(relaxed[key]["dx"] - settled[key]["dx"]))
         if through_read_path:
             read = keyed([row for row in delivered if row["point"] == point], size, "bit")
         bits[point] = {}
@@ -190,18 +219,18 @@ def sample_figures(text, size=256, rows=16):
             drop = held[key]["drop"]
             if drop == 0:
                 raise RecordError(f"no current through the hold of {key}")
-            x = settled[key]["x"]
+            offset = settled[key]["dx"]
             signs[point][key] = 1 if drop > 0 else 0
-            sign_errors += signs[point][key] != (1 if x > supply / 2 else 0)
+            sign_errors += signs[point][key] != (1 if offset > 0 else 0)
             if through_read_path:
                 q = read[key]["q"]
                 if q < 0:
                     raise RecordError(f"no delivered bit for {key} at point {point}")
                 bits[point][key] = 1 if q > supply / 2 else 0
             else:
-                bits[point][key] = 1 if x > supply / 2 else 0
+                bits[point][key] = 1 if offset > 0 else 0
             if point == 0:
-                offsets.append(x - supply / 2)
+                offsets.append(offset)
     reference = bits[0]
     flipped = set()
     for point in range(points):
@@ -209,6 +238,10 @@ def sample_figures(text, size=256, rows=16):
     mean = sum(offsets) / len(offsets)
     spread = math.sqrt(sum((offset - mean) ** 2 for offset in offsets) / len(offsets))
     mine = own[0]
+    solve_figures = {}
+    if relaxed_nodes or solves:
+        solve_figures = {"relax_gap_mv": relax_gap * 1e3, "solve_step_uv": last_step * 1e6,
+                         "solved_cells": solved_cells}
     return {
         "sign_errors": sign_errors,
         "flips_pct": 100.0 * len(flipped) / size,
@@ -217,6 +250,7 @@ def sample_figures(text, size=256, rows=16):
         "x_spread_mv": spread * 1e3,
         "ones_share_ref": sum(reference.values()) / size,
         "delivered": 1 if through_read_path else 0,
+        **solve_figures,
     }
 
 

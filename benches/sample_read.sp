@@ -118,8 +118,9 @@ while k < 7
       let drop = v(xarr.xcol{$cs}.xcell{$rs}.x)[0] - half
       let xset = v(xarr.xcol{$cs}.xcell{$rs}.x)[length(time)-1]
       let settled[16 * c + r] = xset
+      let xoff = xset - half
       echo "hold $&k $cs $rs $&drop" >> records.txt
-      echo "settled $&k $cs $rs $&xset" >> records.txt
+      echo "settled $&k $cs $rs $&xoff" >> records.txt
       let r = r + 1
     end
     let c = c + 1
@@ -137,7 +138,7 @@ while k < 7
       set cs = "$&c"
       set rs = "$&r"
       let xset = settled[16 * c + r]
-      alter it{$cs}_{$rs} dc = $&xset
+      alter it{$cs}_{$rs} dc = xset
       let r = r + 1
     end
     let c = c + 1

@@ -23,7 +23,21 @@ disland XR   VDD  island_pw2dn area=2.8067 pj=6.96
 + cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
 + cta=1.6157e-3 ctp=8e-4 tpb=2.5003e-3 tphp=1.675e-3
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=1.06e-3
-xdnw    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=30.744 perim=9.261
+xdnw    VSS  VDD  well_ps2dn area=30.744 perim=9.261
+* The kit's ps2dn diode (sky130_fd_pr__model__parasitic__diode_ps2dn) with its
+* series resistance left out, for the reason given for the island's card.
+* With VSS away from the simulator's ground its 0.03 nohm branch put uA of
+* rounding current on VSS. It stays a subcircuit like the kit's, so that
+* the mismatch draws of the cells keep their order
+.subckt well_ps2dn a c area=1 perim=1
+dwell_ps2dn a c well_ps2dn_diode area={area} pj={perim}
+.model well_ps2dn_diode d level=3 tlevc=1 tref=30
++ js=6.1049e-17 jsw=8.1115e-16 n=1.0791 eg=1.17 xti=1.0 gap1=4.73e-4 gap2=1110
++ cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348
++ cjsw={8.1664e-10*1e-6*sw_func_dnw_sub_cj} mjsw=0.20024 php=0.5348
++ cta=1.6157e-3 ctp=8e-4 tpb=2.5003e-3 tphp=1.675e-3
++ bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=1.06e-3 ik=2.08e3
+.ends well_ps2dn
 
 * ---------------------------------------------------------- start level divider
 xcapa   XR   VDDA sky130_fd_pr__cap_mim_m3_1 w=1.1 l=3.22

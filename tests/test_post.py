@@ -162,7 +162,7 @@ def test_sample_swapped_hold_sign_is_an_error():
 
 
 def test_sample_settled_on_wrong_side_is_an_error():
-    text = case("post_sample_four.txt").replace("settled 1 1 0 0.85", "settled 1 1 0 0.75")
+    text = case("post_sample_four.txt").replace("settled 1 1 0 0.04", "settled 1 1 0 -0.06")
     assert sample(text)["sign_errors"] == 1
 
 
@@ -182,7 +182,7 @@ def test_sample_flip_counted_once_whichever_point():
 
 def test_sample_ones_from_delivered_bits_not_nodes():
     # the node of cell (0, 1) settles high but its delivered bit is 0
-    text = case("post_sample_four.txt").replace("settled 1 0 1 0.20", "settled 1 0 1 1.20")
+    text = case("post_sample_four.txt").replace("settled 1 0 1 -0.61", "settled 1 0 1 0.39")
     figures = sample(text)
     assert figures["ones_share"] == pytest.approx(0.25)
     assert figures["sign_errors"] == 1
@@ -435,7 +435,7 @@ def test_sample_from_settled_nodes():
     text = "\n".join(line for line in case("post_sample_four.txt").splitlines()
                      if not line.startswith(("bit ", "row ")))
     figures = sample(text)
-    # nodes: point 0 1.60 0.20 0.95 0.80, point 1 1.50 0.20 0.85 0.70 about 0.9 and 0.81
+    # offsets from VDD/2: point 0 +0.70 -0.70 +0.05 -0.10, point 1 +0.69 -0.61 +0.04 -0.11
     assert figures["delivered"] == 0
     assert figures["sign_errors"] == 0
     assert figures["flips_pct"] == 0.0
@@ -446,7 +446,74 @@ def test_sample_from_settled_nodes():
 def test_sample_from_nodes_counts_a_flip():
     text = "\n".join(line for line in case("post_sample_four.txt").splitlines()
                      if not line.startswith(("bit ", "row ")))
-    text = text.replace("settled 1 1 0 0.85", "settled 1 1 0 0.79")
+    text = text.replace("settled 1 1 0 0.04", "settled 1 1 0 -0.02")
     figures = sample(text)
     assert figures["flips_pct"] == pytest.approx(25.0)
     assert figures["sign_errors"] == 1
+
+
+# ---------------------------------------------------------------- solved sample
+
+def solved(text):
+    return post.sample_figures(text, size=4, rows=2)
+
+
+def test_solved_sample_known_answer():
+    figures = solved(case("post_sample_solved.txt"))
+    assert figures["delivered"] == 0
+    assert figures["sign_errors"] == 0
+    assert figures["flips_pct"] == pytest.approx(25.0)
+    assert figures["ones_share"] == pytest.approx(0.25)
+    assert figures["ones_share_ref"] == pytest.approx(0.5)
+    assert figures["relax_gap_mv"] == pytest.approx(0.5)
+    assert figures["solve_step_uv"] == pytest.approx(2.5)
+    assert figures["solved_cells"] == 8
+
+
+def test_solved_sample_sign_from_settled_not_relaxed():
+    # cell (1, 0) relaxes 1 uV below VDD/2 and is solved 0.3 mV above it
+    text = case("post_sample_solved.txt").replace("settled 0 1 0 3.0e-4", "settled 0 1 0 -1.0e-6")
+    assert solved(text)["sign_errors"] == 1
+
+
+def test_solved_sample_largest_gap_either_point():
+    text = case("post_sample_solved.txt").replace("relaxed 0 1 0 -1.0e-6", "relaxed 0 1 0 -1.0e-3")
+    assert solved(text)["relax_gap_mv"] == pytest.approx(1.3)
+
+
+def test_solved_sample_largest_step_either_point_and_sign():
+    text = case("post_sample_solved.txt").replace("solve 0 0 0 5e-15 1e-9", "solve 0 0 0 5e-15 -4e-6")
+    assert solved(text)["solve_step_uv"] == pytest.approx(4.0)
+
+
+def test_solved_sample_negative_slope_fails():
+    text = case("post_sample_solved.txt").replace("solve 1 1 1 6e-15 1e-9", "solve 1 1 1 -6e-15 1e-9")
+    with pytest.raises(post.RecordError, match="stable"):
+        solved(text)
+
+
+def test_solved_sample_garbled_solve_fails():
+    text = case("post_sample_solved.txt").replace("solve 1 0 0 6e-15 -3e-9", "solve 1 0 0 6e-15")
+    with pytest.raises(post.RecordError, match="garbled"):
+        solved(text)
+
+
+def test_solved_sample_missing_relaxed_fails():
+    text = case("post_sample_solved.txt").replace("relaxed 1 1 1 -0.06\n", "")
+    with pytest.raises(post.RecordError, match="relaxed"):
+        solved(text)
+
+
+def test_solved_sample_cell_without_solve_keeps_its_node():
+    # cell (0, 0) lies far from VDD/2 and was not solved at point 0
+    text = case("post_sample_solved.txt").replace("solve 0 0 0 5e-15 1e-9\n", "")
+    figures = solved(text)
+    assert figures["solved_cells"] == 7
+    assert figures["sign_errors"] == 0
+
+
+def test_solved_sample_solve_twice_fails():
+    text = case("post_sample_solved.txt").replace("solve 0 0 0 5e-15 1e-9\n",
+                                                  "solve 0 0 0 5e-15 1e-9\nsolve 0 0 0 5e-15 1e-9\n")
+    with pytest.raises(post.RecordError, match="twice"):
+        solved(text)
