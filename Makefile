@@ -11,7 +11,7 @@ COSIM    := build/cosim/phekey_seq_cosim.vvp
 SEQ_TB   := build/tb/phekey_seq_tb.vvp
 RESET_TB := build/tb/phekey_seq_reset_tb.vvp
 
-.PHONY: all cosim rtl fixtures sizing whole sample-read sample-large crossing seq-bench seq-reset test signoff clean
+.PHONY: all cosim rtl fixtures sizing whole sample-read sample-large whole-cut crossing seq-bench seq-reset test signoff clean
 
 all: cosim rtl $(SEQ_TB) $(RESET_TB) layout fixtures
 
@@ -65,6 +65,15 @@ sample-large: layout
 	$(SIGNOFF) sim $(CONFIG) sample --corner ss --samples 10 || status=1; \
 	cp build/signoff/phekey.sim.sample/spec/values.csv build/sample-large-ss.csv || status=1; \
 	exit $$status
+
+# The whole bench at ss with its settle window cut to two settle periods.
+# Its first sample's records, copied to tests/cases/whole_cut_window.txt,
+# are the case on which the post is tested for unsettled bits.
+whole-cut: cosim layout
+	$(SIGNOFF) sim $(CONFIG) whole --corner ss --samples 2 -D window_periods=2 \
+	    --out build/signoff/phekey.whole-cut
+	{ echo '# records of make whole-cut (benches/whole.sp at ss, sample 1 of 2, window of 2 settle periods)'; \
+	  cat build/signoff/phekey.whole-cut/spec/whole/ss_sample_1/records.txt; } > build/whole_cut_window.txt
 
 # Outside CI: each block's shortest bench once at the crossings of the
 # corners (phekey read path, section 6). signoff's corners cannot swap the

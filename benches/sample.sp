@@ -14,10 +14,10 @@
 * source whose branch current sits near zero cannot converge to the
 * 1e-20 A tolerance that the cells need.
 * The simulator's ground is VDD/2, with the rails at +-VDD/2 and every
-* other source on VSS. The leakers' internal series and body nodes sit
-* at X behind 0.005 to 0.05 S, so near 0.8 V the rounding of those nodes
-* put about 6e-18 A of noise and bias into X, which is the I0 of a cell
-* 1 mV from balance at 0 C. Near 0 V the same rounding is below 1e-20 A.
+* other source on VSS. The leakers' internal drain, source and body nodes
+* sit beside X behind 0.005 to 0.05 S, and near 0.8 V their rounding puts
+* about 6e-18 A of noise into X, the I0 of a cell 1 mV from balance at
+* 0 C. Near 0 V the same rounding stays below 1e-20 A.
 idd   0     vdd   {supply/0.2}
 rdd   vdd   0     0.1
 iss   0     vss   {-supply/2}

@@ -39,6 +39,12 @@ if $temp > 50
   let count = 10
   let tau = 12e-3
 end
+* A run with the window cut to a few periods (make whole-cut) must show
+* unsettled bits; signoff's configuration sets window_periods, 0 for the
+* window of the temperature.
+if $window_periods > 0
+  let count = $window_periods
+end
 let window = count * 2^scale * period
 let tstart = 20e-6
 * CLK_READ starts eight settle periods after the window, later than READY,

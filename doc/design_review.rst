@@ -222,16 +222,21 @@ unless a row says otherwise, and each names its run.
      - Whole bench records (hold before DONE and relaxation length
        checked in benches/phekey_post.py). The cut-window case is kept for
        the settle bench (tests/cases/settle_cut_1ms.txt, 38 of 256 cells
-       unsettled) and the post's case in tests/test_post.py; a whole-bench
-       run with a cut window is not made (listed).
+       unsettled) and the post's case in tests/test_post.py. ``make
+       whole-cut`` (window of two settle periods at ss) reads the same
+       words as the full window with 8 and 9 weak bits against 4, and no
+       unsettled bit, so its case is a listed miss.
    * - 16
      - The sign row could not fail, and flips were read at the inverter.
      - serious
      - Sign from the settled node after the product's own start (X held
        at VSS while VDDA is down, then enabled), with I0 from a 1 nS hold
        at VDD/2.
-     - Sample bench, sign at every corner; tests/test_post.py holds a case
-       whose node settles on the wrong side.
+     - Sample bench, sign at every corner: 0 errors in both samples at
+       all five corners, with I0 and the settled nodes of balanced cells
+       solved with the simulator's ground at VDD/2 (design notes 1.37);
+       tests/test_post.py holds a case whose node settles on the wrong
+       side.
    * - 17
      - Row loads were copies of an older inverter.
      - serious
@@ -252,8 +257,9 @@ unless a row says otherwise, and each names its run.
      - Whole bench at ss: READY at 2.505 s and 0 errors in both samples
        (design notes 1.29 to 1.31). Sample bench at fs: the operating
        point is refused on fallback; two sign errors from a short
-       relaxation mended (design notes 1.27), one left at the transient's
-       resolution (design notes 2.5). Readout bench at ff in CI.
+       relaxation mended (design notes 1.27), and the last one, from
+       rounding beside X, mended (design notes 1.37, 0 errors at fs).
+       Readout bench at ff in CI.
    * - 19
      - The amplifier's operating point sat on its metastable point.
      - minor

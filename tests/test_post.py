@@ -517,3 +517,20 @@ def test_solved_sample_solve_twice_fails():
                                                   "solve 0 0 0 5e-15 1e-9\nsolve 0 0 0 5e-15 1e-9\n")
     with pytest.raises(post.RecordError, match="twice"):
         solved(text)
+
+
+# ---------------------------------------------------------------- whole, cut window
+
+def test_whole_cut_window_record_reads():
+    # make whole-cut, ss sample 1: the same word as the full window, with
+    # more cells inside the weak margin
+    figures = post.whole_figures(case("whole_cut_window.txt"))
+    assert figures["column_word"] == 42629
+    assert figures["weak_bits"] == 9
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss (signoff/pending, whole_cut_window): "
+                   "with a window of two settle periods every node of this column already "
+                   "lies on its equilibrium's side at the read")
+def test_whole_cut_window_reports_unsettled_bits():
+    assert post.whole_figures(case("whole_cut_window.txt"))["unsettled_bits"] >= 1

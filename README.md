@@ -54,7 +54,7 @@ make test
 
 `bash .ci/run` runs all of CI: the build (the sequencer, its benches, the layout GDS and its LVS netlists, the generated bench fixtures), `signoff run` whole on each configuration in signoff/ (phekey.toml, column.toml and puc_cell.toml), the CPU and wall time of every bench, the pending list and the tests.
 
-Three targets run outside CI because of their time. `make sample-large` runs ten fixed-seed samples of the sample bench at tt and at ss, `make -k crossing` runs each block's shortest bench at the crossings of device corner, passives, temperature and supply (doc/readpath.md section 6), and `make sample-read` reads the 256-cell sample through the array's read path.
+Four targets run outside CI because of their time. `make sample-large` runs ten fixed-seed samples of the sample bench at tt and at ss, `make -k crossing` runs each block's shortest bench at the crossings of device corner, passives, temperature and supply (doc/readpath.md section 6), `make sample-read` reads the 256-cell sample through the array's read path, and `make whole-cut` runs the whole bench at ss with its settle window cut to two settle periods.
 
 ## 3. Tools
 

@@ -161,6 +161,10 @@ With the reference relaxation set to exactly ten relaxation times, the CI run of
 
 In the CI run of commit 58c5bd6 both settle runs of signoff/puc_cell.toml gave no value, because at least one cell gave no crossing of its 10 % band after the start level, which is now read after VDDA has risen (note 1.34), while that configuration, unlike phekey.toml, did not let the band measure fail. Its entry now lists tband with tlast, and `signoff sim signoff/puc_cell.toml settle --corner ss` gave t95 of 474 and 795 ms.
 
+### 1.37 Rounding beside X decided the sign of balanced cells
+
+The last sign errors (cell (3, 9) of fs sample 2 with I0 of +15 aA, and three cells of `make sample-large`) came from the simulator, not the cell. A lone cell held at targets 1 mV apart at fs, 0 C gave currents into X that stepped by multiples of about 6e-18 A on top of a smooth slope of 5e-18 A per mV, with every tolerance tightened to 1e-9. The kit's nfet_01v8_lvt places internal drain and source nodes (nrd = nrs = 0.14/w) and a body resistor network (rbodymod = 1) beside X, behind 0.005 to 0.05 S. Near 0.8 V the double-precision rounding of those nodes leaves about 6e-18 A in the balance of X, which is the I0 of a cell 1 mV from balance at 0 C. The sample bench now places the simulator's ground at VDD/2, with the rails at +-VDD/2. The same sweep then gives a smooth curve within 2e-20 A, and the cell's I0 moves from -2.94e-16 A to -2.815e-16 A, the value that the kit's model gives with both resistances removed. Moving VSS off ground exposed the kit's ps2dn well diode, whose 0.03 nohm series resistance put up to 25 mA of rounding current on VSS, the fault of note 1.1 again. The cells now carry that diode without its series resistance, as a subcircuit like the kit's, because an instance of a plain diode changed the order of the mismatch draws. The bench also takes I0 from its own held operating point and solves the equilibrium of each cell that relaxed within 50 mV of VDD/2 by two Newton steps through held operating points, so that the settled node no longer rests on the transient's resolution. Farther from 0 V the rounding returns and swamps the slope of a cell near a rail, so those cells keep their relaxed node. Saving only the nodes that the records read took the run from 118 to 89 s of CPU.
+
 ## 2. Rows not met
 
 ### 2.1 Settle time at ss, 0 C, 1.62 V
@@ -211,8 +215,9 @@ The sign row compares each cell's settled node with the sign of its I0, measured
 | 1 | relaxation of ten relaxation times at 0 and 27 C (40 and 5 s), steps of 1/800 of it | the two errors of sample 1 gone; sample 2 has one error, cell (3, 9) at 27 C, 1.8 V, 1 uV below VDD/2 with I0 = +15 aA; 118 and 124 s of CPU a run |
 | 2 | attempt 1 with reltol 1e-5, point 27 C, 1.8 V alone | the same cell 3 uV above VDD/2, on its side; 27 s against 21.5 s for the point |
 | 3 | attempt 1 with reltol 1e-5, all seven points | stopped after 7 minutes with one point done, because the 0 C points take several times longer; not usable in CI |
+| 4 | the simulator's ground at VDD/2, the well diode without its series resistance, I0 and the equilibrium of each cell within 50 mV of VDD/2 solved through held operating points (note 1.37) | no sign error in either sample; relaxed and solved nodes within 0.22 mV of each other; 89 s of CPU a run |
 
-A lone nominal cell at fs, 0 C, 1.62 V, taken through the bench's own start with its I0 at VDD/2 trimmed to zero by 22.4 aA injected into X, ends 1.19 mV below VDD/2 after the bench's 40 s, and -0.23 and +0.84 mV after 160 s with steps of at most 0.05 and 0.2 s. Near balance the cell relaxes more slowly than a cell 10 mV away from its equilibrium, and the step moves its end point by about a millivolt. A cell within about a millivolt of balance therefore cannot be put on its side by the transient within CI's time. An operating point solved from the relaxed state would be the next attempt. The row stays unmet with its one error at fs. `make sample-large` found the same kind of error in one of ten samples at tt, cell (6, 12) at 0 C, 1.62 V, with I0 of -1.8 aA and its node 0.21 mV above VDD/2.
+A lone nominal cell at fs, 0 C, 1.62 V, taken through the bench's own start with its I0 at VDD/2 trimmed to zero by 22.4 aA injected into X, ended 1.19 mV below VDD/2 after the bench's 40 s, and -0.23 and +0.84 mV after 160 s with steps of at most 0.05 and 0.2 s. Attempt 4 found the cause in the rounding of the leakers' internal nodes (note 1.37), which set a noise of about 6e-18 A on X, the I0 of a cell a millivolt from balance at 0 C. With the ground at VDD/2 the transient alone puts every cell on its side, and the solved node differs from the relaxed one by at most 0.22 mV. `signoff sim signoff/phekey.toml sample` then gives no sign error at any of the five corners in either sample, and the row is met.
 
 ## 3. Figures of the first cut
 
@@ -220,7 +225,7 @@ The figures of the first cut, from `signoff run signoff/phekey.toml`, are in the
 
 ## 4. Larger fixed-seed sample
 
-`make sample-large` ran the sample bench with ten fixed-seed samples at tt (27 C, 1.8 V) and at ss (0 C, 1.62 V), on the schematic with the divider of note 1.26, outside CI. Each sample is 256 cells taken through the seven temperature and supply points, and its bits are the settled nodes against VREF, so the drift of the read path is not in these flips. The next table gives every sample, including those that miss the sign row.
+`make sample-large` ran the sample bench with ten fixed-seed samples at tt (27 C, 1.8 V) and at ss (0 C, 1.62 V), on the schematic with the divider of note 1.26 and the solved nodes of note 1.37, outside CI. Each sample is 256 cells taken through the seven temperature and supply points, and its bits are the settled nodes against VREF, so the drift of the read path is not in these flips. The next table gives every sample.
 
 | corner, sample | sign errors (bits) | flips (%) | ones share |
 |---|---|---|---|
@@ -233,16 +238,16 @@ The figures of the first cut, from `signoff run signoff/phekey.toml`, are in the
 | tt sample 7 | 0 | 0.00 | 0.512 |
 | tt sample 8 | 0 | 0.00 | 0.453 |
 | tt sample 9 | 0 | 0.00 | 0.543 |
-| tt sample 10 | 1 | 0.39 | 0.516 |
+| tt sample 10 | 0 | 0.39 | 0.516 |
 | ss sample 1 | 0 | 0.00 | 0.520 |
 | ss sample 2 | 0 | 0.00 | 0.520 |
 | ss sample 3 | 0 | 0.00 | 0.496 |
-| ss sample 4 | 0 | 0.39 | 0.555 |
+| ss sample 4 | 0 | 0.00 | 0.555 |
 | ss sample 5 | 0 | 0.00 | 0.492 |
 | ss sample 6 | 0 | 0.39 | 0.500 |
-| ss sample 7 | 1 | 0.39 | 0.512 |
-| ss sample 8 | 1 | 0.78 | 0.449 |
+| ss sample 7 | 0 | 0.39 | 0.512 |
+| ss sample 8 | 0 | 0.78 | 0.453 |
 | ss sample 9 | 0 | 0.00 | 0.543 |
 | ss sample 10 | 0 | 0.39 | 0.516 |
 
-Flips stay at or below 0.78 % and the ones share at 0.449 to 0.555 in all twenty samples. The three sign errors are each a single cell that rests within a millivolt of VDD/2 (section 2.5). The same seed gives the same ones share at both corners in most samples, because the sign of I0 follows the mismatch of the pair, and both corners draw the same mismatch for a seed.
+No sample has a sign error. Flips stay at or below 0.78 % and the ones share at 0.453 to 0.555 in all twenty samples. Relaxed and solved nodes differ by at most 0.11 mV at tt and 0.17 mV at ss. The run before note 1.37 found one sign error at tt (sample 10) and two at ss (samples 7 and 8), each a cell within a millivolt of VDD/2, and gave 0.449 for the ones share of ss sample 8. The same seed gives the same ones share at both corners in most samples, because the sign of I0 follows the mismatch of the pair, and both corners draw the same mismatch for a seed.
