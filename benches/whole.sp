@@ -39,9 +39,9 @@ if $temp > 50
   let count = 10
   let tau = 12e-3
 end
-* A run with the window cut to a few periods (make whole-cut) must show
-* unsettled bits; signoff's configuration sets window_periods, 0 for the
-* window of the temperature.
+* window_periods comes from signoff's configuration: 0 keeps the window
+* of the temperature, and make whole-cut sets a cut window of a few
+* settle periods.
 if $window_periods > 0
   let count = $window_periods
 end

@@ -34,8 +34,8 @@ disland X    VDD  island_pw2dn area=2.8067 pj=6.96
 xdnw    VSS  VDD  well_ps2dn area=30.744 perim=9.261
 * The kit's ps2dn diode (sky130_fd_pr__model__parasitic__diode_ps2dn) with its
 * series resistance left out, for the reason given for the island's card.
-* With VSS away from the simulator's ground its 0.03 nohm branch put uA of
-* rounding current on VSS. It stays a subcircuit like the kit's, so that
+* With VSS away from the simulator's ground its 0.03 nohm branch put about
+* 0.1 mA of rounding current a cell on VSS. It stays a subcircuit like the kit's, so that
 * the mismatch draws of the cells keep their order
 .subckt well_ps2dn a c area=1 perim=1
 dwell_ps2dn a c well_ps2dn_diode area={area} pj={perim}

@@ -40,7 +40,7 @@ The figures of revision 2 come from one run of `bash .ci/run` on a clean clone o
 | seq_bench, seq_reset | 0 | 0 | | | | | RTL | met |
 | model_hd, model_settle, flow rows | | | | | | | | not built |
 
-The whole bench read 1 to 4 weak bits a run (cells within 100 mV of VDD/2 when their word line opens) and a least bitline margin of 41.7 to 207.8 mV. The energy bench printed 0.015 nA of gated leakage. The sample bench solved I0 and the nodes of the 74 to 122 cells a sample that relaxed within 50 mV of VDD/2 (design notes 1.37): the relaxed and solved nodes differ by at most 0.22 mV, and the solve's last Newton step is at most 0.12 mV. The extracted column's least margin for cells at VREF +- 100 mV is 6.3 mV at fs (listed in read_margins).
+The whole bench read 1 to 4 weak bits a run (cells within 100 mV of VDD/2 when their word line opens) and a least bitline margin of 41.7 to 207.8 mV. The energy bench printed 0.015 nA of gated leakage. The sample bench solved I0 and the node of every cell that relaxed within 50 mV of VDD/2, 74 to 122 cells over a sample's seven points (design notes 1.37): the relaxed and solved nodes differ by at most 0.22 mV, and the solve's last Newton step is at most 0.12 mV. The extracted column's least margin for cells at VREF +- 100 mV is 6.3 mV at fs (listed in read_margins).
 
 The CI run took 337 s for column.toml, 1410 s for phekey.toml and 51 s for puc_cell.toml, 1803 s in all on 8 cores, and its benches used 8642 CPU s (2.4 h): the whole bench 3243 s, the readout benches 1842 s extracted and 1659 s in phekey.toml, the sample bench 1025 s and the energy bench 676 s. .ci/run used 180 CPU minutes in all. The run before, of commit 58c5bd6, spent 9848 CPU s on the benches, of which 3983 s on the whole bench with the same deck, so these times move by 10 to 20 % from run to run on this machine.
 
