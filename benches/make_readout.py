@@ -142,7 +142,7 @@ def deck():
     add("")
     add("* ---------------------------------------------------------- read periphery")
     add("xpower     vdd 0 en_read vddp idle read_power")
-    add("xctrl      vdd vddp 0 en_read idle clk read pch sae smp smpb wlpulse read_ctrl")
+    add("xctrl      vdd vddp 0 vdd en_read idle clk read pch sae smp smpb wlpulse read_ctrl")
     for row in range(ROWS):
         add(f"xrow{row:<6} vddp 0 idle wlpulse row{row} rowpwr{row} wl{row} vddr{row} row_driver")
     add("xrowref    vddp 0 idle wlpulse rowref rowpwrref wlr vddrf row_driver")

@@ -282,7 +282,7 @@ xbufrowpwr15 rowpwr15_s 0 0 vddd vddd rowpwr15 sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------- read periphery
 xpower     vdd 0 en_read vddp idle read_power
-xctrl      vdd vddp 0 en_read idle clk read pch sae smp smpb wlpulse read_ctrl
+xctrl      vdd vddp 0 vdd en_read idle clk read pch sae smp smpb wlpulse read_ctrl
 xrow0      vddp 0 idle wlpulse row0 rowpwr0 wl0 vddr0 row_driver
 xrow1      vddp 0 idle wlpulse row1 rowpwr1 wl1 vddr1 row_driver
 xrow2      vddp 0 idle wlpulse row2 rowpwr2 wl2 vddr2 row_driver

@@ -13,7 +13,7 @@
 
 xenable  VDD VSS EN VDDA array_enable
 xpower   VDD VSS EN_READ VDDP IDLE read_power
-xreadctl VDD VDDP VSS EN_READ IDLE CLK READ PCH SAE SMP SMPB WLPULSE read_ctrl
+xreadctl VDD VDDP VSS EN EN_READ IDLE CLK READ PCH SAE SMP SMPB WLPULSE read_ctrl
 
 * ---------------------------------------------------------- row drivers
 xrow0   VDDP VSS IDLE WLPULSE ROW0   ROWPWR0   WL0   VDDR0   row_driver

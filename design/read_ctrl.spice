@@ -2,7 +2,7 @@
 * read_ctrl.spice  read timing: precharge, word-line pulse, sense     *
 * ------------------------------------------------------------------ *
 
-.subckt read_ctrl VDD VDDP VSS EN_READ IDLE CLK READ PCH SAE SMP SMPB WLPULSE
+.subckt read_ctrl VDD VDDP VSS EN_ARRAY EN_READ IDLE CLK READ PCH SAE SMP SMPB WLPULSE
 
 * ---------------------------------------------------------- G = READ and CLK
 * READ changes only while CLK is low, so G has no glitch
@@ -111,14 +111,28 @@ xpcn1     PCH      GD       PM   VSS  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15
 xpcn2     PM       EN_READ  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15
 +         ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
-* ---------------------------------------------------------- SMP = not (EN_READ and READ)
+* ---------------------------------------------------------- ENB = not EN_ARRAY
+* The pfet is high-threshold because it is off through the whole run.
+xenbp     ENB      EN_ARRAY VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
++         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xenbn     ENB      EN_ARRAY VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* ---------------------------------------------------------- SMP = EN_ARRAY and not (EN_READ and READ)
 * On VDD from always-on inputs, so each XR follows VREF while VDDP is
-* off. The pfets are high-threshold because SMPB holds its pfet off
-* through the whole settle window.
-xsmpp1    SMP      EN_READ  VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+* off. SMP is low while the array is disabled: with VDDA at VSS a
+* replica held at VREF would conduct through its upper leaker, about
+* 15 uA a column. The pfets are high-threshold because SMPB holds its
+* pfet off through the whole settle window. The series pfet is twice as
+* wide, so SMP rises between rows as fast as before.
+xsmpp0    SMPU     ENB      VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15
++         ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xsmpp1    SMP      EN_READ  SMPU VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 +         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xsmpp2    SMP      READ     VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xsmpp2    SMP      READ     SMPU VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 +         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xsmpn0    SMP      ENB      VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xsmpn1    SMP      READ     SM   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
 +         ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xsmpn2    SM       EN_READ  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15

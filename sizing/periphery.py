@@ -100,7 +100,7 @@ def deck(corner, temp, vdd):
         f"Iclk 0 clk PULSE(0 {vdd / 100:.6g} 0 50p 50p {PERIOD_S / 2 - 50e-12:.6e} {PERIOD_S:.6e})",
         "Rclk clk 0 100",
         "xpower vdd 0 en_read vddp idle read_power",
-        "xctrl vdd vddp 0 en_read idle clk read pch sae smp smpb wlpulse read_ctrl",
+        "xctrl vdd vddp 0 vdd en_read idle clk read pch sae smp smpb wlpulse read_ctrl",
         # rows whose inputs sit at VDD, at VREF (the reference) and at VSS
         "xrow  vddp 0 idle wlpulse row rowpwr wl  vddr  row_driver",
         "xref  vddp 0 idle wlpulse row rowpwr wlr vddrf row_driver",
