@@ -165,6 +165,14 @@ In the CI run of commit 58c5bd6 both settle runs of signoff/puc_cell.toml gave n
 
 The last sign errors (cell (3, 9) of fs sample 2 with I0 of +15 aA, and three cells of `make sample-large`) came from the simulator, not the cell. A lone cell held at targets 1 mV apart at fs, 0 C gave currents into X that stepped by multiples of about 6e-18 A on top of a smooth slope of 5e-18 A per mV. The 256-cell array gave the same steps with the operating point's tolerances tightened to 1e-9, so they are not a convergence error. The kit's nfet_01v8_lvt places internal drain and source nodes (nrd = nrs = 0.14/w) and a body resistor network (rbodymod = 1) beside X, behind 0.005 to 0.05 S. Near 0.8 V the double-precision rounding of those nodes leaves about 6e-18 A in the balance of X, which is the I0 of a cell 1 mV from balance at 0 C. The sample bench now places the simulator's ground at VDD/2, with the rails at +-VDD/2. The same sweep then gives a smooth curve within 2e-20 A, and the cell's I0 moves from -2.94e-16 A to -2.815e-16 A, the value that the kit's model gives with both resistances removed. Moving VSS off ground exposed the kit's ps2dn well diode, whose 0.03 nohm series resistance put up to 25 mA of rounding current on VSS, the fault of note 1.1 again. The cells now carry that diode without its series resistance, as a subcircuit like the kit's, because an instance of a plain diode changed the order of the mismatch draws. Its reverse current at 1.8 V equals the kit card's to eight digits at 0, 27 and 85 C. The bench also takes I0 from its own held operating point and solves the equilibrium of each cell that relaxed within 50 mV of VDD/2 by two Newton steps through held operating points, so that the settled node no longer rests on the transient's resolution. Farther from 0 V the rounding returns and swamps the slope of a cell near a rail, so those cells keep their relaxed node. Saving only the nodes that the records read took the run from 118 to 89 s of CPU.
 
+### 1.38 The replicas drew 73 uA from VREF while the macro was idle
+
+read_ctrl made SMP = not (EN_READ and READ) on VDD, so SMP stayed high before the first START and after DONE, while EN_ARRAY held VDDA at VSS. Each sampling gate then held XR near VREF, and the upper leaker, whose drain sits on VDDA, conducted from XR into VDDA with about 0.9 V between its gate and VDDA. The idle bench (`signoff sim signoff/phekey.toml idle --corner tt`, schematic, the full 16 x 16 array) gave 73.3 uA from VREF before START and after DONE, with VREF fed through 1 kohm. SMP is now EN_ARRAY and not (EN_READ and READ), with EN_ARRAY inverted on VDD by a high-threshold pfet and a series pfet of twice the width in SMP's pull-up. The same bench then gave 0.0002 nA at tt and at most 0.11 nA (sf, 85 C) at the five corners. While the array is enabled SMP behaves as before.
+
+### 1.39 The idle bench stopped at ss for too small a step
+
+At ss, 0 C, 1.62 V the idle bench's transient stopped at 28.4 us, 8 us after EN_ARRAY rose, with "timestep too small" on the branch of the VDD ammeter, which carries a few pA there. With reltol at 1e-3 it ran to its end in 61 s of CPU, and with the trapezoidal method at 1e-4 in 35 s. The two agreed within 0.03 nA on every current, so the deck keeps gear and takes reltol 1e-3, which the energy bench also uses.
+
 ## 2. Rows not met
 
 ### 2.1 Settle time at ss, 0 C, 1.62 V

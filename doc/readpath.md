@@ -172,7 +172,7 @@ The block decks of the read path and the periphery and the readout and settle te
 | ss_low_rc | ss | low | 0 C | 1.62 V |
 | ff_high_rc | ff | high | 85 C | 1.98 V |
 
-signoff's corners set res and cap together with the process, so only the block decks of this note and of the periphery run the two passives crossings. The readout and settle testbenches run the first two through signoff's `--at`.
+The readout and settle testbenches run the first two through signoff's `--at`, and the last two through runs/crossing.toml, a configuration outside signoff/ that includes signoff/phekey.toml and adds the two corners (`make crossing-passives`). CI runs neither.
 
 ### 6.1 Block decks
 
@@ -251,6 +251,25 @@ The settle testbench ran at the same two points (`signoff sim signoff/phekey.tom
 
 At ff, 1.62 V the settle row is not judged by signoff, which takes a t95 of 0.46 ms against a limit of 20 ms for a figure printed without its prefix. At ss, 0 C, 1.98 V the start level lies 32 mV above VREF, and t95 is three to four times the 204 to 229 ms of the ss corner at 1.62 V. The whole, sample, start-up and energy testbenches were not run at the crossings.
 
+The same two testbenches ran at the passives crossings through runs/crossing.toml (`signoff sim runs/crossing.toml readout settle --corner ss_low_rc,ff_high_rc -j 2`, schematic cells and periphery, extracted precharge and sense amplifier, read_ctrl with SMP gated by EN_ARRAY). Their figures are given in the next table, sample 1, then sample 2.
+
+| figure | ss_low_rc | ff_high_rc | bound |
+|---|---|---|---|
+| readout bit_errors | 0, 0 | 0, 0 | 0 |
+| margin_100_mv | 50.8, 59.3 | 79.2, 106.9 | at least 50 |
+| margin_20_mv | −1.5, +4.3 | −5.3, +27.3 | at least 15 |
+| weak_errors | 2, 1 | 2, 0 | |
+| blr_headroom_mv | 479, 454 | 577, 556 | at least 0 |
+| droop_vddr_mv | 15.0, 12.2 | 26.5, 26.3 | |
+| droop_gap_mv | 2.56, 1.72 | 2.72, 2.75 | 4 |
+| settle t95 (ms) | 1248, 1154 | 1.30, 1.56 | 20 |
+| median of the 10 % band (ms) | 3540, 3546 | 4.90, 4.86 | |
+| unsettled | 0, 0 | 0, 0 | |
+| ones share | 0.520, 0.520 | 0.520, 0.520 | 0.40 to 0.60 |
+| start level against VREF, mean (mV) | −73.1, −73.2 | +80.7, +81.2 | ±30 |
+
+The readout is error-free at both passives crossings, and the margin of the cells at VREF ± 100 mV stays above 50 mV. The start level misses its bound by 43 and 51 mV, as the block deck of section 6.1 gave, and at ss_low_rc it doubles t95 against the 526 and 714 ms of the ss corner, because the cells start 73 mV from the threshold instead of 22 mV. At ff_high_rc t95 is 1.30 and 1.56 ms, within the limit, because the leakers there are fast and hot. The whole, sample, start-up and energy testbenches were not run at the crossings.
+
 ### 6.4 Run times
 
 The CPU times of the runs are given in the next table, as the `time` of each command on a shared machine.
@@ -264,6 +283,7 @@ The CPU times of the runs are given in the next table, as the `time` of each com
 | readout, ss, 1.98 V, two samples (before the mend, sample 2 stopped at 20 min, then mended) | 23.8 min, 9.6 min |
 | settle, ff, 1.62 V, two samples | 1.8 min |
 | settle, ss, 1.98 V, two samples | 7.2 min |
+| readout and settle at ss_low_rc and ff_high_rc, two samples each | about 25 min of wall time on two cores of a shared machine |
 
 ## 7. Open items
 
