@@ -15,7 +15,6 @@ MODEL_LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 CELL_LIB = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MAX_PARALLEL = 2
-RUN_TIMEOUT_S = 300
 
 SPICEINIT = """\
 set ngbehavior=hsa
@@ -114,13 +113,9 @@ def run_job(job, run_root):
         (folder / output).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.spice").write_text(job.deck)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True,
-            text=True, timeout=RUN_TIMEOUT_S,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{job.name}: ngspice timed out after {RUN_TIMEOUT_S} s") from None
+    result = subprocess.run(
+        ["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
+    )
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
