@@ -11,7 +11,7 @@ COSIM    := build/cosim/phekey_seq_cosim.vvp
 SEQ_TB   := build/tb/phekey_seq_tb.vvp
 RESET_TB := build/tb/phekey_seq_reset_tb.vvp
 
-.PHONY: all cosim rtl fixtures sizing whole sample-read sample-large whole-cut crossing seq-bench seq-reset test signoff clean
+.PHONY: all cosim rtl flow fixtures sizing whole sample-read sample-large whole-cut crossing seq-bench seq-reset test signoff clean
 
 all: cosim rtl $(SEQ_TB) $(RESET_TB) layout fixtures
 
@@ -42,6 +42,11 @@ seq-bench: $(SEQ_TB)
 seq-reset: $(RESET_TB)
 	vvp -n $(RESET_TB)
 
+# the stock OpenROAD flow at the slow and fast corners, the routed slack and
+# the sequencer's energy over one run (about 3 minutes on two cores)
+flow:
+	$(PYTHON) flow/flow.py
+
 # ---------------------------------------------------------------- analog
 sizing:
 	$(PYTHON) sizing/sweep.py
@@ -50,11 +55,19 @@ sizing:
 fixtures:
 	$(PYTHON) benches/generate.py --check
 
-# Outside CI: the sample read through the whole array and its read path
-# (about 7 CPU minutes a temperature and supply point), and a larger
-# fixed-seed sample of the sample bench at tt and ss.
+# Outside CI: the settled sample read through the array's read path at all
+# seven temperature and supply points, two samples at SAMPLE_READ_CORNER,
+# each reading READ_JOBS points at once (about 13 CPU minutes and 2 GB a
+# point). Runs given one READ_SLOTS folder share READ_JOBS between them.
+SAMPLE_READ_CORNER ?= tt
+READ_JOBS          ?= 3
+READ_SLOTS         ?=
+
 sample-read: layout
-	$(SIGNOFF) sim $(CONFIG) sample_read --corner tt
+	$(SIGNOFF) sim runs/sample_read.toml sample_read --corner $(SAMPLE_READ_CORNER) --samples 2 -j 2 \
+	    -D read_jobs=$(READ_JOBS) -D read_slots=$(READ_SLOTS) --out build/sample_read/$(SAMPLE_READ_CORNER)
+
+# Outside CI: a larger fixed-seed sample of the sample bench at tt and ss.
 
 # Both corners run even where the first misses a row, and the target
 # fails if either did.
@@ -76,15 +89,15 @@ whole-cut: cosim layout
 	  cat build/signoff/phekey.whole-cut/spec/whole/ss_sample_1/records.txt; } > build/whole_cut_window.txt
 
 # Outside CI: each block's shortest bench once at the crossings of the
-# corners (phekey read path, section 6). signoff's corners cannot swap the
-# passives against the devices, so only the block decks run those two.
-# Run it with -k, so that a crossing that fails leaves the others running.
+# corners (phekey read path, section 6). runs/crossing.toml adds the two
+# corners whose passives lie opposite the devices. Run it with -k, so that
+# a crossing that fails leaves the others running.
 CROSSINGS    := ss_cold_high ff_hot_low ss_low_rc ff_high_rc
 CROSSING_DIR := build/crossing
 
-.PHONY: crossing-blocks crossing-periphery crossing-readout crossing-settle
+.PHONY: crossing-blocks crossing-periphery crossing-readout crossing-settle crossing-passives
 
-crossing: crossing-blocks crossing-periphery crossing-readout crossing-settle
+crossing: crossing-blocks crossing-periphery crossing-readout crossing-settle crossing-passives
 
 crossing-blocks:
 	$(PYTHON) sizing/readpath.py --figure start --figure crowbar --figure balance --figure read \
@@ -100,6 +113,9 @@ crossing-readout: layout
 crossing-settle: layout
 	$(SIGNOFF) sim $(CONFIG) settle --corner ff --at vdd=1.62 --out $(CROSSING_DIR)/settle_ff_hot_low
 	$(SIGNOFF) sim $(CONFIG) settle --corner ss --at vdd=1.98 --out $(CROSSING_DIR)/settle_ss_cold_high
+
+crossing-passives: layout
+	$(SIGNOFF) sim runs/crossing.toml readout settle --corner ss_low_rc,ff_high_rc -j 2 --out $(CROSSING_DIR)/passives
 
 # the whole circuit at typical, printing the column's word and its figures
 whole: cosim

@@ -30,18 +30,23 @@ module phekey_seq (
     // ---------------------------------------------------------------- //
 
     // START clocks these flops itself, so a pulse far shorter than a
-    // CLK_SETTLE period is kept as one flip of start_toggle.
-    logic        start_toggle;
+    // CLK_SETTLE period is kept. start_request stays set until the settle
+    // domain has taken it, so two STARTs between settle edges give one run.
+    logic        start_request;
+    logic        request_clear_n;
     logic [11:0] count_at_start;
     logic [3:0]  scale_at_start;
 
+    always_ff @(posedge START or negedge request_clear_n) begin
+        if (!request_clear_n) start_request <= 1'b0;
+        else                  start_request <= 1'b1;
+    end
+
     always_ff @(posedge START or negedge RST_N) begin
         if (!RST_N) begin
-            start_toggle   <= 1'b0;
             count_at_start <= '0;
             scale_at_start <= '0;
         end else begin
-            start_toggle   <= ~start_toggle;
             count_at_start <= SETTLE_COUNT;
             scale_at_start <= SETTLE_SCALE;
         end
@@ -63,7 +68,6 @@ module phekey_seq (
 
     logic [1:0]  start_sync;
     logic        start_seen;
-    logic        start_ack;
     logic        start_event;
     logic        start_pending;
     logic        armed;
@@ -71,12 +75,16 @@ module phekey_seq (
     logic [26:0] window;
     logic [26:0] window_length;
 
-    assign start_event   = start_sync[1] ^ start_seen;
+    assign start_event   = start_sync[1] & ~start_seen;
     assign window_length = {15'd0, count_at_start} << scale_at_start;
 
-    // start_ack trails start_seen by one period, so start_pending (which
-    // masks DONE) falls only after READY has already cleared done_flag.
-    assign start_pending = start_toggle ^ start_ack;
+    // The request is cleared from a flop once it has crossed, and a START
+    // that comes while the clear is held merges into the run just begun.
+    // start_pending masks DONE from the START edge until one period after
+    // READY has cleared done_flag, without a gap, because start_sync[1]
+    // rises before it clears the request.
+    assign request_clear_n = RST_N & ~start_sync[1];
+    assign start_pending   = start_request | start_sync[1];
 
     // armed clears on RST_N itself, ahead of done_flag, so that
     // EN_ARRAY = armed & ~DONE cannot pulse high while reset spreads.
@@ -91,14 +99,12 @@ module phekey_seq (
         if (!settle_reset_n) begin
             start_sync <= 2'b00;
             start_seen <= 1'b0;
-            start_ack  <= 1'b0;
             settling   <= 1'b0;
             window     <= '0;
             READY      <= 1'b0;
         end else begin
-            start_sync <= {start_sync[0], start_toggle};
+            start_sync <= {start_sync[0], start_request};
             start_seen <= start_sync[1];
-            start_ack  <= start_seen;
 
             // a START while busy restarts the window
             if (start_event) begin

@@ -4,7 +4,9 @@
 
 `timescale 1ns/1ps
 
-module array_model (
+module array_model #(
+    parameter bit REPORT = 1'b1
+) (
     input  logic        CLK_READ,
     input  logic        EN_ARRAY,
     input  logic        EN_READ,
@@ -66,7 +68,7 @@ module array_model (
 
     task automatic flag(input string what);
         errors++;
-        if (errors <= 20) $display("array_model: %.3f us  %s", $realtime / 1000.0, what);
+        if (REPORT && errors <= 20) $display("array_model: %.3f us  %s", $realtime / 1000.0, what);
     endtask
 
     // ---------------------------------------------------------------- //

@@ -70,7 +70,12 @@ module phekey_seq_reset_tb;
         worst        = 0;
         #100.0;
         RST_N = 1'b0;
-        #25000.0;
+
+        // every output known within 1 ns of RST_N, before any clock edge
+        #1.0;
+        unknowns = count_unknown(outputs);
+        if (unknowns > worst) worst = unknowns;
+        #24999.0;
         RST_N = 1'b1;
 
         // outputs sampled on both clocks for ten settle periods

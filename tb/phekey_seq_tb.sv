@@ -92,6 +92,52 @@ module phekey_seq_tb;
     always @(posedge EN_ARRAY) enable_time = $realtime;
 
     // ---------------------------------------------------------------- //
+    // Readout monitor                                                  //
+    // ---------------------------------------------------------------- //
+
+    // Each rise of READY starts exactly one readout, and DONE rises at the
+    // 265th CLK_READ edge after it, 264 cycles after the first.
+    localparam int READOUT_CYCLES = 264;
+
+    int          read_edges;
+    int          enable_rises;
+    int          valid_bits;
+
+    initial begin
+        read_edges   = 0;
+        enable_rises = 0;
+        valid_bits   = 0;
+    end
+
+    always @(posedge READY) begin
+        read_edges   = 0;
+        enable_rises = 0;
+        valid_bits   = 0;
+    end
+
+    always @(posedge CLK_READ) if (READY === 1'b1) read_edges++;
+
+    always @(posedge EN_READ) begin
+        enable_rises++;
+        if (enable_rises > 1) fail("EN_READ rose twice for one rise of READY");
+    end
+
+    always @(negedge CLK_READ) begin
+        if (SDO_VALID === 1'b1) begin
+            valid_bits++;
+            if (valid_bits == 257) fail("more than 256 bits for one rise of READY");
+        end
+    end
+
+    always @(posedge DONE) begin
+        if (read_edges - 1 != READOUT_CYCLES)
+            fail($sformatf("DONE %0d cycles after the first CLK_READ edge, expected %0d",
+                           read_edges - 1, READOUT_CYCLES));
+        if (enable_rises != 1 || valid_bits != 256)
+            fail($sformatf("DONE after %0d readouts and %0d bits", enable_rises, valid_bits));
+    end
+
+    // ---------------------------------------------------------------- //
     // Tasks                                                            //
     // ---------------------------------------------------------------- //
 
@@ -155,8 +201,13 @@ module phekey_seq_tb;
 
     // read one word: CLK_READ on at READY, off after DONE
     task automatic read_word(input string label);
-        int cycles;
         bit_count = 0;
+        finish_word(label);
+    endtask
+
+    // the rest of a word, where CLK_READ may already have shifted some bits
+    task automatic finish_word(input string label);
+        int cycles;
         read_clock_on = 1'b1;
         cycles = 0;
         while (DONE !== 1'b1 && cycles < READ_TIMEOUT) begin
@@ -353,6 +404,63 @@ module phekey_seq_tb;
         expect_ready(1, "read after unread runs");
         wait_settle_edges(5);
         read_word("read after unread runs");
+
+        // window of one
+        array.load_pattern(32'd12);
+        SETTLE_COUNT = 12'd1;
+        SETTLE_SCALE = 4'd0;
+        pulse_start(20.0);
+        expect_ready(1, "window of one");
+        read_word("window of one");
+
+        // CLK_READ stopped in the middle of a readout and started again
+        array.load_pattern(32'd13);
+        SETTLE_COUNT = 12'd2;
+        pulse_start(20.0);
+        expect_ready(2, "paused readout");
+        bit_count = 0;
+        read_clock_on = 1'b1;
+        wait (bit_count == 130);
+        read_clock_on = 1'b0;
+        wait_settle_edges(3);
+        if (DONE !== 1'b0 || READY !== 1'b1 || EN_ARRAY !== 1'b1)
+            fail("paused readout: DONE, READY or EN_ARRAY changed while CLK_READ stopped");
+        finish_word("paused readout");
+
+        // two STARTs between two settle edges still give a run
+        array.load_pattern(32'd14);
+        SETTLE_COUNT = 12'd3;
+        @(posedge CLK_SETTLE);
+        #1000.0;
+        pulse_start(20.0);
+        #2000.0;
+        pulse_start(20.0);
+        #5.0;
+        if (DONE !== 1'b0) fail("DONE still high after two STARTs");
+        expect_ready(3, "two STARTs in one period");
+        read_word("two STARTs in one period");
+
+        // RST_N during the settle window
+        SETTLE_COUNT = 12'd10;
+        pulse_start(20.0);
+        wait_settle_edges(6);
+        #2500.0;
+        checking = 1'b0;
+        RST_N = 1'b0;
+        #1.0;
+        expect_idle("reset in window");
+        #3000.0;
+        RST_N = 1'b1;
+        wait_settle_edges(13);
+        checking = 1'b1;
+        expect_idle("after reset in window");
+
+        // a new run after reset
+        array.load_pattern(32'd15);
+        SETTLE_COUNT = 12'd2;
+        pulse_start(20.0);
+        expect_ready(2, "run after reset");
+        read_word("run after reset");
 
         if (array.errors != 0) fail($sformatf("array model flagged %0d protocol errors", array.errors));
         if (activity != 0) fail($sformatf("%0d row or output events while READY was low", activity));
