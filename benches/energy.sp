@@ -47,7 +47,7 @@ alter @iclkr[pulse] = [ 0 $&drive $&tread 100p 100p 9.9n 20n 300 ]
 echo "supply_v = $&supply_level" >> records.txt
 echo "window_s = $&window" >> records.txt
 
-save v(en) v(en_read) v(done) v(vdrv_sup) v(vddc_sup) v(vddl_sup) i(vamm_drivers)
+save v(en) v(en_read) v(done) v(vdrv_sup) v(vddc_sup) v(vddl_sup) i(vamm_drivers) i(vamm_ref)
 tran 1n $&tstop 0 2.5u
 rusage time
 
@@ -94,6 +94,43 @@ end
 echo "energy_drivers_j = $&energy_drivers" >> records.txt
 echo "energy_column_j = $&energy_column" >> records.txt
 echo "energy_loads_j = $&energy_loads" >> records.txt
+
+* ---------------------------------------------------------- currents
+* Mean current of each supply and of VREF while the array settles (enable
+* to EN_READ) and while it is read (EN_READ to DONE), from the same
+* running integrals. Shared drivers are counted once, the columns' own
+* supplies for the column under test and the 15 loads.
+let settle_time = tawake - tenable
+let read_time = tdone - tawake
+foreach supply drivers column loads
+  let at_enable = -1
+  let at_wake = -1
+  let at_done = -1
+  meas tran at_enable find sum_$supply at=$&tenable
+  meas tran at_wake find sum_$supply at=$&tawake
+  meas tran at_done find sum_$supply at=$&tdone
+  let settle_current_$supply = (at_wake - at_enable) / settle_time / supply_level
+  let read_current_$supply = (at_done - at_wake) / read_time / supply_level
+end
+let settle_vref = -1
+let read_vref = -1
+meas tran settle_vref avg i(vamm_ref) from=$&tenable to=$&tawake
+meas tran read_vref avg i(vamm_ref) from=$&tawake to=$&tdone
+echo "settle_current_drivers_a = $&settle_current_drivers" >> records.txt
+echo "settle_current_column_a = $&settle_current_column" >> records.txt
+echo "settle_current_loads_a = $&settle_current_loads" >> records.txt
+echo "settle_current_vref_a = $&settle_vref" >> records.txt
+echo "read_current_drivers_a = $&read_current_drivers" >> records.txt
+echo "read_current_column_a = $&read_current_column" >> records.txt
+echo "read_current_loads_a = $&read_current_loads" >> records.txt
+echo "read_current_vref_a = $&read_vref" >> records.txt
+let settle_drivers_na = settle_current_drivers * 1e9
+let settle_columns_na = (settle_current_column + settle_current_loads) * 1e9
+let settle_vref_na = settle_vref * 1e9
+let read_drivers_ua = read_current_drivers * 1e6
+let read_columns_ua = (read_current_column + read_current_loads) * 1e6
+let read_vref_ua = read_vref * 1e6
+print settle_drivers_na settle_columns_na settle_vref_na read_drivers_ua read_columns_ua read_vref_ua
 
 * ---------------------------------------------------------- gated leakage
 * Before START the drivers draw only the gated periphery's leakage and the

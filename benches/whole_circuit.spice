@@ -225,9 +225,10 @@ cdone  done  0 10f
 
 * ---------------------------------------------------------- reference
 * VREF through its source impedance
-iref  0 vref {supply/2/1k}
-rref  vref 0 1k
-cref  vref 0 1p
+iref  0 vref_src {supply/2/1k}
+rref  vref_src 0 1k
+cref  vref_src 0 1p
+vamm_ref vref_src vref 0
 
 * ---------------------------------------------------------- drivers
 xdrv vdrv_sup 0 en en_read clk read

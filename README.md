@@ -70,11 +70,11 @@ The macro's pins are given in the next table. Logic levels are 1.8 V CMOS.
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) and ground |
 | VREF | analog in | mid-supply reference for the sense amplifiers |
 | RST_N | in | Asynchronous reset, active low, released synchronously in each clock domain. Every output goes idle at once (READY, DONE, EN_ARRAY, EN_READ, SDO_VALID, SDO, ROW, ROWPWR, ROWREF, ROWPWRREF and READ low). |
-| START | in | Rising edge begins a run. START clocks its own capture flop, so one 20 ns host cycle is enough. START is accepted 2 to 3 CLK_SETTLE periods later. A START during a run restarts it. STARTs less than 4 CLK_SETTLE periods apart may merge into one run. |
+| START | in | Rising edge begins a run. START clocks its own capture flop, so one 20 ns host cycle is enough. START is accepted 2 to 3 CLK_SETTLE periods later. A START during a run restarts it. STARTs less than 4 CLK_SETTLE periods apart may merge into one run, so give them the same SETTLE_COUNT and SETTLE_SCALE. Two STARTs between two settle edges give one run. |
 | CLK_SETTLE | in | 100 kHz settle clock, which must run while a run is under way |
 | SETTLE_COUNT[11:0], SETTLE_SCALE[3:0] | in | Settle window of SETTLE_COUNT x 2^SETTLE_SCALE periods of CLK_SETTLE, counted from acceptance and sampled at the rising edge of START. A window of 0 or 1 gives READY one period after acceptance. |
 | READY | out | High from the end of the window until the next START is accepted |
-| CLK_READ | in | 50 MHz read clock, needed only while READY is high. While READY is low the read domain is held in reset and nothing shifts out. |
+| CLK_READ | in | 50 MHz read clock, needed only while READY is high. While READY is low the read domain is held in reset and nothing shifts out. It may stop during a readout, which resumes at the next rising edge with no bit lost. A row powered when it stopped stays powered until then. |
 | SDO, SDO_VALID | out | Serial bit and its valid flag, both changing on the rising edge of CLK_READ. Row 0 leaves first, and within a row column 0 leaves first. |
 | DONE | out | High after the 256th bit until the next START. It falls at the START edge without CLK_READ. |
 
@@ -87,6 +87,9 @@ A readout takes 264 CLK_READ cycles from the first edge after READY to DONE, fou
 | design/ | one hand-written SPICE subcircuit a block, and the levels column.spice and array.spice |
 | layout/ | the gdstk script that draws the column and its cells, and the script of its picture |
 | rtl/ | the sequencer phekey_seq and its d_cosim wrapper |
+| flow/ | the sequencer's stock OpenROAD flow (flow.py, config.mk, SDC, timing and power scripts) |
+| model/ | the Python model and its characterisation decks |
+| runs/ | configurations outside CI: the delivered-bit read of the sample and the passives crossings |
 | benches/ | ngspice decks, one a row group, their generated fixtures with their generators (generate.py, make_readout.py and make_whole_circuit.py, which share kit_devices.py), phekey_post.py, which turns their records into figures, and run_times.py, which logs the benches' CPU time |
 | sizing/ | the sizing sweeps (`make sizing`), which write tables to build/sizing/ |
 | tb/ | the sequencer's Icarus benches |
