@@ -193,9 +193,9 @@ The block figures at the crossings are given in the next table, from `python3 si
 | injection span, 0 to 85 C, 1.62 to 1.98 V (mV) | 3.8 | 5.5 | 4.8 | 4.3 | 1 |
 | precharge, 0.5 V to 5 mV (ns) | 0.51 | 0.52 | 0.65 | 0.44 | 20 |
 | resolve, inputs at 0.05 / 0.5 V (ns) | 0.86 / 0.81 | 0.88 / 0.85 | 1.41 / 1.34 | 0.67 / 0.64 | 2 |
-| offset, mean and sigma (mV) | −2.5, 22.1 | −3.4, 17.0 | not run to its end | not run to its end | sigma 10 |
+| offset, mean and sigma (mV) | −2.5, 22.1 | −3.4, 17.0 | −1.9, 18.2 | −3.4, 21.1 | sigma 10 |
 
-Every crossing decides the four cells correctly and keeps BLR well below the pass gate's ceiling. The same read deck at ss and ff with nominal passives gave +100.8, +15.0, −31.4 and −102.5 mV at ss and +239, +52.4, −36.1 and −195 mV at ff, so the cell at VREF − 20 mV at ss_low_rc misses 15 mV by 0.8 mV where the ss corner sits at the bound. The offset runs at the two passives crossings stopped at the sizing script's limit of 300 s a deck while the machine was shared. The amplifier's netlist holds no kit resistor or capacitor, so its offset there is that of the ss and ff corners in section 4.4.
+Every crossing decides the four cells correctly and keeps BLR well below the pass gate's ceiling. The same read deck at ss and ff with nominal passives gave +100.8, +15.0, −31.4 and −102.5 mV at ss and +239, +52.4, −36.1 and −195 mV at ff, so the cell at VREF − 20 mV at ss_low_rc misses 15 mV by 0.8 mV where the ss corner sits at the bound. The offset runs at the two passives crossings first stopped at a wall-clock limit of 300 s a deck that the sizing script then had. Without it (`python3 sizing/readpath.py --figure offset --corner ss_low_rc --corner ff_high_rc`, 15.5 CPU minutes) they gave −1.9 and 18.2 mV and −3.4 and 21.1 mV, the figures of the ss and ff corners in section 4.4 within 0.1 mV, because the amplifier's netlist holds no kit resistor or capacitor.
 
 The start level misses its bound at the passives crossings by 43 and 52 mV. The MIMs follow the capacitor corner while the island junction and the gates on X follow the device corner, so swapping them moves the divider's ratio where matched corners leave it. The start level also follows the supply: at ss, 0 C it is −22.0 mV at 1.62 V (section 4.1) and +31.8 mV at 1.98 V.
 
