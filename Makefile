@@ -54,6 +54,7 @@ sizing:
 # the benches' repeated-instance fixtures, which are committed
 fixtures:
 	$(PYTHON) benches/generate.py --check
+	$(PYTHON) benches/make_read_timing.py --check
 
 # Outside CI: the settled sample read through the array's read path at all
 # seven temperature and supply points, two samples at SAMPLE_READ_CORNER,
@@ -116,6 +117,14 @@ crossing-settle: layout
 
 crossing-passives: layout
 	$(SIGNOFF) sim runs/crossing.toml readout settle --corner ss_low_rc,ff_high_rc -j 2 --out $(CROSSING_DIR)/passives
+
+# the model's bench at typical: block characterisation, the modelled dies
+# and the settle comparison with the 256-cell transient (about 2.5 CPU
+# minutes a sample)
+.PHONY: model
+
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/signoff/phekey.model
 
 # the whole circuit at typical, printing the column's word and its figures
 whole: cosim
