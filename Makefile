@@ -119,7 +119,7 @@ crossing-passives: layout
 	$(SIGNOFF) sim runs/crossing.toml readout settle --corner ss_low_rc,ff_high_rc -j 2 --out $(CROSSING_DIR)/passives
 
 # the model's bench at typical: block characterisation, the modelled dies
-# and the settle comparison with the 256-cell transient (about 2.5 CPU
+# and the settle comparison with the 256-cell transient (about 2 CPU
 # minutes a sample)
 .PHONY: model
 
