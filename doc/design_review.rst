@@ -307,5 +307,85 @@ unless a row says otherwise, and each names its run.
    * - 25
      - Shot noise of X is invisible to noiseless transients.
      - minor
-     - Carried by the model and the error budget, which are later work.
-     - Not built yet (listed).
+     - Carried by the model and the error budget. The kit's leaker model
+       gives thermal and flicker noise in .noise, not shot noise, so the
+       shot noise is printed beside it as an estimate.
+     - Model bench: 2.3 to 7.8 mV one sigma from .noise, 2.4 to 4.0 mV of
+       shot noise estimated (phekey cell model, section 3).
+
+4. Review of revision 2 as built
+--------------------------------
+
+Revision 2 was read as netlists, benches and records, and its CI run was
+repeated on a clean clone. The findings are given in the next table, with
+the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - 26
+     - The flips row counts settled nodes against VREF, while the read path
+       that delivers the bits misses its own block budgets, and no run read
+       the 256-cell sample through the array.
+     - serious
+     - The sample read through the array at all seven points, outside CI,
+       with each X held at its settled level for the read. The model
+       predicts delivered flips from the read path's block figures.
+     - ``make sample-read`` at sf, tt and fs, two samples each (phekey
+       sample read; phekey error budget, section 1). Model bench at every
+       corner.
+   * - 27
+     - The column's locked readout row named no corners, so its samples ran
+       at tt alone.
+     - minor
+     - The locked row names all five corners, and the project's own row is
+       removed.
+     - ``signoff run signoff/column.toml``.
+   * - 28
+     - Settle stays far off, 474 to 795 ms at ss against 20 ms, and 47 and
+       64 ms at best in three recorded attempts.
+     - serious
+     - None within revision 2. Both settle rows carry the three attempts as
+       out of reach and stay printed with the best figure.
+     - Settle rows in ``signoff run``; phekey error budget, section 4.
+   * - 29
+     - The passives crossings were said to be out of signoff's reach.
+     - minor
+     - runs/crossing.toml includes signoff/phekey.toml and adds the two
+       corners whose res and cap lie opposite the devices.
+     - ``make crossing-passives``: readout 0 errors at both, least margin
+       50.8 mV; settle 1154 and 1248 ms at ss_low_rc (phekey read path,
+       section 6.3).
+   * - 30
+     - The benches used 2.9 CPU hours against a budget of 2.5 before the
+       model and the flow were added.
+     - minor
+     - The planted SAE fault is aimed at the new read-timing bench
+       (95 CPU s at five corners) instead of rerunning the readout bench
+       (about 1650 CPU s). The model bench takes 1.5 to 2 CPU minutes a run.
+       The whole bench is unchanged, because no margin may move to cut it.
+     - The CPU table that .ci/run prints.
+   * - 31
+     - While the macro is idle, SMP holds every XR at VREF while VDDA sits
+       at VSS, so each replica's upper leaker conducts from VREF into VDDA.
+     - serious
+     - SMP = EN_ARRAY and not (EN_READ and READ), on VDD.
+     - Idle bench at every corner, rows idle_vref_before and
+       idle_vref_after: 73.3 uA from VREF at tt before the fix, 0.0002 nA
+       after, at most 0.11 nA at the five corners (phekey design notes,
+       1.38).
+
+Three earlier rows are covered by this work as well. Finding 9 (the model
+uses the relaxation τ with V_A) and finding 23 (the median of the 10 % band)
+are covered by the model bench: the model's median settle time is 253.0 and
+253.5 ms against the transistors' 235.7 and 230.6 ms at tt (settle ratio
+1.07 and 1.10, ``signoff sim signoff/phekey.toml model --corner tt``).
+Finding 25 (the noise of X) is covered by the model's .noise run: 2.3 to
+7.8 mV one sigma, which adds about 0.2 to 0.5 % of flips in the model
+(phekey error budget, section 1).
