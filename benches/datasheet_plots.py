@@ -3,7 +3,7 @@
 # datasheet_plots.py  the datasheet's curves from bench records       #
 # ------------------------------------------------------------------ #
 """Usage: datasheet_plots.py --out DIR [--settle LABEL=RECORDS ...]
-[--readout LABEL=LOG ...] [--stability LABEL=CSV ...]. Each input is a
+[--readout LABEL=LOG ...] [--stability LABEL=RECORDS ...]. Each input is a
 file that a bench run left in its run folder; each plot names its runs
 in its title, and a missing or garbled input fails."""
 
@@ -21,6 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import make_readout  # noqa: E402
 import phekey_post  # noqa: E402
+import sample_read_post  # noqa: E402
 
 SETTLE_AXIS_MS = 0.01
 READ_LINE = re.compile(
@@ -57,34 +58,28 @@ def read_points(text):
             continue
         offset = make_readout.PATTERN[row] * (1 if index % 2 == 0 else -1)
         points.append((offset * 1e3, (float(match[6]) - float(match[7])) * 1e3))
-    if len(points) != 24:
-        raise phekey_post.RecordError(f"{len(points)} reads off the rails, expected 24")
+    expected = 2 * sum(1 for entry in make_readout.PATTERN if entry not in (make_readout.LOW, make_readout.HIGH))
+    if len(points) != expected:
+        raise phekey_post.RecordError(f"{len(points)} reads off the rails, expected {expected}")
     return sorted(points)
 
 
 # ---------------------------------------------------------------- stability
 
-def stability_table(text):
-    """Rows (temp, vdd, settled changes %, delivered changes %) from a CSV
-    with the header 'temp,vdd,settled_pct,delivered_pct'."""
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines or lines[0].strip() != "temp,vdd,settled_pct,delivered_pct":
-        raise phekey_post.RecordError("no 'temp,vdd,settled_pct,delivered_pct' header")
-    rows = []
-    for line in lines[1:]:
-        parts = line.split(",")
-        if len(parts) != 4:
-            raise phekey_post.RecordError(f"garbled line {line!r}")
-        try:
-            values = tuple(float(part) for part in parts)
-        except ValueError:
-            raise phekey_post.RecordError(f"garbled line {line!r}") from None
-        if any(math.isnan(value) for value in values):
-            raise phekey_post.RecordError(f"not a number in {line!r}")
-        rows.append(values)
-    if len(rows) != 7:
-        raise phekey_post.RecordError(f"{len(rows)} points, expected 7")
-    return rows
+def stability_table(text, size=256, rows=16):
+    """Rows (temp, vdd, settled changes %, delivered changes %) of points 1
+    and up of a sample-read record, each against point 0."""
+    figures, _ = sample_read_post.read_figures(text, size, rows)
+    points = phekey_post.records(text, "point", ["point", "temp", "vdd", "own"])
+    table = []
+    for point in sorted(points, key=lambda row: row["point"]):
+        index = int(point["point"])
+        if index == 0:
+            continue
+        table.append((point["temp"], point["vdd"],
+                      100.0 * figures[f"settled_flips_p{index}"] / size,
+                      100.0 * figures[f"delivered_flips_p{index}"] / size))
+    return table
 
 
 # ---------------------------------------------------------------- plots
@@ -137,7 +132,7 @@ def plot_readout(pairs, out):
 def plot_stability(pairs, out):
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     for label, text in pairs:
-        rows = stability_table(text)[1:]
+        rows = stability_table(text)
         names = [f"{temp:g} C\n{vdd:g} V" for temp, vdd, _, _ in rows]
         axes.plot(names, [row[2] for row in rows], marker="o", linestyle="--", label=f"{label} settled")
         axes.plot(names, [row[3] for row in rows], marker="s", label=f"{label} delivered")
@@ -166,7 +161,7 @@ def main(argv=None):
             plot_readout(labelled(arguments.readout), arguments.out)
         if arguments.stability:
             plot_stability(labelled(arguments.stability), arguments.out)
-    except (phekey_post.RecordError, OSError) as error:
+    except (phekey_post.RecordError, sample_read_post.RecordError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0
