@@ -174,6 +174,21 @@ build/layout/%_cell_junctions.spice: design/%_cell.spice
 	  grep '^\.subckt $*_cell ' $< | sed -e 's/^\.subckt $*_cell /xcore /' -e 's/$$/ $(NODE_$*) $*_core/'; \
 	  $(KEEP_JUNCTIONS) $<; echo '.ends $*_cell'; } > $@
 
+# The datasheet's curves from runs made before it: the settle bench at tt
+# and ss (build/plots/settle), the extracted column's readout at every
+# corner (build/signoff/column, from CI) and make sample-read.
+PLOT_SETTLE  ?= build/plots/settle/spec/settle
+PLOT_READOUT ?= build/signoff/column/spec/readout
+PLOT_SAMPLES ?= build/sample_read
+
+.PHONY: plots
+
+plots:
+	$(PYTHON) benches/datasheet_plots.py --out doc \
+	    $(foreach run,tt_sample_1 ss_sample_1,--settle "$(subst _sample_, sample ,$(run))=$(PLOT_SETTLE)/$(run)/records.txt") \
+	    $(foreach run,$(notdir $(wildcard $(PLOT_READOUT)/*_sample_*)),--readout "$(subst _sample_, ,$(run))=$(PLOT_READOUT)/$(run)/run.log") \
+	    $(foreach records,$(wildcard $(PLOT_SAMPLES)/*/spec/sample_read/*_sample_*/records.txt),--stability "$(subst _sample_, ,$(notdir $(patsubst %/,%,$(dir $(records)))))=$(records)")
+
 layout-picture: build/gds/column.gds
 	$${PYTHON_EXE:-python3} layout/picture.py build/gds/column.gds doc/column.png
 

@@ -131,11 +131,14 @@ def plot_readout(pairs, out):
 
 def plot_stability(pairs, out):
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    first = True
     for label, text in pairs:
         rows = stability_table(text)
         names = [f"{temp:g} C\n{vdd:g} V" for temp, vdd, _, _ in rows]
-        axes.plot(names, [row[2] for row in rows], marker="o", linestyle="--", label=f"{label} settled")
+        axes.plot(names, [row[2] for row in rows], color="grey", linewidth=0.8, linestyle="--",
+                  label="settled" if first else None)
         axes.plot(names, [row[3] for row in rows], marker="s", label=f"{label} delivered")
+        first = False
     axes.axhline(3, color="grey", linewidth=0.8, linestyle=":")
     axes.set_ylabel("bits changed from 27 C, 1.8 V (%)")
     axes.tick_params(axis="x", labelsize=7)
