@@ -173,6 +173,30 @@ read_ctrl made SMP = not (EN_READ and READ) on VDD, so SMP stayed high before th
 
 At ss, 0 C, 1.62 V the idle bench's transient stopped at 28.4 us, 8 us after EN_ARRAY rose, with "timestep too small" on the branch of the VDD ammeter, which carries a few pA there. With reltol at 1e-3 it ran to its end in 61 s of CPU, and with the trapezoidal method at 1e-4 in 35 s. The two agreed within 0.03 nA on every current, so the deck keeps gear and takes reltol 1e-3, which the energy bench also uses.
 
+### 1.40 Two STARTs between settle edges gave no run
+
+The first sequencer captured START in a toggle flop, which flipped back when a second START came before the settle domain had sampled it, so the run was lost. START now sets a request flop that stays set until the settle domain's synchronizer has taken it, and the self-checking testbench has a case with two STARTs between two settle edges, which the old RTL fails with 5 failures.
+
+### 1.41 DONE stayed high after a window of zero
+
+While the request was being completed, DONE was masked by the request, its synchronizer and a flag that covered one period past READY, so after a window of zero the mask had not lifted when the 264-cycle readout ended (6 failures in the testbench). The mask is now the request and its synchronizer alone.
+
+### 1.42 Flow and power analysis traps
+
+The flow took abc's clock period from the first `-period` of the SDC, a Tcl variable there, and wrote an empty period, so ABC_CLOCK_PERIOD_IN_PS is set. set_placement_padding takes master names, not library cells (DPL-0039). This OpenROAD has no `-corner` on report_worst_slack, so the slacks come from report_checks per scene. The first power report annotated only 77 pins, because a VCD dumped at depth 1 holds only the top nets, and then gave 363 uW, because OpenSTA takes a clock net's activity from its SDC clock. The netlist is now dumped at depth 2, the parser fails on any pin without activity, and each clock gets its mean period over the dumped span.
+
+### 1.43 The model's held currents were lost in the node tolerance
+
+With X held through 1 nS at 0.9 V, the default voltage tolerance of about 90 uV is 9e-14 A, about 40 % of the leakage, and the held sweeps moved by up to 1 mV. A tighter reltol made them take minutes. Near VDD/2 the hold is now only a few times stiffer than the cell (1 pS at 0 and 27 C, 20 pS at 85 C) with a line through three targets, and a 20 fS hold, which sent the operating point into its transient fallback at 0 C, is not used. After the 2.5 s settle transient every held X converged at VDD until a `reset` cleared the solver's state, which keeps the mismatch draws.
+
+### 1.44 The model's drift of λ was fitted over every cell
+
+The rails bend λ of the cells far from balance, and a fit over all 256 cells left a residual of 0.012 to 0.019 and gave 3.1 % of flips. Fitted to the cells within 100 mV of balance, the residual is 0.0015 to 0.002 and the flips 0.33 %. The far cells never change their bit, so the flips do not depend on their fit.
+
+### 1.45 The read-timing deck's first cut
+
+With 16 full column slices the read-timing deck took 115 CPU s at tt. Columns 1 to 15 are now copies of the kit devices 15 wide on lumped bitlines, as in the readout fixture, for about 14 s. At a step limit of 200 ps the word line's rise read 0.38 ns against 0.23 ns at 20 ps, and trtol = 1 with a 100 ps limit matches the 20 ps run within about 10 ps.
+
 ## 2. Rows not met
 
 ### 2.1 Settle time at ss, 0 C, 1.62 V
