@@ -127,7 +127,7 @@ model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/signoff/phekey.model
 
 # the whole circuit at typical, printing the column's word and its figures
-whole: cosim
+whole: cosim layout
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
 # ---------------------------------------------------------------- layout

@@ -53,13 +53,13 @@ bash .ci/install && make whole
 make test
 ```
 
-`bash .ci/run` runs all of CI: the build (the sequencer, its benches, the layout GDS and its LVS netlists, the generated bench fixtures), `signoff run` whole on each configuration in signoff/ (phekey.toml, column.toml and puc_cell.toml), the CPU and wall time of every bench, the pending list and the tests.
+`bash .ci/run` runs all of CI: the build (the sequencer, its benches, the layout GDS and its LVS netlists, the generated bench fixtures), `signoff run` whole on each configuration in signoff/ (phekey.toml, column.toml and puc_cell.toml, with the model bench and the sequencer's OpenROAD flow among phekey.toml's benches), the CPU and wall time of every bench, the pending list and the tests.
 
-Four targets run outside CI because of their time. `make sample-large` runs ten fixed-seed samples of the sample bench at tt and at ss, `make -k crossing` runs each block's shortest bench at the crossings of device corner, passives, temperature and supply (doc/readpath.md section 6), `make sample-read` reads the 256-cell sample through the array's read path, and `make whole-cut` runs the whole bench at ss with its settle window cut to two settle periods.
+Some targets run outside CI because of their time, through the configurations in runs/, which CI does not run. `make sample-read SAMPLE_READ_CORNER=sf` reads the 256-cell sample through the array's read path at the seven temperature and supply points, two samples at the corner (phekey sample read). `make -k crossing` runs each block's shortest bench at the crossings of device corner, passives, temperature and supply, `make crossing-passives` among them (phekey read path, section 6). `make sample-large` runs ten fixed-seed samples of the sample bench at tt and at ss, and `make whole-cut` runs the whole bench at ss with its settle window cut to two settle periods. `make model` and `make flow` run the model bench at tt and the sequencer's flow alone, and `make plots` draws the datasheet's curves from the runs that they name.
 
 ## 3. Tools
 
-The project needs ngspice 45 with XSPICE d_cosim and KLU, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, pytest and gdstk 1.0.2, Magic, netgen and KLayout (which signoff calls for the drawn blocks), the SKY130 kit in $PDK_ROOT, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with XSPICE d_cosim and KLU, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD and OpenSTA, Python 3 with NumPy, pytest, gdstk 1.0.2 and matplotlib, Magic, netgen and KLayout (which signoff calls for the drawn blocks), the SKY130 kit in $PDK_ROOT, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## 4. Pins
 
