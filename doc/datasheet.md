@@ -119,7 +119,7 @@ The idle currents at every corner are given in the next table, in nA, before STA
 | sf | 2.91 | 2.86 | 0.102 | 0.113 | 2373 |
 | fs | 3.63 | 3.67 | 0.004 | 0.004 | 23862 |
 
-With the periphery powered and the clock stopped, the macro draws 165 uA at ff, 85 C. The idle bench does not split this current by block, and its source has not been traced. It is ten times larger at fs than at sf, so it follows the nfets rather than the pfets. In normal use the periphery is powered only for the 264 cycles of a readout, where this current would cost about 6.7 pJ per bit at ff, and no energy limit applies there.
+With the periphery powered and the clock stopped, the macro draws 165 uA at ff, 85 C. An operating point of the idle bench's ready state at ff shows where it goes: each of the 17 row drivers' supply headers (16 fingers of 14 um of standard-threshold pfet, off) leaks 9.5 uA into the pull-down that holds its row supply at VSS. In normal use the periphery is powered only for the 264 cycles of a readout, where this current would cost about 6.7 pJ per bit at ff, and no energy limit applies there.
 
 ## 7. Delivered-bit stability
 

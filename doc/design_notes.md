@@ -197,6 +197,10 @@ The rails bend λ of the cells far from balance, and a fit over all 256 cells le
 
 With 16 full column slices the read-timing deck took 115 CPU s at tt. Columns 1 to 15 are now copies of the kit devices 15 wide on lumped bitlines, as in the readout fixture, for about 14 s. At a step limit of 200 ps the word line's rise read 0.38 ns against 0.23 ns at 20 ps, and trtol = 1 with a 100 ps limit matches the 20 ps run within about 10 ps.
 
+### 1.46 The row headers leak while the periphery is up
+
+The idle bench's ready state (EN_READ high, CLK_READ stopped) drew 0.42 uA from VDD at tt and 165 uA at ff, 85 C, 1.98 V. An operating point of that state at ff, with every device's current saved, put 9.5 uA into each of the 17 row drivers' pull-downs, which hold their row supplies at VSS against the off leakage of the row header (16 fingers of 14 um of pfet_01v8). During a readout of 264 cycles this is about 6.7 pJ per bit at ff, where no energy limit applies, and 0.02 pJ per bit at tt. High-threshold headers would cut it at the cost of the row droop, which already misses its budget, so the headers are left as they are and the state is listed.
+
 ## 2. Rows not met
 
 ### 2.1 Settle time at ss, 0 C, 1.62 V
