@@ -153,7 +153,7 @@ At tt the model's median settle time is 253.0 and 253.5 ms against the transisto
 
 ![Settle](settle.png)
 
-Figure 2. Share of the 256 cells that hold their final bit against time from enable, at tt and ss (settle bench, schematic).
+Figure 2. Share of the 256 cells that hold their final bit against time from enable, sample 1 at tt and at ss (`signoff sim signoff/phekey.toml settle --corner tt,ss`, schematic; t95 of 2.0 ms at tt and 525 ms at ss), drawn by `make plots`.
 
 ## 9. Read path
 
