@@ -55,6 +55,7 @@ sizing:
 fixtures:
 	$(PYTHON) benches/generate.py --check
 	$(PYTHON) benches/make_read_timing.py --check
+	$(PYTHON) benches/sample_read_generate.py --check
 
 # Outside CI: the settled sample read through the array's read path at all
 # seven temperature and supply points, two samples at SAMPLE_READ_CORNER,
