@@ -201,6 +201,10 @@ With 16 full column slices the read-timing deck took 115 CPU s at tt. Columns 1 
 
 The idle bench's ready state (EN_READ high, CLK_READ stopped) drew 0.42 uA from VDD at tt and 165 uA at ff, 85 C, 1.98 V. An operating point of that state at ff, with every device's current saved, put 9.5 uA into each of the 17 row drivers' pull-downs, which hold their row supplies at VSS against the off leakage of the row header (16 fingers of 14 um of pfet_01v8). During a readout of 264 cycles this is about 6.7 pJ per bit at ff, where no energy limit applies, and 0.02 pJ per bit at tt. High-threshold headers would cut it at the cost of the row droop, which already misses its budget, so the headers are left as they are and the state is listed.
 
+### 1.47 The sample read outgrew the machine and took a post it could not run
+
+The deck of note 1.23 saved every node and relaxed the array with the periphery in the circuit, so a run grew to 5.8 GB in 22 minutes without finishing its first point. The sample read now settles the loose sample with the sample bench's own deck, holds each X of the array at its settled level for the operating point, releases it 15 ns before its row's read, saves only the nodes that the records read, and reads each point in its own process. A point then takes 11 to 13 CPU minutes at 2.0 GB. signoff refuses a post beside a command bench, so the bench's driver runs the post and prints the figures. The first post took any negative bitline or Q as the sentinel of a missing measure, and at sf, 27 C a bitline sits 5.5 mV below VSS at SAE, so only the exact sentinel now marks a missing measure and Q must lie within 10 % of a rail.
+
 ## 2. Rows not met
 
 ### 2.1 Settle time at ss, 0 C, 1.62 V
