@@ -129,8 +129,12 @@ The main figure of the macro is the share of bits that keep their value from 0 t
 |---|---|---|---|---|
 | sf, 1 | 0.78 | 0 | 0.523 | 13 |
 | sf, 2 | 1.56 | 0 | 0.539 | 50 |
+| tt, 1 | 0.39 | 0 | 0.523 | 10 |
+| tt, 2 | 0.39 | 0 | 0.527 | 16 |
+| fs, 1 | 0.39 | 0.78 | 0.520 | 12 |
+| fs, 2 | 0.78 | 0 | 0.520 | 16 |
 
-The delivered flips stay within the limit of 3 %. Every delivered flip is a cell that rests within 70 mV of VREF, where the offset between the cell's pull-up and its replica's and the amplifier's offset decide the bit (phekey error budget, section 1). The model predicts 0.5 to 1.3 % of delivered flips without noise and 1.0 to 1.5 % with it at the five corners.
+The delivered flips stay within the limit of 3 % in every sample, at 0.39 to 1.56 %. Every delivered flip is a cell that rests within 71 mV of VREF and keeps its settled side, where the offset between the cell's pull-up and its replica's and the amplifier's offset decide the bit (phekey error budget, section 1). The model predicts 0.5 to 1.3 % of delivered flips without noise and 1.0 to 1.5 % with it at the five corners.
 
 ![Bit changes](stability.png)
 
@@ -179,6 +183,6 @@ The rows that stay unmet are given in the next table, each with its best figure 
 |---|---|---|---|
 | settle, t95 at ss, 0 C, 1.62 V | 20 ms | 474 and 795 ms (extracted cell); 47 and 64 ms in attempt 3 with 4 um leakers | One leaker gives 4 to 10 fA at ss, 0 C at every length, so τ is about 2 s with C_X near 20 fF. t95 grows as C_X times the start offset over the square root of the width, so 20 ms needs every cell within about 1 mV of its threshold at the start or about a hundred times the width. Three attempts are recorded (phekey design notes, section 2.1). |
 | settle stretch, 2 ms | 2 ms | as above | as above |
-| flips stretch, under 1 % | 1 % | 0 to 0.78 % settled; 0.78 and 1.56 % delivered at sf | The settled nodes meet it, the delivered bits at sf do not, because of the read path's fixed offsets and their drift (phekey error budget, section 1). |
+| flips stretch, under 1 % | 1 % | 0 to 0.78 % settled; 0.39 to 0.78 % delivered at tt and fs, 0.78 and 1.56 % at sf | The settled nodes meet it, and the delivered bits of one sf sample do not, because of the read path's fixed offsets and their drift (phekey error budget, section 1). |
 
 The block budgets of the plan that are not met (start level, C_X, injection, amplifier offset, read margins, row droop) stand in the pending list with their figures, and their effect on the rows is counted in the phekey error budget.

@@ -26,17 +26,17 @@ The flips of the same sample, counted three ways, are given in the next table. T
 
 | corner | settled nodes against VREF (%) | model, cells alone (%) | model, read path (%) | model, read path and noise (%) | delivered through the array (%) |
 |---|---|---|---|---|---|
-| tt | 0, 0 | 0.34, 0.28 | 0.56, 0.86 | 1.07, 1.07 | see section 1.3 |
+| tt | 0, 0 | 0.34, 0.28 | 0.56, 0.86 | 1.07, 1.07 | 0.39, 0.39 |
 | ss | 0, 0 | 0.50, 0.48 | 0.75, 1.22 | 1.18, 1.38 | not run |
 | ff | 0, 0 | 0.31, 0.27 | 0.56, 0.92 | 1.09, 1.14 | not run |
 | sf | 0, 0 | 0.32, 0.26 | 0.74, 1.34 | 1.19, 1.51 | 0.78, 1.56 |
-| fs | 0.78, 0 | 0.43, 0.47 | 0.51, 0.82 | 0.97, 1.01 | see section 1.3 |
+| fs | 0.78, 0 | 0.43, 0.47 | 0.51, 0.82 | 0.97, 1.01 | 0.39, 0.78 |
 
 The settled flips are from the CI run of commit ba9c6cf (sample bench, schematic). The model figures are from `signoff sim signoff/phekey.toml model --corner C` (model, parameters from schematic blocks with the amplifier and precharge extracted). The delivered flips are from `make sample-read` (schematic with the amplifier and precharge extracted), two fixed-seed samples a corner.
 
 ### 1.3 Delivered against settled
 
-Reading through the array adds flips that the settled nodes do not show. In the two sf samples every delivered flip is a cell that rests 18 to 70 mV below VREF, where the cell-to-replica offset and the amplifier's offset decide the bit, and whose threshold moves by a few millivolts between points while its settled node moves by 1 to 6 mV. The model, which draws the same offsets, predicts the same order of flips. Noise adds about 0.3 to 0.5 % more on silicon, which no transistor transient shows.
+Reading through the array adds flips that the settled nodes do not show. In the six samples every delivered flip is a cell within 71 mV of VREF that keeps its settled side, nine of the eleven below VREF, where the cell-to-replica offset and the amplifier's offset decide the bit and move by a few millivolts between points. In sf sample 2 the amplifiers of three columns read 1 with BL 48 to 56 mV above BLR at 27 C and 0 at 85 C. The model, which draws the same offsets, predicts the same order of flips: 0.5 to 1.3 % without noise, against 0.39 to 1.56 % delivered. Noise adds about 0.3 to 0.5 % more on silicon, which no transistor transient shows.
 
 ## 2. Ones share
 
@@ -45,7 +45,7 @@ The ones share follows the mean of the fixed offsets. A mean offset of the thres
 | source | ones share |
 |---|---|
 | settled nodes against VREF, every corner (CI run of commit ba9c6cf, schematic) | 0.520 |
-| delivered bits at the corner's own point, sf (`make sample-read`, schematic) | 0.523, 0.539 |
+| delivered bits at the corner's own point, sf, tt and fs (`make sample-read`, schematic) | 0.520 to 0.539 |
 | model, at each corner's own point (model bench) | 0.485 to 0.537 |
 
 The model draws only four cell-and-replica pairs a sample, so the mean of its read offset moves by about 20 mV between samples, which gives its spread of the ones share.
