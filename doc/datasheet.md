@@ -138,7 +138,7 @@ The delivered flips stay within the limit of 3 % in every sample, at 0.39 to 1.5
 
 ![Bit changes](stability.png)
 
-Figure 1. Bits changed from the 27 C, 1.8 V reading at each point, settled nodes and delivered bits (`make sample-read`, schematic).
+Figure 1. Bits changed from the 27 C, 1.8 V reading at each point, delivered bits of each sample and settled nodes (dashed), at sf, tt and fs (`make sample-read`, schematic with the amplifier and precharge extracted), drawn by `make plots`.
 
 ## 8. Model
 

@@ -50,7 +50,7 @@ benches/sample_read_post.py turns the records into the figures of the next table
 
 ## 3. Results
 
-The runs are `signoff sim runs/sample_read.toml sample_read --corner C --samples 2 -j 2 -D read_jobs=6 -D read_slots=build/sample_read/slots --out build/sample_read/C` for C = sf, tt and fs, two fixed-seed samples each (seeds 1 and 2), which is `make sample-read` with a shared slot folder. The three corners shared six ngspice processes. At sf both samples ran with a first post that refused bitline values a few mV below VSS (section 6), so signoff printed no figures for them, and their figures come from `python3 benches/sample_read_post.py` run on each run's records. At tt and fs the figures are signoff's own. The ss runs had not finished when this note was written.
+The runs are `signoff sim runs/sample_read.toml sample_read --corner C --samples 2 -j 2 -D read_jobs=6 -D read_slots=build/sample_read/slots --out build/sample_read/C` for C = sf, tt and fs, two fixed-seed samples each (seeds 1 and 2), which is `make sample-read` with a shared slot folder. The three corners shared six ngspice processes. At sf both samples ran with a first post that refused bitline values a few mV below VSS (section 6), so signoff printed no figures for them, and their figures come from `python3 benches/sample_read_post.py` run on each run's records. At tt and fs the figures are signoff's own. Two ss runs were queued behind them and ended with their driver before any point had been read, so ss and ff have not been read through the array.
 
 The figures of every sample are given in the next table. Flips are counted against the delivered reading at 27 C, 1.8 V of the same sample, over all seven points.
 
