@@ -5,7 +5,8 @@
 """Usage: run_times.py FOLDER. Sums, for every bench under FOLDER
 (CONFIG/spec/BENCH/RUN/), the analysis CPU time that ngspice printed
 in each run's log and the wall time between the run's command file and
-its log. A run with no CPU line is counted by its wall time and marked."""
+its log, for decks and command benches alike. A run with no CPU line is
+counted by its wall time and marked."""
 
 import pathlib
 import re
@@ -24,8 +25,10 @@ def run_cpu_seconds(log_text):
 def bench_times(folder):
     """{(config, bench): [(run, cpu or None, wall)]} from a sign-off tree."""
     table = {}
-    for command in sorted(pathlib.Path(folder).glob("*/spec/*/*/run.log.cmd")):
-        log = command.with_name("run.log")
+    commands = sorted(pathlib.Path(folder).glob("*/spec/*/*/run.log.cmd"))
+    commands += sorted(pathlib.Path(folder).glob("*/spec/*/*/command.log.cmd"))
+    for command in commands:
+        log = command.with_name(command.name[:-len(".cmd")])
         if not log.exists():
             continue
         wall = max(log.stat().st_mtime - command.stat().st_mtime, 0.0)

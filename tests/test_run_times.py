@@ -52,3 +52,19 @@ def test_empty_folder_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "run_times.py"), str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_command_bench_counted_by_wall_time(tmp_path):
+    make_run(tmp_path, "phekey", "settle", "tt_sample_1", "Total analysis time (seconds) = 10\n", 12)
+    path = tmp_path / "phekey" / "spec" / "flow" / "tt"
+    path.mkdir(parents=True)
+    (path / "command.log.cmd").write_text("make -s flow\n")
+    (path / "command.log").write_text("setup_slack_ns = 3.5\n")
+    os.utime(path / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(path / "command.log", (1187.0, 1187.0))
+    table = run_times.bench_times(tmp_path)
+    assert table[("phekey", "flow")] == [("tt", None, 187.0)]
+    text = run_times.report(table)
+    flow = next(line for line in text.splitlines() if " flow " in line)
+    assert "187 s CPU" in flow and "1 without a CPU line" in flow
+    assert text.splitlines()[-1].split()[-3] == "197"
