@@ -24,25 +24,30 @@ phekey is a 256-bit physically unclonable constant for an optical-link transceiv
 
 ## 1. Results
 
-The figures of revision 2 come from one run of `bash .ci/run` on a clean clone of commit ba9c6cf (`signoff run` on signoff/column.toml, phekey.toml and puc_cell.toml, two fixed-seed mismatch samples a corner). In column.toml the column is extracted layout (Magic, C only). In phekey.toml the leaves precharge and sense_amp are extracted, and everything else is schematic with wire estimates. The full list of open items is signoff/pending, which CI prints. The corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V), ff (85 C, 1.98 V), sf and fs (85 C, 1.62 V). The next table gives each row with its two samples at each corner.
+The figures come from one run of `bash .ci/run` on a clean clone of commit dce8c23 with an empty HOME (`signoff run` on signoff/column.toml, phekey.toml and puc_cell.toml, two fixed-seed mismatch samples a corner). column.toml ended SIGNOFF PASS, and phekey.toml and puc_cell.toml SIGNOFF OPEN on the settle row alone, which stands in signoff/pending with its three recorded attempts. In column.toml the column is extracted layout (Magic, C only). In phekey.toml the leaves precharge and sense_amp are extracted, and everything else is schematic with wire estimates. The corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V), ff (85 C, 1.98 V), sf and fs (85 C, 1.62 V). The next table gives each row with its two samples at each corner. The datasheet (doc/datasheet.md) gives the same rows with the delivered bits, the model and the supply currents.
 
 | row | limit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|
 | readout, column.toml (bit errors) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted column | met |
 | readout, phekey.toml (bit errors) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, amplifier and precharge extracted | met |
-| function_typical, function (bit errors) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic | met |
-| sign (bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, I0 and balanced cells solved | met |
-| flips (%) | at most 3 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0.78, 0 | schematic, settled nodes against VREF | met, read-path drift not included |
+| function_typical, function (bit errors) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, sequencer as RTL | met |
+| sign (bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic | met |
+| flips (%) | at most 3 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0.78, 0 | schematic, settled nodes against VREF | met |
 | ones (share) | 0.40 to 0.60 | 0.520 | 0.520 | 0.520 | 0.520 | 0.520 | schematic | met |
 | startup (bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic | met |
-| settle, t95 (ms) | at most 20, at ss | | 525, 713 (schematic); 474, 791 (extracted cell, puc_cell.toml) | | | | schematic and extracted | unmet |
-| energy (pJ per bit) | at most 2, at tt | 0.84, 0.64 | | | | | schematic | met |
-| seq_bench, seq_reset | 0 | 0 | | | | | RTL | met |
-| model_hd, model_settle, flow rows | | | | | | | | not built |
+| settle, t95 (ms) | at most 20, at ss | | 525, 713 (schematic); 474, 791 (extracted cell, puc_cell.toml) | | | | schematic and extracted | unmet, out of reach |
+| energy (pJ per bit) | at most 2, at tt | 0.738, 0.695 | | | | | schematic | met |
+| model_hd | 0.48 to 0.52 | 0.4997, 0.4980 | 0.4997, 0.4971 | 0.4995, 0.4987 | 0.4996, 0.4987 | 0.4994, 0.4988 | model | met |
+| model_settle | 0.75 to 1.25, at tt | 1.073, 1.099 | | | | | model against schematic | met |
+| idle_vref_before, idle_vref_after (nA) | −1 to 1 | 0.0002, 0.0001 | 0.0000, 0.0000 | 0.073, 0.052 | 0.102, 0.113 | 0.004, 0.004 | schematic, whole array | met |
+| sae_after_wordline (ns) | at least 0.1 | 0.428 | 0.654 | 0.341 | 0.666 | 0.595 | schematic | met |
+| wordline_rise (ns) | at most 1 | 0.231 | 0.316 | 0.193 | 0.288 | 0.235 | schematic | met |
+| seq_bench, seq_reset | 0 | 0, 0 | | | | | RTL | met |
+| flow_route, flow_setup, flow_hold | 0, at least 0, at least 0 | 0, 3.56 ns, 0.091 ns | | | | | routed layout | met |
 
-The whole bench read 1 to 4 weak bits a run (cells within 100 mV of VDD/2 when their word line opens) and a least bitline margin of 41.7 to 207.8 mV. The energy bench printed 0.015 nA of gated leakage. The sample bench solved I0 and the node of every cell that relaxed within 50 mV of VDD/2, 74 to 122 cells over a sample's seven points (design notes 1.37): the relaxed and solved nodes differ by at most 0.22 mV, and the solve's last Newton step is at most 0.12 mV. The extracted column's least margin for cells at VREF +- 100 mV is 6.3 mV at fs (listed in read_margins).
+The four planted faults were caught: the SAE taken from the start of the word-line pulse (read_timing), the reference bitline without its dummies (LVS), unequal leaker widths (model_hd) and a settle counter one period short (seq_bench). The sequencer's energy over one run at tt is 2753 pJ, 10.75 pJ per bit, from the routed netlist's power analysis with the run's activity (flow bench), against 0.74 and 0.69 pJ per bit for the array, precharges and sense amplifiers. Read through the array outside CI (`make sample-read`), the sample's delivered bits change by 0.78 and 1.56 % at sf, 0.39 and 0.39 % at tt and 0.39 and 0.78 % at fs (phekey sample read through the array).
 
-The CI run took 337 s for column.toml, 1410 s for phekey.toml and 51 s for puc_cell.toml, 1803 s in all on 8 cores, and its benches used 8642 CPU s (2.4 h): the whole bench 3243 s, the readout benches 1842 s extracted and 1659 s in phekey.toml, the sample bench 1025 s and the energy bench 676 s. .ci/run used 180 CPU minutes in all. The run before, of commit 58c5bd6, spent 9848 CPU s on the benches, of which 3983 s on the whole bench with the same deck, so these times move by 10 to 20 % from run to run on this machine.
+The CI run took 1852 s of wall time on 8 cores. Its benches used 9119 CPU s (2.5 h): the whole bench 3084 s, the readout benches 1664 s extracted and 1408 s in phekey.toml, the sample bench 956 s, the model bench 928 s (counted by wall time), the energy bench 541 s and the idle bench 193 s. The faults' reruns took 468 s of wall time in phekey.toml, and .ci/run used 173 CPU minutes in all. No run was made on a 2-core machine.
 
 ## 2. Getting started
 

@@ -85,7 +85,7 @@ The corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C), ff (85 C, 1.98
 | flips, settled nodes (%) | at most 3 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0.78, 0 | schematic | met |
 | ones share | 0.40 to 0.60 | 0.520 | 0.520 | 0.520 | 0.520 | 0.520 | schematic | met |
 | startup (bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic | met |
-| settle, t95 (ms) | at most 20 at ss | | 526, 714; 474, 795 extracted | | | | schematic and extracted cell | unmet, out of reach |
+| settle, t95 (ms) | at most 20 at ss | | 525, 713; 474, 791 extracted | | | | schematic and extracted cell | unmet, out of reach |
 | energy (pJ per bit) | at most 2 at tt | 0.738, 0.695 | | | | | schematic | met |
 | model_hd, mean inter-die distance | 0.48 to 0.52 | 0.4997, 0.4980 | 0.4997, 0.4971 | 0.4995, 0.4987 | 0.4996, 0.4987 | 0.4994, 0.4988 | model | met |
 | model_settle, model over transistors | 0.75 to 1.25 at tt | 1.073, 1.099 | | | | | model against schematic | met |
@@ -95,7 +95,7 @@ The corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C), ff (85 C, 1.98
 | seq_bench, seq_reset | 0 | 0, 0 | | | | | RTL | met |
 | flow_route, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 3.56 ns, 0.091 ns | | | | | routed layout | met |
 
-The readout, function, sign, settled flips, ones and startup figures are from the CI run of commit ba9c6cf. The energy, idle, read-timing, model and flow figures are from this revision's runs named in sections 4, 6 and 8.
+Every figure of the table is from one run of `bash .ci/run` on a clean clone of commit dce8c23 (`signoff run` on signoff/column.toml, phekey.toml and puc_cell.toml). The extracted column's least margin for cells at VREF ± 100 mV is 171 and 173 mV at tt, 150 and 151 mV at ss, 157 and 167 mV at ff, 90 and 93 mV at sf and 21.6 and 31.6 mV at fs, where it misses the read path's own budget of 50 mV (section 11).
 
 ## 6. Supply currents
 
@@ -165,7 +165,7 @@ The bitline difference at SAE against X is shown in the next figure. A cell 100 
 
 ![Readout](readout.png)
 
-Figure 3. BL − BLR at SAE against X − VREF when the word line opens, at every corner, two samples (readout testbench on the extracted column).
+Figure 3. BL − BLR at SAE against X − VREF when the word line opens, at every corner, two samples (readout testbench on the extracted column, `signoff run signoff/column.toml` in the CI run of commit dce8c23), drawn by `make plots`.
 
 ## 10. Layout
 
@@ -181,7 +181,7 @@ The rows that stay unmet are given in the next table, each with its best figure 
 
 | row | limit | best figure | analysis |
 |---|---|---|---|
-| settle, t95 at ss, 0 C, 1.62 V | 20 ms | 474 and 795 ms (extracted cell); 47 and 64 ms in attempt 3 with 4 um leakers | One leaker gives 4 to 10 fA at ss, 0 C at every length, so τ is about 2 s with C_X near 20 fF. t95 grows as C_X times the start offset over the square root of the width, so 20 ms needs every cell within about 1 mV of its threshold at the start or about a hundred times the width. Three attempts are recorded (phekey design notes, section 2.1). |
+| settle, t95 at ss, 0 C, 1.62 V | 20 ms | 474 and 791 ms (extracted cell); 47 and 64 ms in attempt 3 with 4 um leakers | One leaker gives 4 to 10 fA at ss, 0 C at every length, so τ is about 2 s with C_X near 20 fF. t95 grows as C_X times the start offset over the square root of the width, so 20 ms needs every cell within about 1 mV of its threshold at the start or about a hundred times the width. Three attempts are recorded (phekey design notes, section 2.1). |
 | settle stretch, 2 ms | 2 ms | as above | as above |
 | flips stretch, under 1 % | 1 % | 0 to 0.78 % settled; 0.39 to 0.78 % delivered at tt and fs, 0.78 and 1.56 % at sf | The settled nodes meet it, and the delivered bits of one sf sample do not, because of the read path's fixed offsets and their drift (phekey error budget, section 1). |
 
