@@ -120,11 +120,12 @@ xenbn     ENB      EN_ARRAY VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 
 * ---------------------------------------------------------- SMP = EN_ARRAY and not (EN_READ and READ)
 * On VDD from always-on inputs, so each XR follows VREF while VDDP is
-* off. SMP is low while the array is disabled: with VDDA at VSS a
-* replica held at VREF would conduct through its upper leaker, about
-* 15 uA a column. The pfets are high-threshold because SMPB holds its
-* pfet off through the whole settle window. The series pfet is twice as
-* wide, so SMP rises between rows as fast as before.
+* off. SMP is low while the array is disabled: with VDDA at VSS the
+* replicas held at VREF would conduct through their upper leakers, 73 uA
+* in all at tt with VREF through 1 kohm. The pfets are high-threshold
+* because SMPB holds its pfet off through the whole settle window. The
+* series pfet is twice as wide to keep SMP's rise between rows near that
+* of a single pfet.
 xsmpp0    SMPU     ENB      VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15
 +         ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 xsmpp1    SMP      EN_READ  SMPU VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
