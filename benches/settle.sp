@@ -81,7 +81,7 @@ let vhalf = v(vdd)[length(time)-1] / 2
 echo "vref_v = $&vhalf" >> records.txt
 set vref_level = "$&vhalf"
 
-* The product's start: VDDA held at VSS by the enable switch, every X
+* The product's start with VDD long up: VDDA held at VSS by the switch, X
 * at VSS until 1 us before enable, enable at 10 us. The hold stands in
 * for the discharge of X through its leakers while VDDA is down.
 alter @ien[pwl] = [ 0 0 10e-6 0 10.001e-6 $&drive ]

@@ -380,6 +380,12 @@ the runs that cover them.
        idle_vref_after: 73.3 uA from VREF at tt before the fix, 0.0002 nA
        after, at most 0.11 nA at the five corners (phekey design notes,
        1.38).
+   * - 32
+     - The settle benches release X from VSS with VDD long up. At power-up
+       X starts far higher.
+     - serious
+     - None. The datasheet states the condition and the settle window rule.
+     - No bench ramps VDD before enable.
 
 Three earlier rows are covered by this work as well. Finding 9 (the model
 uses the relaxation τ with V_A) and finding 23 (the median of the 10 % band)

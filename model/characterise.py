@@ -170,7 +170,7 @@ def settle_parts():
 
 def sample_control(own_temp, own_supply, with_start, after_settle):
     """Held sweeps and C_X of the 256 cells at the seven points, then the
-    product's start at the corner's own point."""
+    product's start with VDD long up at the corner's own point."""
     xs = nodes()
     sweep_vectors = "v(start) " + " ".join(f"v({node})" for node in xs)
     ac_vectors = " ".join(f"mag(v({node}))" for node in xs)

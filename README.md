@@ -1,6 +1,6 @@
 # phekey
 
-phekey is a 256-bit physically unclonable constant for an optical-link transceiver, built in SKY130 with the 1.8 V devices and sky130_fd_sc_hd. At power-up it gives every die an identity word. Each bit is a single-equilibrium leakage cell: two nominally equal nfet_01v8_lvt leakers, each held off with its gate on its source, sit in series between the rails, and their difference I0 drives the middle node X until it rests near the rail that the sign of I0 names. The upper leaker sits in its own p-well island with its body on X, so that neither leaker sees body effect. Two MIM capacitors, X to VDDA and X to VSS, place X near mid-supply when the array is enabled. The array of 16 x 16 cells settles once after enable with its read periphery unpowered. It is then read row by row: each column compares its cells' inverters with a replica cell whose middle node is sampled from VREF, both bitlines charged from VSS through NMOS pass gates, in a PMOS-input StrongARM sense amplifier, and the bits leave as a serial word.
+phekey is a 256-bit physically unclonable constant for an optical-link transceiver, built in SKY130 with the 1.8 V devices and sky130_fd_sc_hd. At power-up it gives every die an identity word. Each bit is a single-equilibrium leakage cell: two nominally equal nfet_01v8_lvt leakers, each held off with its gate on its source, sit in series between the rails, and their difference I0 drives the middle node X until it rests near the rail that the sign of I0 names. The upper leaker sits in its own p-well island with its body on X, so that neither leaker sees body effect. Two MIM capacitors, X to VDDA and X to VSS, place X near mid-supply when the array is enabled with X at VSS. The array of 16 x 16 cells settles once after enable with its read periphery unpowered. It is then read row by row: each column compares its cells' inverters with a replica cell whose middle node is sampled from VREF, both bitlines charged from VSS through NMOS pass gates, in a PMOS-input StrongARM sense amplifier, and the bits leave as a serial word.
 
 ```
  RST_N START CLK_SETTLE SETTLE_COUNT/SCALE  CLK_READ
@@ -35,7 +35,7 @@ The figures come from one run of `bash .ci/run` on a clean clone of commit dce8c
 | flips (%) | at most 3 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0.78, 0 | schematic, settled nodes against VREF | met |
 | ones (share) | 0.40 to 0.60 | 0.520 | 0.520 | 0.520 | 0.520 | 0.520 | schematic | met |
 | startup (bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic | met |
-| settle, t95 (ms) | at most 20, at ss | | 525, 713 (schematic); 474, 791 (extracted cell, puc_cell.toml) | | | | schematic and extracted | unmet, out of reach |
+| settle, t95 (ms), X released from VSS with VDD long up | at most 20, at ss | | 525, 713 (schematic); 474, 791 (extracted cell, puc_cell.toml) | | | | schematic and extracted | unmet, out of reach |
 | energy (pJ per bit) | at most 2, at tt | 0.738, 0.695 | | | | | schematic | met |
 | model_hd | 0.48 to 0.52 | 0.4997, 0.4980 | 0.4997, 0.4971 | 0.4995, 0.4987 | 0.4996, 0.4987 | 0.4994, 0.4988 | model | met |
 | model_settle | 0.75 to 1.25, at tt | 1.073, 1.099 | | | | | model against schematic | met |
@@ -44,6 +44,8 @@ The figures come from one run of `bash .ci/run` on a clean clone of commit dce8c
 | wordline_rise (ns) | at most 1 | 0.231 | 0.316 | 0.193 | 0.288 | 0.235 | schematic | met |
 | seq_bench, seq_reset | 0 | 0, 0 | | | | | RTL | met |
 | flow_route, flow_setup, flow_hold | 0, at least 0, at least 0 | 0, 3.56 ns, 0.091 ns | | | | | routed layout | met |
+
+The settle row takes X released from VSS with VDD long up. From a START soon after power-up X starts far higher, and t95 is several times longer.
 
 The four planted faults were caught: the SAE taken from the start of the word-line pulse (read_timing), the reference bitline without its dummies (LVS), unequal leaker widths (model_hd) and a settle counter one period short (seq_bench). The sequencer's energy over one run at tt is 2753 pJ, 10.75 pJ per bit, from the routed netlist's power analysis with the run's activity (flow bench), against 0.74 and 0.69 pJ per bit for the array, precharges and sense amplifiers. Read through the array outside CI (`make sample-read`), the sample's delivered bits change by 0.78 and 1.56 % at sf, 0.39 and 0.39 % at tt and 0.39 and 0.78 % at fs (phekey sample read through the array).
 
@@ -77,7 +79,7 @@ The macro's pins are given in the next table. Logic levels are 1.8 V CMOS.
 | RST_N | in | Asynchronous reset, active low, released synchronously in each clock domain. Every output goes idle at once (READY, DONE, EN_ARRAY, EN_READ, SDO_VALID, SDO, ROW, ROWPWR, ROWREF, ROWPWRREF and READ low). |
 | START | in | Rising edge begins a run. START clocks its own capture flop, so one 20 ns host cycle is enough. START is accepted 2 to 3 CLK_SETTLE periods later. A START during a run restarts it. STARTs less than 4 CLK_SETTLE periods apart may merge into one run, so give them the same SETTLE_COUNT and SETTLE_SCALE. Two STARTs between two settle edges give one run. |
 | CLK_SETTLE | in | 100 kHz settle clock, which must run while a run is under way |
-| SETTLE_COUNT[11:0], SETTLE_SCALE[3:0] | in | Settle window of SETTLE_COUNT x 2^SETTLE_SCALE periods of CLK_SETTLE, counted from acceptance and sampled at the rising edge of START. A window of 0 or 1 gives READY one period after acceptance. |
+| SETTLE_COUNT[11:0], SETTLE_SCALE[3:0] | in | Settle window of SETTLE_COUNT x 2^SETTLE_SCALE periods of CLK_SETTLE, counted from acceptance and sampled at the rising edge of START. A window of 0 or 1 gives READY one period after acceptance. The window must cover the settle from a START at power-up at the coldest temperature of use. A shorter window fails, a window at the typical 95 % time among them. Cells that have not settled are read from their start level, above VREF after power-up, and cells still near VREF are decided by the read path's offsets. |
 | READY | out | High from the end of the window until the next START is accepted |
 | CLK_READ | in | 50 MHz read clock, needed only while READY is high. While READY is low the read domain is held in reset and nothing shifts out. It may stop during a readout, which resumes at the next rising edge with no bit lost. A row powered when it stopped stays powered until then. |
 | SDO, SDO_VALID | out | Serial bit and its valid flag, both changing on the rising edge of CLK_READ. Row 0 leaves first, and within a row column 0 leaves first. |

@@ -1,6 +1,6 @@
 # phekey datasheet
 
-phekey is a 256-bit physically unclonable constant for an optical-link transceiver, built in SKY130 with the 1.8 V devices and sky130_fd_sc_hd. At power-up it gives every die an identity word, read from 256 single-equilibrium leakage cells. Each cell holds two nominally equal nfet_01v8_lvt leakers in series between VDDA and VSS, each held off with its gate on its source. The difference of their leakage, I0, drives the middle node X until it rests near the rail that the sign of I0 names. The upper leaker sits in its own p-well island with its body on X, so neither leaker sees body effect. A MIM pair places X near mid-supply when the array is enabled. The array settles once with its read periphery unpowered, and is then read row by row against a replica cell in each column whose middle node is sampled from VREF.
+phekey is a 256-bit physically unclonable constant for an optical-link transceiver, built in SKY130 with the 1.8 V devices and sky130_fd_sc_hd. At power-up it gives every die an identity word, read from 256 single-equilibrium leakage cells. Each cell holds two nominally equal nfet_01v8_lvt leakers in series between VDDA and VSS, each held off with its gate on its source. The difference of their leakage, I0, drives the middle node X until it rests near the rail that the sign of I0 names. The upper leaker sits in its own p-well island with its body on X, so neither leaker sees body effect. A MIM pair places X near mid-supply when the array is enabled with X at VSS. The array settles once with its read periphery unpowered, and is then read row by row against a replica cell in each column whose middle node is sampled from VREF.
 
 Figures in this datasheet are from ngspice 45 with the kit's combined SKY130 models. Each names the run that made it and says whether it comes from the model, the schematic (with wire estimates) or an extracted layout.
 
@@ -48,7 +48,7 @@ The macro's pins are given in the next table. Logic levels are 1.8 V CMOS.
 | RST_N | in | asynchronous reset, active low, released synchronously in each clock domain; every output low at once |
 | START | in | rising edge begins a run; accepted 2 to 3 CLK_SETTLE periods later; a START during a run restarts it; STARTs less than 4 CLK_SETTLE periods apart may merge into one run |
 | CLK_SETTLE | in | 100 kHz settle clock, running while a run is under way |
-| SETTLE_COUNT[11:0], SETTLE_SCALE[3:0] | in | settle window of SETTLE_COUNT x 2^SETTLE_SCALE periods of CLK_SETTLE, sampled at the rising edge of START; a window of 0 or 1 gives READY one period after acceptance |
+| SETTLE_COUNT[11:0], SETTLE_SCALE[3:0] | in | settle window of SETTLE_COUNT x 2^SETTLE_SCALE periods of CLK_SETTLE, sampled at the rising edge of START; a window of 0 or 1 gives READY one period after acceptance; the window must cover the settle from a START at power-up at the coldest temperature of use (section 4) |
 | READY | out | high from the end of the window until the next START is accepted |
 | CLK_READ | in | 50 MHz read clock, needed only while READY is high; it may stop during a readout, which resumes at the next rising edge |
 | SDO, SDO_VALID | out | serial bit and its valid flag, both changing on the rising edge of CLK_READ |
@@ -58,7 +58,9 @@ Bit 1 means that the upper leaker leaks more, so X rests high.
 
 ## 4. Operation and timing
 
-START enables the array: the enable switch raises VDDA within 1 us, the MIM pair places each X near mid-supply, and the replicas' sampling gates hold each XR at VREF. The cells then relax toward their equilibria with the read periphery unpowered. At the end of the settle window READY rises, and the read domain starts at the next edges of CLK_READ. EN_READ powers the read periphery through its header, and after four cycles of wake-up the rows are read in turn. Row r is read in two cycles: its supply and the reference row's rise, the word lines open for a self-timed pulse of about 2 ns while both bitlines charge from VSS, and SAE fires the 16 sense amplifiers as the word lines close. The next row is read while the previous one shifts out, so DONE rises 264 cycles after the first CLK_READ edge, and drops EN_ARRAY.
+START enables the array. The enable switch raises VDDA to within 35 mV of VDD 2 us after enable at ss, 0 C, 1.62 V (phekey design notes, 1.34), and the MIM pair places each X near mid-supply when X starts from VSS, as it does with VDD long up. A START soon after power-up does not meet that condition. The supply ramp lifts X through its island junction and its wiring to VDD, and only VDDA is pulled to VSS, so X starts well above mid-supply and the cells that end low settle several times slower. The replicas' sampling gates hold each XR at VREF, and the cells relax toward their equilibria with the read periphery unpowered. At the end of the settle window READY rises, and the read domain starts at the next edges of CLK_READ. EN_READ powers the read periphery through its header, and after four cycles of wake-up the rows are read in turn. Row r is read in two cycles: its supply and the reference row's rise, the word lines open for a self-timed pulse of about 2 ns while both bitlines charge from VSS, and SAE fires the 16 sense amplifiers as the word lines close. The next row is read while the previous one shifts out, so DONE rises 264 cycles after the first CLK_READ edge, and drops EN_ARRAY.
+
+The window must cover the settle from a START at power-up at the coldest temperature of use. A shorter window fails, a window at the typical 95 % time among them. Cells that have not settled are read from their start level, above VREF after power-up, and cells still near VREF are decided by the read path's offsets.
 
 The read timing of the periphery is given in the next table, from `signoff sim signoff/phekey.toml read_timing` at each corner (schematic, amplifier and precharge extracted).
 
@@ -85,7 +87,7 @@ The corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C), ff (85 C, 1.98
 | flips, settled nodes (%) | at most 3 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0.78, 0 | schematic | met |
 | ones share | 0.40 to 0.60 | 0.520 | 0.520 | 0.520 | 0.520 | 0.520 | schematic | met |
 | startup (bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic | met |
-| settle, t95 (ms) | at most 20 at ss | | 525, 713; 474, 791 extracted | | | | schematic and extracted cell | unmet, out of reach |
+| settle, t95 (ms), X released from VSS with VDD long up | at most 20 at ss | | 525, 713; 474, 791 extracted | | | | schematic and extracted cell | unmet, out of reach |
 | energy (pJ per bit) | at most 2 at tt | 0.738, 0.695 | | | | | schematic | met |
 | model_hd, mean inter-die distance | 0.48 to 0.52 | 0.4997, 0.4980 | 0.4997, 0.4971 | 0.4995, 0.4987 | 0.4996, 0.4987 | 0.4994, 0.4988 | model | met |
 | model_settle, model over transistors | 0.75 to 1.25 at tt | 1.073, 1.099 | | | | | model against schematic | met |
@@ -95,7 +97,7 @@ The corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C), ff (85 C, 1.98
 | seq_bench, seq_reset | 0 | 0, 0 | | | | | RTL | met |
 | flow_route, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 3.56 ns, 0.091 ns | | | | | routed layout | met |
 
-Every figure of the table is from one run of `bash .ci/run` on a clean clone of commit dce8c23 (`signoff run` on signoff/column.toml, phekey.toml and puc_cell.toml). The extracted column's least margin for cells at VREF ± 100 mV is 171 and 173 mV at tt, 150 and 151 mV at ss, 157 and 167 mV at ff, 90 and 93 mV at sf and 21.6 and 31.6 mV at fs, where it misses the read path's own budget of 50 mV (section 11).
+Every figure of the table is from one run of `bash .ci/run` on a clean clone of commit dce8c23 (`signoff run` on signoff/column.toml, phekey.toml and puc_cell.toml). The extracted column's least margin for cells at VREF ± 100 mV is 171 and 173 mV at tt, 150 and 151 mV at ss, 157 and 167 mV at ff, 90 and 93 mV at sf and 21.6 and 31.6 mV at fs, where it misses the read path's own budget of 50 mV (section 11). The settle row takes X released from VSS with VDD long up. From a START soon after power-up X starts far higher, and t95 is several times longer.
 
 ## 6. Supply currents
 
@@ -134,7 +136,7 @@ The main figure of the macro is the share of bits that keep their value from 0 t
 | fs, 1 | 0.39 | 0.78 | 0.520 | 12 |
 | fs, 2 | 0.78 | 0 | 0.520 | 16 |
 
-The delivered flips stay within the limit of 3 % in every sample, at 0.39 to 1.56 %. Every delivered flip is a cell that rests within 71 mV of VREF and keeps its settled side, where the offset between the cell's pull-up and its replica's and the amplifier's offset decide the bit (phekey error budget, section 1). The model predicts 0.5 to 1.3 % of delivered flips without noise and 1.0 to 1.5 % with it at the five corners.
+The delivered flips stay within the limit of 3 % in every sample, at 0.39 to 1.56 %. They hold for settled cells, with every X at its settled level when its row is read. Every delivered flip is a cell that rests within 71 mV of VREF and keeps its settled side, where the offset between the cell's pull-up and its replica's and the amplifier's offset decide the bit (phekey error budget, section 1). The model predicts 0.5 to 1.3 % of delivered flips without noise and 1.0 to 1.5 % with it at the five corners.
 
 ![Bit changes](stability.png)
 
@@ -157,7 +159,7 @@ At tt the model's median settle time is 253.0 and 253.5 ms against the transisto
 
 ![Settle](settle.png)
 
-Figure 2. Share of the 256 cells that hold their final bit against time from enable, sample 1 at tt and at ss (`signoff sim signoff/phekey.toml settle --corner tt,ss`, schematic; t95 of 2.0 ms at tt and 525 ms at ss), drawn by `make plots`.
+Figure 2. Share of the 256 cells that hold their final bit against time from enable, sample 1 at tt and at ss (`signoff sim signoff/phekey.toml settle --corner tt,ss`, schematic; t95 of 2.0 ms at tt and 525 ms at ss), drawn by `make plots`. X is released from VSS with VDD long up. From a START soon after power-up X starts far higher, and t95 is several times longer.
 
 ## 9. Read path
 
@@ -181,7 +183,7 @@ The rows that stay unmet are given in the next table, each with its best figure 
 
 | row | limit | best figure | analysis |
 |---|---|---|---|
-| settle, t95 at ss, 0 C, 1.62 V | 20 ms | 474 and 791 ms (extracted cell); 47 and 64 ms in attempt 3 with 4 um leakers | One leaker gives 4 to 10 fA at ss, 0 C at every length, so τ is about 2 s with C_X near 20 fF. t95 grows as C_X times the start offset over the square root of the width, so 20 ms needs every cell within about 1 mV of its threshold at the start or about a hundred times the width. Three attempts are recorded (phekey design notes, section 2.1). |
+| settle, t95 at ss, 0 C, 1.62 V | 20 ms | 474 and 791 ms (extracted cell), with X released from VSS and VDD long up; 47 and 64 ms in attempt 3 with 4 um leakers | One leaker gives 4 to 10 fA at ss, 0 C at every length, so τ is about 2 s with C_X near 20 fF. t95 grows as C_X times the start offset over the square root of the width, so 20 ms needs every cell within about 1 mV of its threshold at the start or about a hundred times the width. Three attempts are recorded (phekey design notes, section 2.1). From a START soon after power-up X starts far higher, and t95 is several times longer. |
 | settle stretch, 2 ms | 2 ms | as above | as above |
 | flips stretch, under 1 % | 1 % | 0 to 0.78 % settled; 0.39 to 0.78 % delivered at tt and fs, 0.78 and 1.56 % at sf | The settled nodes meet it, and the delivered bits of one sf sample do not, because of the read path's fixed offsets and their drift (phekey error budget, section 1). |
 

@@ -221,7 +221,7 @@ Each attempt is one run of `signoff sim signoff/phekey.toml settle --corner ss` 
 | 2 | start level near VREF: a MIM from X to VDDA and one from X to VSS place X within 16 mV of VREF at enable, W = 0.42 um | 229 and 204 |
 | 3 | the same with both leakers W = 4 um | 47 and 64 |
 
-Attempts 2 and 3 ran with the settle deck of revision 2, which starts each cell as the product does (X held at VSS, then VDDA raised) and takes the final bit against VREF. Attempt 2 is the cell of revision 2 as it stood while the read path was being sized (start offset 11.6 and 11.4 mV at ss, band median 2.86 and 2.84 s); the run of the landed cell is in the README's results. Attempt 3 also moved the start level to -12 mV, because the wide leakers' junctions change the divider. With a start within δ of the threshold, t95 is about τ δ / a and grows as C_X δ / √W. Scaled from attempt 2, 20 ms at ss would need a start offset near 1 mV on every cell, which is below the spread of the divider over the corners, or about a hundred times the leaker width, which would raise the flips about tenfold. The settle row and its stretch row stay unmet with the best figure printed.
+Attempts 2 and 3 ran with the settle deck of revision 2, which starts each cell as the product does with VDD long up (X held at VSS, then VDDA raised) and takes the final bit against VREF. Attempt 2 is the cell of revision 2 as it stood while the read path was being sized (start offset 11.6 and 11.4 mV at ss, band median 2.86 and 2.84 s); the run of the landed cell is in the README's results. Attempt 3 also moved the start level to -12 mV, because the wide leakers' junctions change the divider. With a start within δ of the threshold, t95 is about τ δ / a and grows as C_X δ / √W. Scaled from attempt 2, 20 ms at ss would need a start offset near 1 mV on every cell, which is below the spread of the divider over the corners, or about a hundred times the leaker width, which would raise the flips about tenfold. The settle row and its stretch row stay unmet with the best figure printed.
 
 ### 2.2 Read threshold drift
 

@@ -71,7 +71,7 @@ The settle time at ss, 0 C, 1.62 V grows as τ times the start offset over the b
 | leakage of one leaker, I_leak | 8.9 and 9.3 fA | model bench at ss (schematic cells) |
 | C_X | 22.3 fF (19.7 fF from the cell deck) | model bench at ss; `--figure start` |
 | relaxation time τ | 2.07 s | model bench at ss |
-| start level against VREF | −22.0 mV at ss, −73 mV at ss devices with low R and C | schematic, `--figure start`; `make crossing-passives` |
+| start level against VREF, X released from VSS with VDD long up | −22.0 mV at ss, −73 mV at ss devices with low R and C | schematic, `--figure start`; `make crossing-passives` |
 | t95 | 526 and 714 ms (schematic), 474 and 795 ms (extracted cell), 1154 and 1248 ms at the passives crossing | settle testbench; CI run of commit ba9c6cf; `make crossing-passives` |
 
 The limit of 20 ms would need every cell to start within about a millivolt of its threshold, or about a hundred times the leaker's width, which would raise the flips about tenfold (phekey design notes, section 2.1). The row stays unmet with its best figure.

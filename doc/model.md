@@ -28,7 +28,7 @@ The parameters come from the decks in the next table. Each deck includes the cor
 | drift of the cell-to-replica offset | a line of the offsets at each point on those at 27 C, 1.8 V and the spread about it | read_0 to read_6 |
 | amplifier offset | four amplifiers, INN at 0.25 V, INP stepped from +80 to −80 mV in 10 mV steps, at the corner's own point | offset |
 | current noise into X | .noise of four cells held at VDD/2 by a behavioural (noiseless) 1 nS conductance, without KLU | noise |
-| start level | the 256 cells from the product's start, X read 30 us after enable (tt only) | sample |
+| start level | the 256 cells from the product's start with VDD long up, X read 30 us after enable (tt only) | sample |
 | transistors' settle median | the settle bench's transient of the same 256 cells in the same deck (tt only) | sample |
 
 At tt the sample deck is the settle bench's own deck (benches/settle.sp) with the held sweeps after its transient, so the model's settle time and the transistors' come from the same cells and the same mismatch draws. A reset between the two clears the solver's state and keeps the draws. The modelled dies are 1000 dies with a fixed seed. Each cell draws λ once and its drift residual at each point, each cell draws its offset against its replica, and each column draws its amplifier's offset.
