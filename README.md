@@ -102,4 +102,4 @@ A readout takes 264 CLK_READ cycles from the first edge after READY to DONE, fou
 | tb/ | the sequencer's Icarus benches |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest cases of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | sizing tables, read path, layout, design notes, design review |
+| doc/ | sizing tables, read path, layout, design notes, design review, and the records of the three settle attempts in doc/attempts/ |

@@ -211,7 +211,7 @@ The deck of note 1.23 saved every node and relaxed the array with the periphery 
 
 With both leakers saturated, X relaxes with τ = C_X (V_A + VDD/2) / (2 I_leak). The sizing sweep gives I_leak = 9.8 fA and V_A = 0.94 V at ss, 0 C for W = 0.42 um, L = 0.5 um, and C_X is about 4 fF with X low and up to about 9 fF with X high, because of the inverter's gate. So τ is 0.4 to 0.8 s, and t95 is about twice τ. The limit of 20 ms would need about forty times the leakage at the same C_X.
 
-Each attempt is one run of `signoff sim signoff/phekey.toml settle --corner ss` (two fixed-seed samples of 256 cells), in a copy of the project where the attempt changes the cell.
+Each attempt is one run of `signoff sim signoff/phekey.toml settle --corner ss` (two fixed-seed samples of 256 cells), in a copy of the project where the attempt changes the cell. Attempts 1 to 3 each have a record of their change, run and figures (settle attempts 1, 2 and 3), which the locked settle rows name.
 
 | attempt | change | t95 at ss, two samples (ms) |
 |---|---|---|
